@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile  builds, simulates and tests the outphasing PA
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+CONFIG   = signoff/outphaser.toml
+LEAVES   = driver pa_core comp_bank bias_replica env_detector
+NETLISTS = $(LEAVES:%=build/netlist/%.spice)
+
+XSCHEM   = xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
+           --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists typical test pytest signoff
+
+DRIVES   = build/drives/peak.inc build/drives/function.inc build/drives/null.inc
+
+all: typical
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Decoder for d_cosim
+# ----------------------------------------------------------------------------
+
+build/decoder.vvp: rtl/decoder_cosim.sv rtl/decoder.sv rtl/decoder_table.svh
+	@mkdir -p build
+	iverilog -g2012 -I rtl -o $@ rtl/decoder_cosim.sv rtl/decoder.sv
+
+# ----------------------------------------------------------------------------
+# Bench drives
+# ----------------------------------------------------------------------------
+
+build/drives/%.inc: benches/drives.py model/encoding.py
+	python3 benches/drives.py $* $@
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# whole IP at the typical corner, figures printed
+typical: netlists build/decoder.vvp $(DRIVES)
+	signoff sim $(CONFIG) peak --corner tt
+	signoff sim $(CONFIG) function --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+# every check of every configuration, then the open items
+signoff: netlists build/decoder.vvp $(DRIVES)
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: netlists build/decoder.vvp $(DRIVES) pytest signoff

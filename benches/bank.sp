@@ -1,0 +1,257 @@
+* ----------------------------------------------------------------------------
+* bank.sp  compensation bank capacitance, loss and switch stress
+* ----------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/comp_bank.spice
+
+.param vdd=1.2 vdrain=1.5
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+.param toggle=-1 t_on=1n t_off=3n
+.param swing=2.35 f0=2.44g
+
+Vvdd     vdd     0  {vdd}
+Vvdrain  vdrain  0  {vdrain}
+
+* word bits, one of them pulsed from t_on to t_off
+Vword0  word_source0  0  pulse({b0*vdd} {(toggle == 0 ? 1 - b0 : b0)*vdd} {t_on} 50p 50p {t_off - t_on - 50p} 1)
+Vword1  word_source1  0  pulse({b1*vdd} {(toggle == 1 ? 1 - b1 : b1)*vdd} {t_on} 50p 50p {t_off - t_on - 50p} 1)
+Vword2  word_source2  0  pulse({b2*vdd} {(toggle == 2 ? 1 - b2 : b2)*vdd} {t_on} 50p 50p {t_off - t_on - 50p} 1)
+Vword3  word_source3  0  pulse({b3*vdd} {(toggle == 3 ? 1 - b3 : b3)*vdd} {t_on} 50p 50p {t_off - t_on - 50p} 1)
+Vword4  word_source4  0  pulse({b4*vdd} {(toggle == 4 ? 1 - b4 : b4)*vdd} {t_on} 50p 50p {t_off - t_on - 50p} 1)
+Rword0  word_source0  word0  50
+Rword1  word_source1  word1  50
+Rword2  word_source2  word2  50
+Rword3  word_source3  word3  50
+Rword4  word_source4  word4  50
+
+* drain swing, and the probe for the bank admittance
+Vswing  swing     0      dc {vdrain} ac 1 sin({vdrain} {swing} {f0})
+Rswing  swing     drain_pin  1
+Vsense  drain_pin drain  0
+
+* ----------------------------------------------------------------------------
+* Bank
+* ----------------------------------------------------------------------------
+
+Xbank drain word4 word3 word2 word1 word0 vdd vdrain 0 comp_bank
+
+.save v(drain) i(vsense)
++ v(xbank.plate0) v(xbank.plate1) v(xbank.plate2) v(xbank.plate3) v(xbank.plate4)
++ v(xbank.gate0)  v(xbank.gate1)  v(xbank.gate2)  v(xbank.gate3)  v(xbank.gate4)
++ v(xbank.drive0) v(xbank.drive1) v(xbank.drive2) v(xbank.drive3) v(xbank.drive4)
++ v(xbank.shift0) v(xbank.shift1) v(xbank.shift2) v(xbank.shift3) v(xbank.shift4)
++ v(xbank.shift_n0) v(xbank.shift_n1) v(xbank.shift_n2) v(xbank.shift_n3) v(xbank.shift_n4)
++ v(xbank.word_n0) v(xbank.word_n1) v(xbank.word_n2) v(xbank.word_n3) v(xbank.word_n4)
++ v(word0) v(word1) v(word2) v(word3) v(word4) v(vdrain)
+
+.control
+set num_threads=1
+let omega = 2*pi*2.44e9
+
+* ----------------------------------------------------------------------------
+* Effective capacitance against word
+* ----------------------------------------------------------------------------
+
+let cap_ff = vector(32)
+let q_mid = 0
+foreach word 1 15 16 17 31
+  let bits = $word
+  let bit0 = bits - 2*floor(bits/2)
+  let bits = floor(bits/2)
+  let bit1 = bits - 2*floor(bits/2)
+  let bits = floor(bits/2)
+  let bit2 = bits - 2*floor(bits/2)
+  let bits = floor(bits/2)
+  let bit3 = bits - 2*floor(bits/2)
+  let bit4 = floor(bits/2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  reset
+  ac lin 1 2.44g 2.44g
+  let admittance = i(vsense)/v(drain)
+  let cap_ff[$word] = imag(admittance)/omega*1e15
+  if $word = 16
+    let q_mid = imag(admittance)/real(admittance)
+  end
+  destroy all
+end
+
+let c_lsb_ff = (cap_ff[31] - cap_ff[1])/30
+let step_msb = cap_ff[16] - cap_ff[15]
+let step_mid = cap_ff[17] - cap_ff[16]
+let error_msb = abs(step_msb - c_lsb_ff)
+let error_mid = abs(step_mid - c_lsb_ff)
+let c_step_err_ff = 0.5*(error_msb + error_mid + abs(error_msb - error_mid))
+let c_min_ff = cap_ff[1]
+let c_mid_ff = cap_ff[16]
+let c_max_ff = cap_ff[31]
+
+* ----------------------------------------------------------------------------
+* Each bit on and off
+* ----------------------------------------------------------------------------
+
+* The plate's transfer from the drain splits the capacitor from the switch,
+* so each bit is measured alone although every bit hangs on the drain.
+let store = vector(4)
+let ratio_min = 1e3
+let ratio_max = 0
+let q_on_min = 1e3
+let ron_coff_max_ps = 0
+let c_on_ff = 0
+let c_off_ff = 0
+let ratio = 0
+let q_on = 0
+let ron_coff_ps = 0
+foreach k 0 1 2 3 4
+  alterparam b0 = 0
+  alterparam b1 = 0
+  alterparam b2 = 0
+  alterparam b3 = 0
+  alterparam b4 = 0
+  reset
+  ac lin 1 2.44g 2.44g
+  let store[0] = real(i(vsense)/v(drain))
+  let store[1] = imag(i(vsense)/v(drain))
+  let store[2] = real(v(xbank.plate$k)/v(drain))
+  let store[3] = imag(v(xbank.plate$k)/v(drain))
+  alterparam b$k = 1
+  reset
+  ac lin 1 2.44g 2.44g
+  let plate_off = store[2] + j(store[3])
+  let plate_on = v(xbank.plate$k)/v(drain)
+  let capacitor = (i(vsense)/v(drain) - store[0] - j(store[1]))/(plate_off - plate_on)
+  let bit_on = capacitor*(1 - plate_on)
+  let bit_off = capacitor*(1 - plate_off)
+  let switch_on = bit_on/plate_on
+  let switch_off = bit_off/plate_off
+  let bit_ratio = imag(bit_on)/imag(bit_off)
+  let bit_q = imag(bit_on)/real(bit_on)
+  let bit_ron_coff = real(1/switch_on)*imag(switch_off)/omega*1e12
+  let ratio_min = 0.5*(ratio_min + bit_ratio - abs(ratio_min - bit_ratio))
+  let ratio_max = 0.5*(ratio_max + bit_ratio + abs(ratio_max - bit_ratio))
+  let q_on_min = 0.5*(q_on_min + bit_q - abs(q_on_min - bit_q))
+  let ron_coff_max_ps = 0.5*(ron_coff_max_ps + bit_ron_coff + abs(ron_coff_max_ps - bit_ron_coff))
+  if $k = 4
+    let c_on_ff = imag(bit_on)/omega*1e15
+    let c_off_ff = imag(bit_off)/omega*1e15
+    let ratio = bit_ratio
+    let q_on = bit_q
+    let ron_coff_ps = bit_ron_coff
+  end
+  destroy all
+end
+
+* ----------------------------------------------------------------------------
+* Switch stress under the null-mode swing
+* ----------------------------------------------------------------------------
+
+* The MSB is switched on at t_on and off at t_off from word 0. The plate peak
+* after turn-off depends on the RF phase at which the switch opens, so t_off
+* is stepped over one period. The gate takes about 4 ns at ss_cold, which sets
+* the 6 ns windows.
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam toggle = 4
+let period = 1/2.44e9
+let vds_max_v = 0
+let vgd_max_v = 0
+let vdb_max_v = 0
+let switch_on_ns = 0
+let switch_off_ns = 0
+foreach phase 0 1 2 3
+  let t_off = 6e-9 + $phase*period/4
+  let t_stop = t_off + 6e-9
+  alterparam t_off = $&t_off
+  reset
+  tran 2p $&t_stop 0 5p
+
+  if $phase = 0
+    let half = v(vdrain)[0]/2
+    let edge_on = 1e-9 + 25e-12
+    let edge_off = t_off + 25e-12
+    meas tran gate_rise when v(xbank.gate4)=$&half rise=1 > /dev/null
+    meas tran gate_fall when v(xbank.gate4)=$&half td=$&edge_off fall=1 > /dev/null
+    let switch_on_ns = (gate_rise - edge_on)*1e9
+    let switch_off_ns = (gate_fall - edge_off)*1e9
+  end
+  foreach k 0 1 2 3 4
+    let plate = v(xbank.plate$k)
+    let gate = v(xbank.gate$k)
+    let drive = v(xbank.drive$k)
+    let shift = v(xbank.shift$k)
+    let shift_n = v(xbank.shift_n$k)
+    let rail = v(vdrain)
+
+    * switch, driver and shifter, drain to source
+    let vds = abs(plate)
+    let other = abs(rail - drive)
+    let vds = 0.5*(vds + other + abs(vds - other))
+    let other = abs(drive)
+    let vds = 0.5*(vds + other + abs(vds - other))
+    let other = abs(rail - shift)
+    let vds = 0.5*(vds + other + abs(vds - other))
+    let other = abs(rail - shift_n)
+    let vds = 0.5*(vds + other + abs(vds - other))
+    let other = abs(shift)
+    let vds = 0.5*(vds + other + abs(vds - other))
+    let other = abs(shift_n)
+    let vds = 0.5*(vds + other + abs(vds - other))
+
+    * gate to drain
+    let vgd = abs(gate - plate)
+    let other = abs(shift - drive)
+    let vgd = 0.5*(vgd + other + abs(vgd - other))
+    let other = abs(shift_n - shift)
+    let vgd = 0.5*(vgd + other + abs(vgd - other))
+    let other = abs(v(word$k) - shift)
+    let vgd = 0.5*(vgd + other + abs(vgd - other))
+    let other = abs(v(xbank.word_n$k) - shift_n)
+    let vgd = 0.5*(vgd + other + abs(vgd - other))
+
+    let peak = vecmax(vds)
+    let vds_max_v = 0.5*(vds_max_v + peak + abs(vds_max_v - peak))
+    let peak = vecmax(vgd)
+    let vgd_max_v = 0.5*(vgd_max_v + peak + abs(vgd_max_v - peak))
+    let peak = vecmax(plate)
+    let vdb_max_v = 0.5*(vdb_max_v + peak + abs(vdb_max_v - peak))
+  end
+  destroy all
+end
+
+echo "c_lsb_ff = $&c_lsb_ff"
+echo "c_step_err_ff = $&c_step_err_ff"
+echo "c_min_ff = $&c_min_ff"
+echo "c_mid_ff = $&c_mid_ff"
+echo "c_max_ff = $&c_max_ff"
+echo "c_on_ff = $&c_on_ff"
+echo "c_off_ff = $&c_off_ff"
+echo "ratio = $&ratio"
+echo "q_on = $&q_on"
+echo "ron_coff_ps = $&ron_coff_ps"
+echo "ratio_min = $&ratio_min"
+echo "ratio_max = $&ratio_max"
+echo "q_on_min = $&q_on_min"
+echo "ron_coff_max_ps = $&ron_coff_max_ps"
+echo "vds_max_v = $&vds_max_v"
+echo "vgd_max_v = $&vgd_max_v"
+echo "vdb_max_v = $&vdb_max_v"
+echo "q_mid = $&q_mid"
+echo "switch_on_ns = $&switch_on_ns"
+echo "switch_off_ns = $&switch_off_ns"
+.endc
+.end

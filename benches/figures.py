@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# figures.py  figures of the whole-IP decks from their waveforms
+# ----------------------------------------------------------------------------
+"""Reads the wrdata files that a whole-IP deck left in $SIGNOFF_DIR and
+prints its figures as `name = value` lines. Usage: figures.py BENCH."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import encoding                                             # noqa: E402
+from measure import (F0, PERIOD, R_OUT, MeasureError,      # noqa: E402
+                     mean, phasor, power_dbm, ratio_db, read_wrdata,
+                     print_figures, source_resistance, tracking_error_db, window)
+
+SEGMENT    = 30e-9
+PERIODS    = 10
+C_END      = 0.652e-12          # combiner end capacitor, fixture
+OMEGA0     = 2 * math.pi * F0
+FUNCTION_CODES = [64, 96, 128, 160, 192, 224, 255]
+
+MIDS   = [f"v(xip.xcore.mid_{branch}{unit})" for branch in "ab" for unit in range(16)]
+BANKS  = [f"v(xip.xbank_{branch}.{node}{bit})"
+          for branch in "ab" for bit in range(5) for node in ("plate", "gate")]
+STRESS = ["v(drain_a)", "v(drain_b)", "v(xip.vcas)", "v(xip.gate_a)", "v(xip.gate_b)", *MIDS, *BANKS]
+SUPPLY = ["v(vdd)", "i(vsupply_vdd)", "v(vdrain)", "i(vsupply_vdrain)"]
+GATES  = ["v(xip.gate_a)", "v(xip.gate_b)", "v(xip.xbias.vbias)"]
+
+
+def supply_power(wave, t_start, t_stop, name):
+    return -mean(wave["time"], wave[f"v({name})"] * wave[f"i(vsupply_{name})"], t_start, t_stop)
+
+
+def gate_offset(wave, t_start, t_stop):
+    """Worst gate mean less the replica's voltage over the window, in V."""
+    replica = mean(wave["time"], wave["v(xip.xbias.vbias)"], t_start, t_stop)
+    offsets = [mean(wave["time"], wave[f"v(xip.gate_{branch})"], t_start, t_stop) - replica
+               for branch in "ab"]
+    return max(offsets, key=abs)
+
+
+def load_current(wave, branch, t_start, t_stop, word_step):
+    """Fundamental current out of one drain into the combiner, its end
+    capacitor and the bank's step from mid-scale. The choke and the on-chip
+    capacitance at mid-scale resonate, so they carry none."""
+    time = wave["time"]
+    drain = phasor(time, wave[f"v(drain_{branch})"], t_start, t_stop)
+    combiner = phasor(time, wave[f"i(lcomb_{branch})"], t_start, t_stop)
+    susceptance = OMEGA0 * C_END + word_step * OMEGA0 * encoding.C_LSB
+    return drain, combiner + 1j * susceptance * drain
+
+def stress(wave):
+    """Peak terminal voltages over the whole transient: hv cascode drain to
+    source and gate to drain, its drain to bulk, the largest pair on a thin
+    device, and drain to source and gate to drain of every bank switch."""
+    figures = {"hv_vds_max_v": -math.inf, "hv_vgd_max_v": -math.inf,
+               "hv_vdb_max_v": -math.inf, "lv_max_v": -math.inf,
+               "bank_vds_max_v": -math.inf, "bank_vgd_max_v": -math.inf}
+    cascode_gate = wave["v(xip.vcas)"]
+    for branch in "ab":
+        drain = wave[f"v(drain_{branch})"]
+        gate = wave[f"v(xip.gate_{branch})"]
+        figures["hv_vgd_max_v"] = max(figures["hv_vgd_max_v"], np.max(np.abs(drain - cascode_gate)))
+        figures["hv_vdb_max_v"] = max(figures["hv_vdb_max_v"], np.max(np.abs(drain)))
+        for unit in range(16):
+            middle = wave[f"v(xip.xcore.mid_{branch}{unit})"]
+            figures["hv_vds_max_v"] = max(figures["hv_vds_max_v"], np.max(np.abs(drain - middle)))
+            pairs = [middle, gate, middle - gate]
+            figures["lv_max_v"] = max(figures["lv_max_v"], *(np.max(np.abs(pair)) for pair in pairs))
+        for bit in range(5):
+            plate = wave[f"v(xip.xbank_{branch}.plate{bit})"]
+            gate = wave[f"v(xip.xbank_{branch}.gate{bit})"]
+            figures["bank_vds_max_v"] = max(figures["bank_vds_max_v"], np.max(np.abs(plate)))
+            figures["bank_vgd_max_v"] = max(figures["bank_vgd_max_v"], np.max(np.abs(plate - gate)))
+    return figures
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def peak(folder):
+    names = ["v(out)", "v(drain_a)", "v(drain_b)", "i(lcomb_a)", "i(lcomb_b)",
+             *SUPPLY, *GATES, "v(xip.vcas)", *MIDS, *BANKS]
+    wave = read_wrdata(folder / "peak.dat", names)
+    figures = {}
+    efficiency = {}
+    points = {}
+    offsets = []
+    for segment, code in enumerate((255, 128)):
+        t_start, t_stop = window(wave["time"], (segment + 1) * SEGMENT, PERIODS)
+        output = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
+        p_out = output**2 / (2 * R_OUT)
+        p_drain = supply_power(wave, t_start, t_stop, "vdrain")
+        p_core = supply_power(wave, t_start, t_stop, "vdd")
+        efficiency[code] = 100 * p_out / p_drain
+        offsets.append(gate_offset(wave, t_start, t_stop))
+
+        step = encoding.step(encoding.angle(code))
+        points[code] = {branch: load_current(wave, branch, t_start, t_stop,
+                                             step if branch == "a" else -step)
+                        for branch in "ab"}
+        if code == 255:
+            figures["pout_dbm"] = power_dbm(output)
+            figures["drain_efficiency_pct"] = efficiency[code]
+            figures["supply_power_mw"] = 1e3 * (p_drain + p_core)
+            figures["drain_power_mw"] = 1e3 * p_drain
+            figures["core_power_mw"] = 1e3 * p_core
+            for branch in "ab":
+                figures[f"drain_{branch}_fundamental_v"] = abs(points[code][branch][0])
+        else:
+            figures["pout_backoff_dbm"] = power_dbm(output)
+            figures["drain_efficiency_backoff_pct"] = efficiency[code]
+
+    figures["backoff_ratio_pct"] = 100 * efficiency[128] / efficiency[255]
+    figures["gate_offset_mv"] = 1e3 * max(offsets, key=abs)
+
+    # branch A turns by +(90 - phi), branch B by -(90 - phi)
+    phi_backoff = encoding.angle(128)
+    for branch, sign in (("a", 1), ("b", -1)):
+        rotation = sign * (math.pi / 2 - phi_backoff)
+        full, back = points[255][branch], points[128][branch]
+        figures[f"rs_{branch}_ohm"] = source_resistance(full[0], full[1], back[0], back[1], rotation)
+
+    figures.update(stress(wave))
+    figures["cpu_s_per_period"] = cpu_per_period(folder, 2 * SEGMENT)
+    return figures
+
+
+def function(folder):
+    wave = read_wrdata(folder / "function.dat", ["v(out)", *GATES])
+    amplitudes = {}
+    offsets = []
+    figures = {}
+    for segment, code in enumerate(FUNCTION_CODES):
+        t_start, t_stop = window(wave["time"], (segment + 1) * SEGMENT, PERIODS)
+        amplitudes[code] = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
+        offsets.append(gate_offset(wave, t_start, t_stop))
+        figures[f"amplitude_{code}_v"] = amplitudes[code]
+    for code in FUNCTION_CODES[:-1]:
+        figures[f"error_{code}_db"] = ratio_db(amplitudes[code] / amplitudes[255], code / 255)
+    figures["tracking_error_db"] = tracking_error_db(amplitudes)
+    figures["gate_offset_mv"] = 1e3 * max(offsets, key=abs)
+    return figures
+
+
+def null(folder):
+    wave = read_wrdata(folder / "null.dat", ["v(out)", *STRESS])
+    t_start, t_stop = window(wave["time"], SEGMENT, PERIODS)
+    full = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
+    t_start, t_stop = window(wave["time"], 2 * SEGMENT, PERIODS)
+    residual = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
+    figures = {"residual_dbc": ratio_db(residual, full)}
+    figures.update(stress(wave))
+    return figures
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+def cpu_per_period(folder, duration):
+    """CPU seconds of the transient, from `rusage trantime`, per RF period."""
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise MeasureError("run.log has no transient analysis time")
+    return float(match.group(1)) / (duration / PERIOD)
+
+
+def admittance(wave, branch, t_stop, periods=PERIODS):
+    """Fundamental admittance that a drain's probe source drives."""
+    t_start, t_stop = window(wave["time"], t_stop, periods)
+    voltage = phasor(wave["time"], wave[f"v(drain_{branch})"], t_start, t_stop)
+    current = -phasor(wave["time"], wave[f"i(vprobe_{branch})"], t_start, t_stop)
+    return current / voltage
+
+
+def tuning(folder):
+    names = ["v(drain_a)", "i(vprobe_a)", "v(drain_b)", "i(vprobe_b)"]
+    network = read_wrdata(folder / "tuning_network.dat", names)
+    chip = read_wrdata(folder / "tuning_chip.dat", names)
+    stop = network["time"][-1]
+    ratios = []
+    for branch in "ab":
+        total = admittance(network, branch, stop)
+        ratios.append(abs(total.imag / total.real))
+    figures = {"tuning": max(ratios)}
+    for branch in "ab":
+        own = admittance(chip, branch, chip["time"][-1])
+        figures[f"c_chip_{branch}_pf"] = 1e12 * own.imag / OMEGA0
+    return figures
+
+
+BENCHES = {"peak": peak, "function": function, "null": null, "tuning": tuning}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"figures.py: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

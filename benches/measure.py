@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# measure.py  figures from the whole-IP transients
+# ----------------------------------------------------------------------------
+"""Measurements on the waveforms that the whole-IP decks write with wrdata.
+
+Every window holds a whole number of RF periods, so the fundamental of a
+signal x(t) over a window [t0, t1] is the phasor
+
+    X = 2 / (t1 - t0) * integral x(t) exp(-j omega0 t) dt
+
+with peak amplitude |X|.
+"""
+
+import math
+
+import numpy as np
+
+F0     = 2.44e9
+PERIOD = 1 / F0
+R_OUT  = 50.0
+
+
+class MeasureError(Exception):
+    """A waveform file or a window that can't give a figure."""
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, as a dict of arrays keyed by the requested names."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no wrdata header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2:
+        raise MeasureError(f"{path} has ragged or too few rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ["time", *names] if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return {name: columns[name.lower()] for name in ["time", *names]}
+
+
+def window(time, t_stop, periods):
+    """Start and stop of the last `periods` RF periods before t_stop."""
+    t_start = t_stop - periods * PERIOD
+    if t_start < time[0] or t_stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the window lies outside the transient")
+    return t_start, t_stop
+
+
+def _clip(time, values, t_start, t_stop):
+    grid = np.linspace(t_start, t_stop, max(64, int(round((t_stop - t_start) / PERIOD)) * 256) + 1)
+    return grid, np.interp(grid, time, values)
+
+def print_figures(figures):
+    """Figures as the `name = value` lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def mean(time, values, t_start, t_stop):
+    grid, samples = _clip(time, values, t_start, t_stop)
+    return np.trapezoid(samples, grid) / (t_stop - t_start)
+
+
+def phasor(time, values, t_start, t_stop, harmonic=1):
+    """Peak phasor of one harmonic of F0 over the window."""
+    grid, samples = _clip(time, values, t_start, t_stop)
+    kernel = np.exp(-1j * 2 * math.pi * harmonic * F0 * grid)
+    return 2 * np.trapezoid(samples * kernel, grid) / (t_stop - t_start)
+
+
+def power_dbm(amplitude, resistance=R_OUT):
+    """Power in dBm of a sine of peak amplitude across a resistance."""
+    if amplitude <= 0:
+        raise MeasureError("a power of zero has no level in dBm")
+    return 10 * math.log10(amplitude**2 / (2 * resistance) / 1e-3)
+
+
+def ratio_db(amplitude, reference):
+    if amplitude <= 0 or reference <= 0:
+        raise MeasureError("a level of zero has no ratio in dB")
+    return 20 * math.log10(amplitude / reference)
+
+
+def tracking_error_db(amplitudes, full_scale=255):
+    """Worst deviation, in dB, of amplitude(code) / amplitude(255) from
+    code / 255. `amplitudes` maps code to output amplitude."""
+    if full_scale not in amplitudes:
+        raise MeasureError(f"no amplitude at code {full_scale}")
+    reference = amplitudes[full_scale]
+    errors = [abs(ratio_db(amplitude / reference, code / full_scale))
+              for code, amplitude in amplitudes.items() if code != full_scale]
+    if not errors:
+        raise MeasureError("no code besides full scale")
+    return max(errors)
+
+
+def source_resistance(drain_1, current_1, drain_2, current_2, rotation):
+    """Real part of the Thevenin resistance that gives one source for two
+    load points: drain + R_S current = V_A at both, the second point's drive
+    being turned by `rotation` radians against the first. Currents flow out
+    of the drain into the load."""
+    turn = np.exp(-1j * rotation)
+    denominator = current_1 - current_2 * turn
+    if abs(denominator) == 0:
+        raise MeasureError("the two load points draw the same current")
+    return float(np.real(-(drain_1 - drain_2 * turn) / denominator))

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# stability.py  loop phase margin of the driver input buffer
+# ----------------------------------------------------------------------------
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CELL        = "driver"
+LOOP_CELL   = "driver_loop"
+RESISTOR    = "XRFB"
+BREAK_NODE  = "loop_break"
+OUTPUT_NODE = "buffer_out"
+DECK        = "stability.sp"
+DATA        = "loop.dat"
+LOG         = "stability.log"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist rewrite
+# ----------------------------------------------------------------------------
+
+def joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def subckt_body(netlist, cell):
+    lines = joined_lines(netlist)
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = index
+            break
+    if start is None:
+        raise BenchError(f"subckt {cell} not found in the netlist")
+    for end in range(start + 1, len(lines)):
+        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
+            return lines[start], lines[start + 1:end]
+    raise BenchError(f"subckt {cell} has no .ends")
+
+
+def break_loop(netlist, cell=CELL):
+    header, body = subckt_body(netlist, cell)
+    resistors = [k for k, line in enumerate(body) if line.split()[:1] == [RESISTOR]]
+    if len(resistors) != 1:
+        raise BenchError(f"{RESISTOR} found {len(resistors)} times in subckt {cell}, expected once")
+    words = body[resistors[0]].split()
+    if len(words) < 4:
+        raise BenchError(f"{RESISTOR} line is too short: {body[resistors[0]]}")
+
+    # output side is the terminal that is also a MOS drain
+    drains = set()
+    for line in body:
+        parts = line.split()
+        if len(parts) >= 6 and re.search(r"_[np]mos\b", line):
+            drains.add(parts[1])
+    sides = [k for k in (1, 2) if words[k] in drains]
+    if len(sides) != 1:
+        raise BenchError(f"{RESISTOR} terminals {words[1]} {words[2]}: no single drain side")
+    output = words[sides[0]]
+
+    words[sides[0]] = BREAK_NODE
+    body[resistors[0]] = " ".join(words)
+    ports = header.split()[2:]
+    loop_header = " ".join([".subckt", LOOP_CELL] + ports + [BREAK_NODE, output])
+    return "\n".join([loop_header] + body + [f".ends {LOOP_CELL}"])
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(header_path, loop_cell):
+    return f"""\
+* ----------------------------------------------------------------------------
+* stability.sp  loop gain of the driver input buffer
+* ----------------------------------------------------------------------------
+
+.include {header_path}
+
+{loop_cell}
+
+* supplies and drive
+vsup     vdd      0         {{vdd}}
+ven      en       0         {{vdd}}
+vsrc     source   0         0
+rsrc     source   rf        50
+cpad     rf       0         100f
+
+* gate load and feed
+rfeed    gate     bias      1.2k
+vbias    bias     0         0.45
+cgate    gate     0         0.4p
+
+* loop break, closed for DC and open for AC
+xdut     rf en gate vdd 0 {BREAK_NODE} {OUTPUT_NODE} {LOOP_CELL}
+lbreak   {OUTPUT_NODE} {BREAK_NODE} 1e6
+cbreak   {BREAK_NODE} inject 1
+vinject  inject   0         dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 50 1e3 1e12
+set wr_singlescale
+set wr_vecnames
+wrdata {DATA} v({OUTPUT_NODE}) v({BREAK_NODE})
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and margin
+# ----------------------------------------------------------------------------
+
+def read_loop(path):
+    """Loop gain T = -v(out)/v(break), so a stable inverting loop reads positive at DC."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    expected = ["frequency", f"v({OUTPUT_NODE})", f"v({OUTPUT_NODE})", f"v({BREAK_NODE})", f"v({BREAK_NODE})"]
+    if not lines or [word.lower() for word in lines[0]] != expected:
+        raise BenchError(f"{path}: header is not {' '.join(expected)}")
+
+    freq, loop = [], []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != 5:
+            raise BenchError(f"{path}:{number}: expected 5 columns")
+        try:
+            f, out_re, out_im, brk_re, brk_im = (float(word) for word in words)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number") from None
+        brk = complex(brk_re, brk_im)
+        if not all(math.isfinite(x) for x in (f, out_re, out_im, brk_re, brk_im)) or brk == 0:
+            raise BenchError(f"{path}:{number}: value not finite")
+        if freq and f <= freq[-1]:
+            raise BenchError(f"{path}:{number}: frequency not increasing")
+        freq.append(f)
+        loop.append(-complex(out_re, out_im) / brk)
+    if len(freq) < 10:
+        raise BenchError(f"{path}: only {len(freq)} points")
+    return freq, loop
+
+
+def unwrapped_phase(loop):
+    phases = []
+    for value in loop:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    return phases
+
+
+def phase_margin(freq, loop):
+    """Return the unity-gain frequency and margin (180 deg plus the loop phase) of the worst crossing."""
+    magnitude = [abs(value) for value in loop]
+    phase = unwrapped_phase(loop)
+    if magnitude[0] <= 1:
+        raise BenchError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
+    if abs(phase[0]) > 90:
+        raise BenchError(f"loop phase {phase[0]:.1f} deg at {freq[0]:.3g} Hz: feedback is not negative")
+
+    crossings = []
+    for k in range(len(freq) - 1):
+        if (magnitude[k] >= 1) != (magnitude[k + 1] >= 1):
+            x0, x1 = math.log(freq[k]), math.log(freq[k + 1])
+            y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+            share = y0 / (y0 - y1)
+            crossing = math.exp(x0 + share * (x1 - x0))
+            crossings.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), crossing))
+    if not crossings or magnitude[-1] >= 1:
+        raise BenchError("loop gain does not end below 1")
+    margin, crossing = min(crossings)
+    return crossing, margin
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(work, header_path, netlist_path):
+    work = Path(work)
+    loop_cell = break_loop(Path(netlist_path).read_text())
+    (work / DECK).write_text(deck(header_path, loop_cell))
+    data = work / DATA
+    if data.exists():
+        data.unlink()
+
+    result = subprocess.run(["ngspice", "-b", DECK], cwd=work, capture_output=True, text=True)
+    (work / LOG).write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+
+    return phase_margin(*read_loop(data))
+
+
+def main():
+    try:
+        work = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"stability: {missing.args[0]} is not set")
+    try:
+        crossing, margin = run(work, header_path, netlist_path)
+    except BenchError as error:
+        sys.exit(f"stability: {error}")
+    print(f"unity_gain_ghz = {crossing / 1e9:.4g}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+
+if __name__ == "__main__":
+    main()

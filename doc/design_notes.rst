@@ -1,0 +1,150 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  design failures met and their fixes
+.. ----------------------------------------------------------------------------
+
+=======================================
+deskew_outphaser design notes
+=======================================
+
+1. Failures met in the first cut
+================================
+
+Each failure below was met while the first cut was built at the typical corner
+and its blocks were run at the four corners on the schematic. The table gives
+the cause and the fix; a fix that did not close the failure says so.
+
+1.1 Whole IP and benches
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The second transient of a deck ran with the decoder dead (ngspice
+       warned of 12/0 inputs and 13/0 outputs of the co-simulation).
+     - Icarus's run-time library can't be started twice in one ngspice
+       process, so d_cosim loses its ports after ``reset``.
+     - Every whole-IP deck is one transient. The code and test word step in
+       segments of 30 ns, and the drives change phase on the clock edge that
+       registers them (``benches/drives.py``).
+   * - XSPICE refused the top cell's word nets (``word_a[4]``), and ``let``
+       and ``wrdata`` refused the unit nets (``mid_a[3]``).
+     - Brackets in a node name read as a vector index.
+     - Nets that a bench touches have plain names (``word_a4``, ``mid_a3``).
+   * - ``.param`` expressions with ``pi`` stopped ngspice.
+     - ngspice has no ``pi`` in parameter expressions.
+     - omega0 is written out as 6.283185307 f0.
+   * - Netlists came out with empty MOS pins and no capacitors.
+     - The machine exports PDK=sky130A, which a ``?=`` in the Makefile kept,
+       so xschem read the wrong kit's symbols.
+     - The Makefile sets PDK with ``:=``.
+   * - Back-off ratio of 33 % at tt on the first whole-IP run.
+     - The chokes were tuned for 0.87 pF, but the chip presents 1.19 pF with
+       its pad at words 16 (tuning bench), so about -j5 mS stayed on each
+       drain at every code, the failure of review finding 1 in another form.
+     - ``cdrain`` in ``benches/network.sp`` is the measured 1.19 pF. The
+       tuning bench holds abs(Im/Re) of the drain admittance under 0.1.
+   * - The test-pin trim search found no driver subcircuit.
+     - A command bench receives only the cells that its ``cell`` key lists.
+     - The bench lists all five leaves.
+   * - CPU time of 1.9 s per RF period at tt, against a budget of 0.3 s.
+     - About 210 PSP devices evaluated at every time point, 64 of them in
+       pa_core and 90 in the two banks, whose level shifters never move
+       during a transient. ``reltol=1e-4`` doubled the time points.
+     - ``method=trap reltol=1e-3`` for every run. Not closed: see the
+       README for the figure that CI measures.
+
+1.2 Blocks
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - driver: gate swing fell to 0.62 V at ss_hot.
+     - A 4 um NAND drove a 28 um inverter and never reached the rails.
+     - A wider NAND and a fanout of at most 3 per stage.
+   * - driver: gate duty of 0.56 to 0.60.
+     - Inverters with a PMOS to NMOS ratio of 2.5 and a weak NAND pull-up.
+     - A ratio near 2 in the inverters and NAND PMOS 1.5 times its NMOS.
+   * - driver: the half-width fault moved the gate delay by only -3 to +1 ps.
+     - A small second inverter sped up its own edge into the smaller load
+       and cancelled the slower last stage.
+     - The second inverter drives the last stage at a fanout of 1.
+   * - driver: 0.34 Vpp gate swing from a 0.4 Vpp drive at ss_hot.
+     - Too little buffer gain at 2.44 GHz.
+     - A buffer four times wider and an input capacitor of 0.4 pF.
+   * - comp_bank: off-state Q of 5 to 6 for a 320-finger switch.
+     - The model's bulk resistance scales with fingers over width.
+     - Each switch is m copies of a four-finger unit.
+   * - comp_bank: off-state Q of 5 with the gate held by its inverter.
+     - The off gate followed the plate through Cgd across a driver whose
+       resistance was near 1/(omega C).
+     - An rppd in series with the gate (``Rgate``), so the off gate floats
+       at RF.
+   * - comp_bank: turn-off over 10 ns at ss_cold.
+     - A weak driver NMOS used as the gate resistance is limited by its
+       saturation current.
+     - A strong inverter behind the linear ``Rgate``.
+   * - comp_bank: bit 0 Ron Coff of 2.17 ps at ss_hot.
+     - The 2.8 fF of the 30 kohm pull-up adds to a small plate.
+     - A 15 kohm pull-up on bit 0.
+   * - comp_bank: drain total of about 1.19 pF against the 1.0 pF budget.
+     - The off floor of the bank is 31 C_lsb / (r - 1), and the plate stress
+       caps the on/off ratio r near 3.5, so words 16 sit near 0.72 pF.
+     - Not closed. The chokes are tuned to the measured drain capacitance
+       (about 3.6 nH) and their parallel resistance falls from 1.5 to about
+       1.1 kohm.
+   * - env_detector: the drains' 2f0 lifted the follower about 170 mV and
+       railed the difference stage.
+     - The 2f0 of both drains adds in phase at the tap (about 317 mV) and
+       is rectified with the residual.
+     - A two-section RC filter ahead of the follower gate and an offset
+       RF-off point. Not closed at ss_cold and ff_cold.
+   * - env_detector: separation of 2.35 mV at ss_hot on the block bench.
+     - Lower tail current at 1.08 V and a larger thermal voltage at 85 C.
+     - Wider pairs, larger loads and a 60 kohm reference resistor.
+   * - env_detector: in the whole IP the pin was still slewing at 14 mV/ns
+       40 ns after det_en rose, so every reading was the same ramp and the
+       separation read zero.
+     - det_en rises from reset at the first clock edge, and the PMOS
+       follower on the pin pulled up only with its bias current into 10 pF.
+     - An NMOS follower drives the pin, with a sink for bias and a PMOS
+       switch in its supply for power-down. The pin settles within 21 to
+       28 ns of det_en at every corner (detector bench).
+   * - env_detector: follower and replica took about 20 ns to fall after
+       det_en.
+     - Their 2 pF hold capacitors started from the det_en-low level and
+       slewed at I/C.
+     - 60 fF hold capacitors at 20 uA.
+   * - env_detector: the follower-replica difference recovered slowly.
+     - Switching on knocks the follower gate down through its own
+       capacitance, and the replica's gate has no such path.
+     - The tap bias resistor went from 50 kohm to 5 kohm.
+   * - env_detector: stage 1 outputs drifted with 4.5 to 6.5 ns.
+     - A 26 to 30 kohm load into large stage-2 gates.
+     - 20 kohm loads at a 60 uA tail and a 16/0.25 um stage-2 pair.
+   * - env_detector: separation of 2.55 mV at ss_hot on the block bench.
+     - The follower's own difference between -30 and -40 dBc is 0.23 to
+       0.38 mV, and the chain's gain, set by drops over n U_T in weak
+       inversion, falls from 28 at ff_cold to 11 at ss_hot.
+     - Not closed. More load resistance slowed settling at ss_cold past
+       30 ns. A bias current that rises with temperature is untried.
+   * - detector bench: the follower started 0.3 V high and took 60 ns to
+       recover.
+     - The bench's 2f0 source held its t = 0 value at the operating point.
+     - The bench ramps the RF in over 1 ns.
+
+2. Kit facts met
+================
+
+The kit's model cards give hv devices 1.6 V on VDB and VSB. Every hv drain
+on a drain node exceeds that by design (a 1.5 V supply with a swing of 1.2
+to 2.4 V), so the benches print the peak drain to bulk voltage and hold only
+VDS, VGS and VGD to 3.0 V.

@@ -1,0 +1,174 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings of the plan and their coverage
+.. ----------------------------------------------------------------------------
+
+=======================================
+deskew_outphaser design review
+=======================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reads that worked concrete cases
+through it by hand, with no simulation. Every finding below was fixed in the
+plan before the first cut was built, and no limit was eased. The last column
+names the bench, figure or test that covers the case, or says that its test
+belongs to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Chokes tuned with the combiner's end capacitor leave about -j9 mS on
+       each drain at every code, a power factor of 0.78 at peak and a
+       back-off ratio near 34 %.
+     - high
+     - Chokes resonate the on-chip drain capacitance and pad only.
+     - ``tuning`` bench: abs(Im/Re) of each drain's admittance with in-phase
+       drives at words 16 (row drain_tuning, at most 0.1). ``peak`` bench:
+       back-off ratio at every corner.
+   * - 2
+     - One encoding table can't follow R_S from 14 ohm at tt to 31 ohm at
+       ss_hot with the cascode gate on vdd, so tracking misses by up to
+       1.4 dB at code 64 and encoding alone gives 3.7 to 4.7 % EVM.
+     - high
+     - Stack at most 9 ohm at ss_hot, cascode gates on vdrain, table built
+       at the middle of the R_S spread.
+     - ``function`` bench at every corner with the one table (rows function
+       and function_typical). ``peak`` prints rs_a_ohm and rs_b_ohm at every
+       corner. Model EVM at ss_hot: later work (the model is not built).
+   * - 3
+     - The enable step of an AC-coupled gate (about 0.45 V) decays with a feed
+       time constant of up to 10 ns, so a 30 ns window measured a stage
+       0.09 to 0.25 V above bias.
+     - high
+     - Gate feed time constant at most 3 ns, one register rank, windows
+       7 time constants after the enables.
+     - ``peak`` and ``function`` print gate_offset_mv (rows
+       gate_settling_peak and gate_settling_function, within 10 mV). The
+       150 ns peak run at ss_hot with windows at 30, 50 and 150 ns: not run
+       yet.
+   * - 4
+     - At 1.4 ps and 2 % mismatch sigma the worst of 8 samples has a median
+       of -32.7 dBc, and about one fixed seed in three fails at the worst
+       corner.
+     - high
+     - Branch mismatch budget of 1.0 ps and 1.4 %.
+     - ``null`` bench, 8 fixed-seed samples at every corner, each printing
+       residual_dbc (row null_residual).
+   * - 5
+     - The detector budget used A^2/(4 n U_T), the drains' second harmonics
+       add at the tap in null mode, and the tap swings 2.2 Vpp in normal
+       mode. Corrected, the separation at ss_hot was 2 to 4.4 mV.
+     - medium
+     - hv follower and replica, difference gain at least 8, budget with
+       the 2f0 term.
+     - ``testpin`` command bench at every corner, skew of both signs,
+       printing each shift and the tap's 2f0 amplitude (row
+       test_pin_separation). ``detector`` block bench.
+   * - 6
+     - A weak open-loop stage into 10 pF gives about 160 ns, so a 60 ns trim
+       reads a quarter of the final value.
+     - medium
+     - An output stage drives the pin at 10 ns or less, powered only in test
+       modes.
+     - ``testpin`` prints the pin's slope over its last 5 ns for every case.
+       ``detector`` prints pin_tau_ns.
+   * - 7
+     - Bank switches gated from vdd reach Ron Coff of 2.5 to 3.5 ps, so the
+       off capacitance nearly equals the bit's capacitor.
+     - medium
+     - Gate drivers on vdrain behind a level shifter, Ron Coff at most
+       2 ps, on/off ratio at least 2.5, Q at least 15.
+     - ``bank`` bench at every corner: c_on_ff, c_off_ff, ratio, q_on and
+       ron_coff_ps of the MSB, and the worst over all bits.
+   * - 8
+     - Bottom plates pulled to vdrain put about 3.1 V on an off switch in
+       null mode at ff_cold.
+     - medium
+     - Pull-up to vdd, stress limits stated.
+     - ``bank`` bench (2.35 V drain swing, a bit toggling, rows
+       bank_switch_stress and bank_switch_gate_stress). ``null`` bench:
+       peak VDS and VGD of every cascode and bank switch (rows
+       cascode_stress_null, cascode_gate_stress_null, bank_stress_null,
+       bank_gate_stress_null, thin_stress_null). The branch-A-alone run at
+       ff_cold: not run yet.
+   * - 9
+     - In a branch-alone state the active drain clips into about 400 ohm, so
+       the tap follows the idle choke's loss and hardly the branch gain.
+     - medium
+     - Branch-alone states only show that a branch is alive. Gain and phase
+       mismatch come from null readings with skews of +D and -D.
+     - Later work: branch-alone runs with one choke at Q 18, and a null
+       pair on a sample of known mismatch.
+   * - 10
+     - A bank bus wired in reverse keeps both banks symmetric in the model's
+       null and peak runs, so EVM would not move.
+     - medium
+     - The model measures each drain's susceptance for every d through the
+       top netlist.
+     - Later work: the model and its bank-bus fault.
+   * - 11
+     - CI had 1.3 times margin at 0.3 s per RF period and nothing measured
+       that figure.
+     - medium
+     - The first whole-IP bench measures CPU per period and the README
+       records it with CI's wall time.
+     - ``peak`` prints cpu_s_per_period. The figure is over budget (see the
+       README and the design notes).
+   * - 12
+     - The EVM budget used 1.34 times the residual where 0.67 holds after
+       the best-fit gain, and left out encoding over the R_S spread.
+     - low
+     - EVM budget from 0.67 times the residual, the encoding error and
+       quantisation.
+     - Later work: the model's known-answer test (a 2 % gain error alone
+       gives -40 dBc and 0.667 % EVM).
+
+2. Cases from a second read
+===========================
+
+A second read of the plan against the specification found two more cases.
+Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Skewing drive B by +D and -D gives the same residual phasor squared
+       on a nominal core, so the test-pin bench never meets the 2f0 phase at
+       which a gain-mismatch residual (turned by 90 degrees) reads worst. At
+       ss_hot the separation could fall near 4 mV.
+     - medium
+     - The test-pin bench also makes the residual by a trimmed shunt on
+       drain B and judges the smallest separation of the three cases.
+       Mixed skew and gain residuals sit between the two phases and are not
+       run.
+     - ``testpin`` prints separation_skew_plus_mv, separation_skew_minus_mv
+       and separation_gain_mv, and separation_mv is the smallest.
+   * - 14
+     - An off bank switch with its plate at vdd takes (1 - 1/ratio) of the
+       drain's swing, so at an on/off ratio of 4 its plate peaks near
+       3.08 V in null mode at ff_cold, over the 3.0 V limit, and no bench
+       reported terminal voltages.
+     - medium
+     - The bank's on/off ratio is held between 2.5 and 3.5 (2.6 to 3.0
+       as built), and the null and peak benches print the worst terminal
+       voltages of every cascode, thin device and bank switch over the
+       whole transient, enable included.
+     - Rows cascode_stress_null, cascode_gate_stress_null,
+       thin_stress_null, bank_stress_null, bank_gate_stress_null,
+       cascode_stress_peak, thin_stress_peak, bank_switch_stress and
+       bank_switch_gate_stress.

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# test_figures.py  known answers of the bench figures
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import figures                                            # noqa: E402
+import testpin                                            # noqa: E402
+from measure import F0, PERIOD, MeasureError              # noqa: E402
+
+
+def gate_wave(offset_a, offset_b, replica=0.40):
+    time = np.linspace(0, 20 * PERIOD, 4001)
+    swing = 0.45 * np.sin(2 * math.pi * F0 * time)
+    return {"time": time,
+            "v(xip.gate_a)": replica + offset_a + swing,
+            "v(xip.gate_b)": replica + offset_b - swing,
+            "v(xip.xbias.vbias)": np.full_like(time, replica)}
+
+
+def test_gate_offset_picks_the_larger_in_either_order():
+    first = figures.gate_offset(gate_wave(0.002, -0.005), 0, 20 * PERIOD)
+    second = figures.gate_offset(gate_wave(-0.005, 0.002), 0, 20 * PERIOD)
+    assert first == pytest.approx(-0.005, abs=1e-5)
+    assert second == pytest.approx(-0.005, abs=1e-5)
+
+
+def stress_wave(hot_unit):
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    drain = 1.5 + 1.3 * np.sin(2 * math.pi * F0 * time)
+    wave = {"time": time, "v(drain_a)": drain, "v(drain_b)": 3.0 - drain,
+            "v(xip.vcas)": np.full_like(time, 1.5),
+            "v(xip.gate_a)": np.full_like(time, 0.4), "v(xip.gate_b)": np.full_like(time, 0.4)}
+    for branch in "ab":
+        for unit in range(16):
+            wave[f"v(xip.xcore.mid_{branch}{unit})"] = np.full_like(time, 1.0)
+    wave[f"v(xip.xcore.mid_a{hot_unit})"] = np.full_like(time, 0.2)
+    for branch in "ab":
+        for bit in range(5):
+            wave[f"v(xip.xbank_{branch}.plate{bit})"] = 1.2 + 0.5 * (drain - 1.5)
+            wave[f"v(xip.xbank_{branch}.gate{bit})"] = np.full_like(time, 0.0)
+    hot_bit = 0 if hot_unit == 0 else 4
+    wave[f"v(xip.xbank_b.gate{hot_bit})"] = np.full_like(time, -0.3)
+    return wave
+
+
+@pytest.mark.parametrize("hot_unit", [0, 15])
+def test_stress_finds_the_worst_unit(hot_unit):
+    result = figures.stress(stress_wave(hot_unit))
+    assert result["hv_vds_max_v"] == pytest.approx(2.8 - 0.2, abs=1e-3)
+    assert result["hv_vgd_max_v"] == pytest.approx(1.3, abs=1e-3)
+    assert result["hv_vdb_max_v"] == pytest.approx(2.8, abs=1e-3)
+    assert result["lv_max_v"] == pytest.approx(1.0, abs=1e-9)
+    assert result["bank_vds_max_v"] == pytest.approx(1.85, abs=1e-3)
+    assert result["bank_vgd_max_v"] == pytest.approx(2.15, abs=1e-3)
+
+
+def test_cpu_per_period(tmp_path):
+    (tmp_path / "run.log").write_text("Transient analysis time = 12.3\n")
+    assert figures.cpu_per_period(tmp_path, 30e-9) == pytest.approx(12.3 / (30e-9 / PERIOD))
+    with pytest.raises(MeasureError):
+        figures.cpu_per_period(tmp_path / "none", 30e-9)
+
+
+def test_smallest_separation_in_either_order():
+    cases = {"skew+": 0.014, "gain": 0.004, "skew-": 0.013}
+    assert testpin.smallest(cases) == 0.004
+    assert testpin.smallest(dict(reversed(list(cases.items())))) == 0.004
+    with pytest.raises(MeasureError):
+        testpin.smallest({})
+
+
+def test_separation_uses_the_size_of_each_shift():
+    readings = {"skew+": {-30.0: {"pin": 0.520}, -40.0: {"pin": 0.506}},
+                "gain":  {-30.0: {"pin": 0.497}, -40.0: {"pin": 0.503}}}
+    result = testpin.separation(readings, 0.500)
+    assert result["skew+"] == pytest.approx(0.014)
+    assert result["gain"] == pytest.approx(0.006)
+
+
+def test_admittance_of_a_known_parallel_rc():
+    conductance, capacitance = 5e-3, 1.2e-12
+    omega = 2 * math.pi * F0
+    time = np.linspace(0, 12 * PERIOD, 6001)
+    voltage = 1.5 + 1.27 * np.sin(omega * time)
+    current = conductance * (voltage - 1.5) + capacitance * 1.27 * omega * np.cos(omega * time)
+    wave = {"time": time, "v(drain_a)": voltage, "i(vprobe_a)": -current}
+    value = figures.admittance(wave, "a", 12 * PERIOD)
+    assert value.real == pytest.approx(conductance, rel=1e-3)
+    assert value.imag / omega == pytest.approx(capacitance, rel=1e-3)
