@@ -23,7 +23,7 @@ from measure import (F0, PERIOD, R_OUT, MeasureError,      # noqa: E402
 
 SEGMENT    = 30e-9
 PERIODS    = 10
-C_END      = 0.652e-12          # combiner end capacitor, fixture
+C_END      = 0.652e-12          # combiner end capacitor, network.sp
 OMEGA0     = 2 * math.pi * F0
 FUNCTION_CODES = [64, 96, 128, 160, 192, 224, 255]
 
@@ -56,6 +56,7 @@ def load_current(wave, branch, t_start, t_stop, word_step):
     combiner = phasor(time, wave[f"i(lcomb_{branch})"], t_start, t_stop)
     susceptance = OMEGA0 * C_END + word_step * OMEGA0 * encoding.C_LSB
     return drain, combiner + 1j * susceptance * drain
+
 
 def stress(wave):
     """Peak terminal voltages over the whole transient: hv cascode drain to

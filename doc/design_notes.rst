@@ -45,11 +45,33 @@ the cause and the fix; a fix that did not close the failure says so.
      - The chokes were tuned for 0.87 pF, but the chip presents 1.19 pF with
        its pad at words 16 (tuning bench), so about -j5 mS stayed on each
        drain at every code, the failure of review finding 1 in another form.
-     - ``cdrain`` in ``benches/network.sp`` is the measured 1.19 pF. The
-       tuning bench holds abs(Im/Re) of the drain admittance under 0.1.
+     - ``cdrain`` in ``benches/network.sp`` follows the tuning bench. See
+       the next row for the value.
+   * - Back-off ratio of 36 % at tt with the chokes tuned to the 1.19 pF of
+       the .ac.
+     - The hv drains' junction capacitance grows as the drain swings low, so
+       at the peak swing of 1.27 V the chip and pad present 1.38 pF (tuning
+       bench, transient part), and the small-signal tuning left about
+       -j2.9 mS on each drain.
+     - The chokes resonate 1.38 pF. The back-off ratio at tt rose to 45 %
+       (not closed), and the tuning row judges the admittance at the peak
+       swing, 0.076 at tt.
+   * - Tracking error of 1.13 dB at tt with a table built for R_S = 14 ohm.
+     - Every back-off code came out about 1 dB high, because the PA acts with
+       a larger effective source resistance than its stack's on-resistance
+       suggests.
+     - The table is built for 32 ohm, the value that fitted the function
+       bench, and tracks within 0.55 dB at tt. The peak bench's two-point
+       estimate (23 and 27 ohm) reads lower.
    * - The test-pin trim search found no driver subcircuit.
      - A command bench receives only the cells that its ``cell`` key lists.
      - The bench lists all five leaves.
+   * - The test-pin trim at ff_cold could not bring a +D skew to -40 dBc
+       (-35.6, -37.2, -37.9 and -38.4 dBc in four tries).
+     - The nominal core leaves about -38.5 dBc in null mode at ff_cold, so
+       the skew's residual adds to a fixed one.
+     - Not closed. The bench stops with its tries printed, so the row has no
+       figure at ff_cold.
    * - CPU time of 1.9 s per RF period at tt, against a budget of 0.3 s.
      - About 210 PSP devices evaluated at every time point, 64 of them in
        pa_core and 90 in the two banks, whose level shifters never move

@@ -157,7 +157,10 @@ Both held for the plan.
        Mixed skew and gain residuals sit between the two phases and are not
        run.
      - ``testpin`` prints separation_skew_plus_mv, separation_skew_minus_mv
-       and separation_gain_mv, and separation_mv is the smallest.
+       and separation_gain_mv, and separation_mv is the smallest. The case
+       held in the first CI run (schematic): at ss_hot the gain residual
+       separates by 0.06 mV against 0.83 mV for either skew, and at tt by
+       3.2 mV against 4.3 and 5.5 mV.
    * - 14
      - An off bank switch with its plate at vdd takes (1 - 1/ratio) of the
        drain's swing, so at an on/off ratio of 4 its plate peaks near
@@ -171,4 +174,6 @@ Both held for the plan.
      - Rows cascode_stress_null, cascode_gate_stress_null,
        thin_stress_null, bank_stress_null, bank_gate_stress_null,
        cascode_stress_peak, thin_stress_peak, bank_switch_stress and
-       bank_switch_gate_stress.
+       bank_switch_gate_stress. The bank switches hold at ff_cold (2.96 V
+       in null mode), but the cascode reaches 3.25 V there, so the case
+       held for the cascode and stays open.
