@@ -79,7 +79,8 @@ belongs to later work.
      - An output stage drives the pin at 10 ns or less, powered only in test
        modes.
      - ``testpin`` prints the pin's slope over its last 5 ns for every case.
-       ``detector`` prints pin_tau_ns.
+       ``detector`` prints pin_tau_ns and the settling after det_en rises
+       (row detector_settling, at most 30 ns).
    * - 7
      - Bank switches gated from vdd reach Ron Coff of 2.5 to 3.5 ps, so the
        off capacitance nearly equals the bit's capacitor.

@@ -75,6 +75,7 @@ are not built yet.
 | drain_tuning | at most 0.1  | 0.0757 | 0.133 (ss_hot) | tuning |
 | gate_settling_peak | at least -10 and at most 10 mV | 2.55 | 14.7 (ff_cold) | peak |
 | gate_settling_function | at least -10 and at most 10 mV | 1.08 | 2.87 (ss_hot) | function |
+| detector_settling | at most 30 ns | 21.0 | 27.7 (ss_cold), detector block bench run before CI | detector |
 | cascode_stress_null | at most 3.0 V | 2.73 | 3.25 (ff_cold) | null |
 | cascode_gate_stress_null | at most 3.0 V | 1.99 | 2.54 (ff_cold) | null |
 | thin_stress_null | at most 1.6 V | 1.21 | 1.24 (ff_cold) | null |
