@@ -45,7 +45,9 @@ The table below gives each row of the sign-off configuration with its
 figure at the typical corner and the worst over the four corners (tt,
 ss_cold, ss_hot, ff_cold), null residual over 8 fixed-seed mismatch samples
 at each. Every figure is from the schematic with estimated wire loads, taken
-from the first CI run of `signoff run signoff/outphaser.toml` (section 4).
+from the first CI run of `signoff run signoff/outphaser.toml` (section 4),
+except the detector_settling row, which was added for the second CI run.
+The second run gave the same figures for every other row.
 The first nineteen rows are the specification's, and the rest are the
 project's own. Rows not met stand in `signoff/pending` with their reasons,
 and the model, the decoder's own bench and flow, and the layout of pa_core
@@ -75,7 +77,7 @@ are not built yet.
 | drain_tuning | at most 0.1  | 0.0757 | 0.133 (ss_hot) | tuning |
 | gate_settling_peak | at least -10 and at most 10 mV | 2.55 | 14.7 (ff_cold) | peak |
 | gate_settling_function | at least -10 and at most 10 mV | 1.08 | 2.87 (ss_hot) | function |
-| detector_settling | at most 30 ns | 21.0 | 27.7 (ss_cold), detector block bench run before CI | detector |
+| detector_settling | at most 30 ns | 21.0 | 27.7 (ss_cold), second CI run | detector |
 | cascode_stress_null | at most 3.0 V | 2.73 | 3.25 (ff_cold) | null |
 | cascode_gate_stress_null | at most 3.0 V | 1.99 | 2.54 (ff_cold) | null |
 | thin_stress_null | at most 1.6 V | 1.21 | 1.24 (ff_cold) | null |
