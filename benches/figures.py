@@ -58,6 +58,23 @@ def load_current(wave, branch, t_start, t_stop, word_step):
     return drain, combiner + 1j * susceptance * drain
 
 
+def loss_split(wave, t_start, t_stop):
+    """Where the drain supply's power goes over one window, in W: each
+    choke's series loss, the power into each combiner branch, the load, and
+    what the stage and banks dissipate (the rest, since pads, end
+    capacitors and tap are lossless)."""
+    time = wave["time"]
+    supply = supply_power(wave, t_start, t_stop, "vdrain")
+    chokes = sum(mean(time, (wave[f"v(choke_{branch})"] - wave[f"v(drain_{branch})"])
+                      * wave[f"i(lchoke_{branch})"], t_start, t_stop) for branch in "ab")
+    combiner = sum(mean(time, wave[f"v(drain_{branch})"] * wave[f"i(lcomb_{branch})"], t_start, t_stop)
+                   for branch in "ab")
+    load = mean(time, wave["v(out)"] ** 2 / R_OUT, t_start, t_stop)
+    return {"supply": supply, "chokes": chokes, "combiner_in": combiner, "load": load,
+            "combiner": combiner - load, "stage_and_banks": supply - chokes - combiner,
+            "stage_efficiency": combiner / (supply - chokes)}
+
+
 def stress(wave):
     """Peak terminal voltages over the whole transient: hv cascode drain to
     source and gate to drain, its drain to bulk, the largest pair on a thin
@@ -89,6 +106,7 @@ def stress(wave):
 
 def peak(folder):
     names = ["v(out)", "v(drain_a)", "v(drain_b)", "i(lcomb_a)", "i(lcomb_b)",
+             "v(xip.vswing)", "i(lchoke_a)", "i(lchoke_b)", "v(choke_a)", "v(choke_b)",
              *SUPPLY, *GATES, "v(xip.vcas)", *MIDS, *BANKS]
     wave = read_wrdata(folder / "peak.dat", names)
     figures = {}
@@ -104,6 +122,12 @@ def peak(folder):
         efficiency[code] = 100 * p_out / p_drain
         offsets.append(gate_offset(wave, t_start, t_stop))
 
+        losses = loss_split(wave, t_start, t_stop)
+        for part in ("chokes", "combiner_in", "combiner", "stage_and_banks"):
+            figures[f"loss_{part}_{code}_mw"] = 1e3 * losses[part]
+        figures[f"stage_efficiency_{code}_pct"] = 100 * losses["stage_efficiency"]
+        figures[f"vswing_{code}_v"] = mean(wave["time"], wave["v(xip.vswing)"], t_start, t_stop)
+
         step = encoding.step(encoding.angle(code))
         points[code] = {branch: load_current(wave, branch, t_start, t_stop,
                                              step if branch == "a" else -step)
@@ -116,6 +140,9 @@ def peak(folder):
             figures["core_power_mw"] = 1e3 * p_core
             for branch in "ab":
                 figures[f"drain_{branch}_fundamental_v"] = abs(points[code][branch][0])
+            inside = (wave["time"] >= t_start) & (wave["time"] <= t_stop)
+            figures["drain_min_v"] = min(float(np.min(wave[f"v(drain_{branch})"][inside]))
+                                         for branch in "ab")
         else:
             figures["pout_backoff_dbm"] = power_dbm(output)
             figures["drain_efficiency_backoff_pct"] = efficiency[code]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# stability.py  loop phase margin of the driver input buffer
+# stability.py  loop phase margins by loop-break .ac
 # ----------------------------------------------------------------------------
 
 import cmath
@@ -12,17 +12,22 @@ import sys
 from pathlib import Path
 
 CELL        = "driver"
-LOOP_CELL   = "driver_loop"
 RESISTOR    = "XRFB"
 BREAK_NODE  = "loop_break"
 OUTPUT_NODE = "buffer_out"
 DECK        = "stability.sp"
 DATA        = "loop.dat"
 LOG         = "stability.log"
+CHAIN_LOAD_OHM = 330
 
 
 class BenchError(Exception):
     pass
+
+
+class LoopOpen(BenchError):
+    """Loop gain at the lowest frequency is not above one: the amplifier
+    is saturated (a regulator in dropout), so there is no crossing."""
 
 
 # ----------------------------------------------------------------------------
@@ -55,14 +60,17 @@ def subckt_body(netlist, cell):
     raise BenchError(f"subckt {cell} has no .ends")
 
 
-def break_loop(netlist, cell=CELL):
+def break_loop(netlist, cell=CELL, resistor=RESISTOR):
+    """Subckt CELL_loop with the feedback resistor's drain-side terminal
+    moved to a new port loop_break, and that drain net made a port too
+    where it is not one already."""
     header, body = subckt_body(netlist, cell)
-    resistors = [k for k, line in enumerate(body) if line.split()[:1] == [RESISTOR]]
+    resistors = [k for k, line in enumerate(body) if line.split()[:1] == [resistor]]
     if len(resistors) != 1:
-        raise BenchError(f"{RESISTOR} found {len(resistors)} times in subckt {cell}, expected once")
+        raise BenchError(f"{resistor} found {len(resistors)} times in subckt {cell}, expected once")
     words = body[resistors[0]].split()
     if len(words) < 4:
-        raise BenchError(f"{RESISTOR} line is too short: {body[resistors[0]]}")
+        raise BenchError(f"{resistor} line is too short: {body[resistors[0]]}")
 
     # output side is the terminal that is also a MOS drain
     drains = set()
@@ -72,21 +80,22 @@ def break_loop(netlist, cell=CELL):
             drains.add(parts[1])
     sides = [k for k in (1, 2) if words[k] in drains]
     if len(sides) != 1:
-        raise BenchError(f"{RESISTOR} terminals {words[1]} {words[2]}: no single drain side")
+        raise BenchError(f"{resistor} terminals {words[1]} {words[2]}: no single drain side")
     output = words[sides[0]]
 
     words[sides[0]] = BREAK_NODE
     body[resistors[0]] = " ".join(words)
     ports = header.split()[2:]
-    loop_header = " ".join([".subckt", LOOP_CELL] + ports + [BREAK_NODE, output])
-    return "\n".join([loop_header] + body + [f".ends {LOOP_CELL}"])
+    extra = [BREAK_NODE] + ([] if output in ports else [output])
+    loop_header = " ".join([".subckt", f"{cell}_loop"] + ports + extra)
+    return "\n".join([loop_header] + body + [f".ends {cell}_loop"])
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(header_path, loop_cell):
+def buffer_deck(header_path, loop_cell, load, output):
     return f"""\
 * ----------------------------------------------------------------------------
 * stability.sp  loop gain of the driver input buffer
@@ -102,15 +111,16 @@ ven      en       0         {{vdd}}
 vsrc     source   0         0
 rsrc     source   rf        50
 cpad     rf       0         100f
+vswing   vswing   0         {{vdd}}
 
 * gate load and feed
-rfeed    gate     bias      1.2k
+rfeed    gate     bias      1.0k
 vbias    bias     0         0.45
 cgate    gate     0         0.4p
 
 * loop break, closed for DC and open for AC
-xdut     rf en gate vdd 0 {BREAK_NODE} {OUTPUT_NODE} {LOOP_CELL}
-lbreak   {OUTPUT_NODE} {BREAK_NODE} 1e6
+xdut     rf en gate vdd 0 vswing {BREAK_NODE} {output} driver_loop
+lbreak   {output} {BREAK_NODE} 1e6
 cbreak   {BREAK_NODE} inject 1
 vinject  inject   0         dc 0 ac 1
 
@@ -119,23 +129,75 @@ set num_threads=1
 ac dec 50 1e3 1e12
 set wr_singlescale
 set wr_vecnames
-wrdata {DATA} v({OUTPUT_NODE}) v({BREAK_NODE})
+wrdata {DATA} v({output}) v({BREAK_NODE})
 .endc
 .end
 """
+
+
+def swing_deck(header_path, loop_cell, load, output):
+    """Swing regulator with the last chain stages as their mean current,
+    a resistor to ground (None: chains held low), and det_en at 0 or vdd."""
+    resistance, test_mode = load
+    chains = f"rchains  {output} 0 {resistance:g}" if resistance else "* chains held low"
+    return f"""\
+* ----------------------------------------------------------------------------
+* stability.sp  loop gain of the swing regulator
+* ----------------------------------------------------------------------------
+
+.include {header_path}
+
+{loop_cell}
+
+* supplies, reference and test mode
+vsup     vdd      0         {{vdd}}
+vdrain   vdrain   0         {{vdrain}}
+iiref    0        iref      10u
+riref    iref     0         1meg
+ciref    iref     0         100f
+vdet_en  det_en   0         {{{test_mode}*vdd}}
+
+* gate nodes and chains
+cgate_a  gate_a   0         0.4p
+cgate_b  gate_b   0         0.4p
+{chains}
+
+* loop break, closed for DC and open for AC
+xdut     iref gate_a gate_b vcas vdd vdrain 0 det_en {output} {BREAK_NODE} bias_replica_loop
+lbreak   {output} {BREAK_NODE} 1e6
+cbreak   {BREAK_NODE} inject 1
+vinject  inject   0         dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 50 1e3 1e12
+set wr_singlescale
+set wr_vecnames
+wrdata {DATA} v({output}) v({BREAK_NODE})
+.endc
+.end
+"""
+
+
+# loop: cell, feedback resistor, node the deck names its output, deck, loads
+LOOPS = {
+    "buffer": ("driver", "XRFB", "buffer_out", buffer_deck, [None]),
+    "swing":  ("bias_replica", "XRTOP", "swing_out", swing_deck,
+               [(CHAIN_LOAD_OHM, 0), (CHAIN_LOAD_OHM, 1), (None, 0)]),
+}
 
 
 # ----------------------------------------------------------------------------
 # Loop gain and margin
 # ----------------------------------------------------------------------------
 
-def read_loop(path):
+def read_loop(path, output=OUTPUT_NODE):
     """Loop gain T = -v(out)/v(break), so a stable inverting loop reads positive at DC."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    expected = ["frequency", f"v({OUTPUT_NODE})", f"v({OUTPUT_NODE})", f"v({BREAK_NODE})", f"v({BREAK_NODE})"]
+    expected = ["frequency", f"v({output})", f"v({output})", f"v({BREAK_NODE})", f"v({BREAK_NODE})"]
     if not lines or [word.lower() for word in lines[0]] != expected:
         raise BenchError(f"{path}: header is not {' '.join(expected)}")
 
@@ -174,7 +236,7 @@ def phase_margin(freq, loop):
     magnitude = [abs(value) for value in loop]
     phase = unwrapped_phase(loop)
     if magnitude[0] <= 1:
-        raise BenchError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
+        raise LoopOpen(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
     if abs(phase[0]) > 90:
         raise BenchError(f"loop phase {phase[0]:.1f} deg at {freq[0]:.3g} Hz: feedback is not negative")
 
@@ -196,24 +258,44 @@ def phase_margin(freq, loop):
 # Run
 # ----------------------------------------------------------------------------
 
-def run(work, header_path, netlist_path):
+def run(work, header_path, netlist_path, loop="buffer"):
+    """Worst unity-gain crossing and margin of one loop over its loads."""
+    cell, resistor, output, make_deck, loads = LOOPS[loop]
     work = Path(work)
-    loop_cell = break_loop(Path(netlist_path).read_text())
-    (work / DECK).write_text(deck(header_path, loop_cell))
-    data = work / DATA
-    if data.exists():
-        data.unlink()
+    loop_cell = break_loop(Path(netlist_path).read_text(), cell, resistor)
+    results = []
+    for load in loads:
+        (work / DECK).write_text(make_deck(header_path, loop_cell, load, output))
+        data = work / DATA
+        if data.exists():
+            data.unlink()
 
-    result = subprocess.run(["ngspice", "-b", DECK], cwd=work, capture_output=True, text=True)
-    (work / LOG).write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=work, capture_output=True, text=True)
+        (work / LOG).write_text(result.stdout + result.stderr)
+        errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+        if result.returncode != 0 or errors:
+            raise BenchError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
+        try:
+            results.append(phase_margin(*read_loop(data, output)))
+        except LoopOpen:
+            results.append(None)
+    return worst(results)
 
-    return phase_margin(*read_loop(data))
+
+def worst(results):
+    """Smallest margin over the loads whose loop is closed, and the count
+    of loads left open. A loop open at every load is no measurement."""
+    closed = [pair for pair in results if pair is not None]
+    if not closed:
+        raise BenchError("the loop is open at every load")
+    crossing, margin = min(closed, key=lambda pair: pair[1])
+    return crossing, margin, len(results) - len(closed)
 
 
 def main():
+    loop = sys.argv[1] if len(sys.argv) > 1 else "buffer"
+    if loop not in LOOPS:
+        sys.exit(f"stability: no loop {loop}, only {', '.join(LOOPS)}")
     try:
         work = os.environ["SIGNOFF_DIR"]
         header_path = os.environ["SIGNOFF_HEADER"]
@@ -221,11 +303,12 @@ def main():
     except KeyError as missing:
         sys.exit(f"stability: {missing.args[0]} is not set")
     try:
-        crossing, margin = run(work, header_path, netlist_path)
+        crossing, margin, open_loads = run(work, header_path, netlist_path, loop)
     except BenchError as error:
         sys.exit(f"stability: {error}")
     print(f"unity_gain_ghz = {crossing / 1e9:.4g}")
     print(f"phase_margin_deg = {margin:.2f}")
+    print(f"open_loads = {open_loads}")
 
 
 if __name__ == "__main__":

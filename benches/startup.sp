@@ -13,7 +13,7 @@ vsrc     source   0        0
 rsrc     source   rf       50
 cpad     rf       0        100f
 
-xdut     rf en gate vdd 0 driver
+xdut     rf en gate vdd 0 vdd driver
 
 * stand-in gate load and 1.2 kohm feed
 xload    drain gate 0 0 sg13_lv_nmos w=320u l=0.13u ng=64 m=1

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -560 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -520 0 0 {name=p3 lab=gate}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -400 0 0 {name=p6 lab=vswing}
 T {Input buffer} 0 -700 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CIN
 model=cap_cmim
@@ -218,10 +219,10 @@ ps=70u
 pd=70u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 70 0 0 {name=l50 sig_type=std_logic lab=drv}
-C {lab_pin.sym} 820 10 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 10 0 0 {name=l51 sig_type=std_logic lab=vswing}
 C {lab_pin.sym} 780 40 0 0 {name=l52 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 820 40 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {about 50 ohm into CC in series with the gate, 45 ps edge} 860 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 40 0 0 {name=l53 sig_type=std_logic lab=vswing}
+T {on vswing, about 50 ohm into CC and the gate, 45 ps edge} 860 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN_LAST
 l=0.13u
 w=24u
@@ -242,10 +243,10 @@ T {about 50 ohm into CC in series with the gate, 45 ps edge} 860 190 0 0 0.2 0.2
 T {Gate coupling} 1400 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CC
 model=cap_cmim
-w=31.6e-6
-l=31.6e-6
+w=51.6e-6
+l=51.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 70 0 0 {name=l58 sig_type=std_logic lab=drv}
 C {lab_pin.sym} 1400 130 0 0 {name=l59 sig_type=std_logic lab=gate}
-T {1.50 pF, 0.9 Vpp at ss, feed 1.2k x 2 pF = 2.4 ns} 1460 90 0 0 0.2 0.2 {}
+T {2.0 pF, 0.83 of vswing on the gate, feed 1.0k x 2.4 pF = 2.4 ns} 1460 90 0 0 0.2 0.2 {}

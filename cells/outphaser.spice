@@ -8,8 +8,8 @@
 + en_a en_b det_en iref test_pin vdd vdrain vss
 
 * drivers
-xdriver_a rf_a en_a gate_a vdd vss driver
-xdriver_b rf_b en_b gate_b vdd vss driver
+xdriver_a rf_a en_a gate_a vdd vss vswing driver
+xdriver_b rf_b en_b gate_b vdd vss vswing driver
 
 * Class-B stage
 xcore drain_a drain_b gate_a gate_b vcas vss pa_core
@@ -19,7 +19,7 @@ xbank_a drain_a word_a4 word_a3 word_a2 word_a1 word_a0 vdd vdrain vss comp_bank
 xbank_b drain_b word_b4 word_b3 word_b2 word_b1 word_b0 vdd vdrain vss comp_bank
 
 * bias
-xbias iref gate_a gate_b vcas vdd vdrain vss bias_replica
+xbias iref gate_a gate_b vcas vdd vdrain vss det_en vswing bias_replica
 
 * test-mode detector
 xdetector drain_a drain_b det_en test_pin vdd vdrain vss env_detector

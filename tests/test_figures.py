@@ -95,3 +95,47 @@ def test_admittance_of_a_known_parallel_rc():
     value = figures.admittance(wave, "a", 12 * PERIOD)
     assert value.real == pytest.approx(conductance, rel=1e-3)
     assert value.imag / omega == pytest.approx(capacitance, rel=1e-3)
+
+
+def loss_wave(choke_resistance=0.5, combiner_resistance=100.0):
+    """Both branches: 20 mA DC and 10 mA at f0 in each choke, 1.2 V at f0
+    on each drain into a resistive combiner branch, 1.5 V at the load."""
+    time = np.linspace(0, 20 * PERIOD, 8001)
+    phase = 2 * math.pi * F0 * time
+    choke_current = 0.020 + 0.010 * np.sin(phase)
+    drain = 1.5 + 1.2 * np.sin(phase)
+    wave = {"time": time, "v(out)": 1.5 * np.sin(phase),
+            "v(vdrain)": np.full_like(time, 1.5), "i(vsupply_vdrain)": np.full_like(time, -0.040)}
+    for branch in "ab":
+        wave[f"v(drain_{branch})"] = drain
+        wave[f"i(lchoke_{branch})"] = choke_current
+        wave[f"v(choke_{branch})"] = drain + choke_resistance * choke_current
+        wave[f"i(lcomb_{branch})"] = (drain - 1.5) / combiner_resistance
+    return wave
+
+
+def test_loss_split_of_known_powers():
+    losses = figures.loss_split(loss_wave(), 0, 20 * PERIOD)
+    chokes = 2 * 0.5 * (0.020**2 + 0.010**2 / 2)
+    combiner_in = 2 * 1.2**2 / 2 / 100
+    load = 1.5**2 / 2 / 50
+    assert losses["supply"] == pytest.approx(0.060, rel=1e-6)
+    assert losses["chokes"] == pytest.approx(chokes, rel=1e-3)
+    assert losses["combiner_in"] == pytest.approx(combiner_in, rel=1e-3)
+    assert losses["combiner"] == pytest.approx(combiner_in - load, rel=1e-3)
+    assert losses["stage_and_banks"] == pytest.approx(0.060 - chokes - combiner_in, rel=1e-3)
+    assert losses["stage_efficiency"] == pytest.approx(combiner_in / (0.060 - chokes), rel=1e-3)
+
+
+def test_loss_split_sign_of_the_choke_loss():
+    doubled = figures.loss_split(loss_wave(choke_resistance=1.0), 0, 20 * PERIOD)
+    single = figures.loss_split(loss_wave(choke_resistance=0.5), 0, 20 * PERIOD)
+    assert doubled["chokes"] == pytest.approx(2 * single["chokes"], rel=1e-6)
+    assert single["chokes"] > 0
+
+
+def test_loss_split_needs_its_columns():
+    wave = loss_wave()
+    del wave["v(choke_b)"]
+    with pytest.raises(KeyError):
+        figures.loss_split(wave, 0, 20 * PERIOD)

@@ -200,3 +200,20 @@ def test_missing_feedback_resistor():
 def test_missing_cell():
     with pytest.raises(stability.BenchError, match="not found"):
         stability.break_loop(NETLIST.replace("driver", "bias_replica"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_skips_open_loops_in_either_order(order):
+    results = [(2e7, 74.2), None, (6e7, 58.9)][::order]
+    assert stability.worst(results) == (6e7, 58.9, 1)
+
+
+def test_every_loop_open_fails():
+    with pytest.raises(stability.BenchError, match="every load"):
+        stability.worst([None, None])
+
+
+def test_gain_below_one_is_an_open_loop(tmp_path):
+    path = write_loop(tmp_path / "loop.dat", poles(0.5, 1e6))
+    with pytest.raises(stability.LoopOpen):
+        margin_of(path)
