@@ -67,3 +67,25 @@ signoff: netlists build/decoder.vvp $(DRIVES)
 	@cat signoff/pending
 
 test: netlists build/decoder.vvp $(DRIVES) pytest signoff
+
+# ----------------------------------------------------------------------------
+# Layout of pa_core
+# ----------------------------------------------------------------------------
+
+MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-picture
+
+layout: build/layout/pa_core.gds build/extracted/pa_core_merged.spice
+
+build/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/pa_core.tcl $@ < /dev/null
+
+# signoff writes Magic's per-finger netlist, which is merged into units
+build/extracted/pa_core_merged.spice: build/layout/pa_core.gds build/netlist/pa_core.spice layout/merge_fingers.py
+	signoff extract -D merged_netlist= signoff/pa_core.toml pa_core
+	python3 layout/merge_fingers.py build/extracted/pa_core.spice $@
+
+layout-picture: build/layout/pa_core.gds
+	$(PYTHON_EXE) layout/pa_core_picture.py $< doc/pa_core_layout.png
