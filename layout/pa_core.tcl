@@ -10,8 +10,8 @@ set output [lindex $argv end]
 
 set pitch        8.0
 set order        {A B B A}
-set units        16
-set columns      [expr {2 * $units + 2}]
+set per_branch   16
+set columns      [expr {2 * $per_branch + 2}]
 set row_end      [expr {($columns - 1) * $pitch}]
 
 set lv_y         0.0
@@ -64,6 +64,9 @@ proc pin {name layer x1 y1 x2 y2 index} {
 
 set lv_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos \
     w 5 l 0.13 nf 4 m 1 conn_gates 1 guard 0]
+
+# The hv generator's full-height Metal2 stripes end 0.15 um from its gate
+# bars (M2.b), so their vias are held to 90 % of the finger.
 set hv_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos \
     w 6 l 0.45 nf 8 m 1 conn_gates 1 guard 0 viasrc 90 viadrn 90]
 
@@ -116,7 +119,7 @@ for {set column 0} {$column < $columns} {incr column} {
     box values [expr {$x - 0.4}] 3.5 [expr {$x + 0.4}] 4.0
     label mid_$lower$unit FreeSans 0.3 0 0 0 c metal3
 
-    # cascode drains up to both drain rails
+    # cascode drains, stub across both drain rails
     rect metal3 [expr {$x - 3.45}] [expr {$hv_y + 0.35}] [expr {$x + 3.45}] [expr {$hv_y + 2.9}]
     stripe_vias via2 $x $hv_drains [expr {$hv_y + 0.4}] [expr {$hv_y + 2.6}]
     rect metal4 [expr {$x - 1.5}] [expr {$hv_y + 0.35}] [expr {$x + 1.5}] [lindex [dict get $drain_rail B] 1]
@@ -124,7 +127,7 @@ for {set column 0} {$column < $columns} {incr column} {
     lassign [dict get $drain_rail $branch] y1 y2
     rect via4 [expr {$x - 1.4}] [expr {$y1 + 0.1}] [expr {$x + 1.4}] [expr {$y2 - 0.1}]
 
-    # thin gate down across both gate rails
+    # thin gate, stub across both gate rails
     rect via2 [expr {$x - 0.8}] -2.82 [expr {$x + 0.8}] -2.62
     rect metal3 [expr {$x - 0.85}] -2.865 [expr {$x + 0.85}] -2.6
     rect metal3 [expr {$x - 0.5}] [lindex [dict get $gate_rail B] 0] [expr {$x + 0.5}] -2.6
@@ -166,7 +169,7 @@ for {set column 0} {$column < $columns - 1} {incr column} {
 lassign $ring_inner ring_x ring_y
 set ring_x2 [expr {$row_end - $ring_x}]
 set ring_y2 [expr {[lindex [dict get $drain_rail B] 1] + 2.0}]
-set w $ring_width
+set w       $ring_width
 
 foreach {x1 y1 x2 y2} [list \
         [expr {$ring_x - $w}] [expr {$ring_y - $w}] [expr {$ring_x2 + $w}] $ring_y \
