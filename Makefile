@@ -78,9 +78,9 @@ MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ih
 
 layout: build/layout/pa_core.gds build/extracted/pa_core_merged.spice
 
-build/layout/pa_core.gds: layout/pa_core.tcl
+build/layout/pa_core.gds: layout/pa_core.tcl build/netlist/pa_core.spice
 	@mkdir -p build/layout
-	$(MAGIC) layout/pa_core.tcl $@ < /dev/null
+	$(MAGIC) layout/pa_core.tcl build/netlist/pa_core.spice $@ < /dev/null
 
 # signoff writes Magic's per-finger netlist, which is merged into units
 build/extracted/pa_core_merged.spice: build/layout/pa_core.gds build/netlist/pa_core.spice layout/merge_fingers.py

@@ -2,41 +2,100 @@
 # pa_core.tcl  Class-B core of both branches, ABBA columns
 # ----------------------------------------------------------------------------
 
-set output [lindex $argv end]
+lassign [lrange $argv end-1 end] schematic output
+
+# ----------------------------------------------------------------------------
+# Unit sizes, in um
+# ----------------------------------------------------------------------------
+
+# Finger width, length and finger count of every unit of one model in the
+# schematic's netlist, which must all agree.
+proc unit_size {netlist model} {
+    set handle [open $netlist]
+    set lines  [split [read $handle] "\n"]
+    close $handle
+
+    set sizes {}
+    foreach line $lines {
+        if {[lindex [split $line] 5] ne $model} continue
+        if {![regexp {\mw=([0-9.]+)u\M} $line -> width] ||
+            ![regexp {\ml=([0-9.]+)u\M} $line -> length] ||
+            ![regexp {\mng=([0-9]+)\M} $line -> fingers]} {
+            error "no w, l or ng on: $line"
+        }
+        lappend sizes [list [expr {double($width) / $fingers}] $length $fingers]
+    }
+    if {[llength $sizes] == 0 || [llength [lsort -unique $sizes]] != 1} {
+        error "$netlist has no single size of $model"
+    }
+    return [lindex $sizes 0]
+}
+
+lassign [unit_size $schematic sg13_lv_nmos] lv_width lv_length lv_fingers
+lassign [unit_size $schematic sg13_hv_nmos] hv_width hv_length hv_fingers
 
 # ----------------------------------------------------------------------------
 # Floorplan, in um
 # ----------------------------------------------------------------------------
 
-set pitch        8.0
+# The kit's generator spaces fingers at the gate length plus 0.38 um, and
+# its devices reach 0.37 um past the finger and 0.15 um past the end stripes.
+set lv_step      [expr {$lv_length + 0.38}]
+set hv_step      [expr {$hv_length + 0.38}]
+set lv_span      [expr {$lv_fingers * $lv_step / 2}]
+set hv_span      [expr {$hv_fingers * $hv_step / 2}]
+set lv_half      [expr {$lv_width / 2 + 0.37}]
+set hv_half      [expr {$hv_width / 2 + 0.37}]
+
+set pitch        [expr {ceil((2 * $hv_span + 1.36) * 10 - 1e-6) / 10}]
 set order        {A B B A}
 set per_branch   16
 set columns      [expr {2 * $per_branch + 2}]
 set row_end      [expr {($columns - 1) * $pitch}]
 
 set lv_y         0.0
-set hv_y         9.5
+set hv_y         [expr {$lv_half + $hv_half + 3.26}]
 
-set drain_rail   {A {14.0 18.0} B {19.0 23.0}}
-set gate_rail    {A {-6.0 -4.0} B {-9.0 -7.0}}
-set vss_rail     {-2.25 -0.35}
-set vcas_rail    [list [expr {$hv_y - 4.3}] [expr {$hv_y - 3.12}]]
+set lv_bar       [expr {$lv_width / 2 + 0.12}]
+set hv_bar       [expr {$hv_width / 2 + 0.12}]
+set lv_via       [expr {$lv_width / 2 - 0.3}]
+set hv_via       [expr {$hv_width / 2 - 0.4}]
+set lv_strap     [expr {$lv_width / 2 - 0.25}]
+set hv_strap     [expr {$hv_width / 2 - 0.1}]
 
-set ring_inner   {-8.0 -11.0}
+set drain_base   [expr {$hv_y + $hv_half + 1.13}]
+set drain_rail   [list A [list $drain_base [expr {$drain_base + 4}]] \
+                       B [list [expr {$drain_base + 5}] [expr {$drain_base + 9}]]]
+set gate_base    [expr {-$lv_half - 1.13}]
+set gate_rail    [list A [list [expr {$gate_base - 2}] $gate_base] \
+                       B [list [expr {$gate_base - 5}] [expr {$gate_base - 3}]]]
+set vss_rail     [list [expr {-$lv_strap}] -0.35]
+set vcas_rail    [list [expr {$hv_y - $hv_bar - 1.18}] [expr {$hv_y - $hv_bar}]]
+
+set ring_inner   [list [expr {-$hv_span - 4.68}] [expr {$gate_base - 7}]]
 set ring_width   1.2
 
-# stripe offsets of the generated devices, sources on the even stripes
-set lv_sources   {-1.02 0.0 1.02}
-set lv_drains    {-0.51 0.51}
-set hv_sources   {-3.32 -1.66 0.0 1.66 3.32}
-set hv_drains    {-2.49 -0.83 0.83 2.49}
+# stripe offsets, sources on the even stripes
+foreach kind {lv hv} {
+    set ${kind}_sources {}
+    set ${kind}_drains  {}
+    set span [set ${kind}_span]
+    set step [set ${kind}_step]
+    for {set i 0} {$i <= [set ${kind}_fingers]} {incr i} {
+        lappend ${kind}_[expr {$i % 2 ? "drains" : "sources"}] [expr {$i * $step - $span}]
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $layer
 }
 
@@ -47,13 +106,15 @@ proc stripe_vias {layer x0 offsets y1 y2} {
 }
 
 proc place {cell name x y} {
+    set x [snap $x]
+    set y [snap $y]
     box values $x $y $x $y
     getcell $cell child 0 0 parent $x $y
     identify $name
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
-    box values $x1 $y1 $x2 $y2
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     label $name FreeSans 0.5 0 0 0 c $layer
     port make $index
 }
@@ -63,12 +124,12 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # ----------------------------------------------------------------------------
 
 set lv_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos \
-    w 5 l 0.13 nf 4 m 1 conn_gates 1 guard 0]
+    w $lv_width l $lv_length nf $lv_fingers m 1 conn_gates 1 guard 0]
 
 # The hv generator's full-height Metal2 stripes end 0.15 um from its gate
 # bars (M2.b), so their vias are held to 90 % of the finger.
 set hv_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-    w 6 l 0.45 nf 8 m 1 conn_gates 1 guard 0 viasrc 90 viadrn 90]
+    w $hv_width l $hv_length nf $hv_fingers m 1 conn_gates 1 guard 0 viasrc 90 viadrn 90]
 
 cellname create pa_core
 load pa_core
@@ -89,13 +150,16 @@ for {set column 0} {$column < $columns} {incr column} {
         place $hv_cell XDH$column $x $hv_y
 
         # dummy column, every terminal on vss
-        rect metal3 [expr {$x - 3.45}] -2.87 [expr {$x + 3.45}] [expr {$hv_y + 3.37}]
-        stripe_vias via2 $x [concat $lv_sources $lv_drains] -2.2 2.2
-        stripe_vias via2 $x [concat $hv_sources $hv_drains] [expr {$hv_y - 2.6}] [expr {$hv_y + 2.6}]
-        rect via2 [expr {$x - 0.8}] -2.82 [expr {$x + 0.8}] -2.62
-        rect via2 [expr {$x - 0.8}] 2.62 [expr {$x + 0.8}] 2.82
-        rect via2 [expr {$x - 2.5}] [expr {$hv_y - 3.32}] [expr {$x + 2.5}] [expr {$hv_y - 3.12}]
-        rect via2 [expr {$x - 2.5}] [expr {$hv_y + 3.12}] [expr {$x + 2.5}] [expr {$hv_y + 3.32}]
+        rect metal3 [expr {$x - $hv_span - 0.13}] [expr {-$lv_bar - 0.25}] \
+                    [expr {$x + $hv_span + 0.13}] [expr {$hv_y + $hv_half}]
+        stripe_vias via2 $x [concat $lv_sources $lv_drains] [expr {-$lv_via}] $lv_via
+        stripe_vias via2 $x [concat $hv_sources $hv_drains] [expr {$hv_y - $hv_via}] [expr {$hv_y + $hv_via}]
+        foreach side {-1 1} {
+            rect via2 [expr {$x - $lv_span + 0.22}] [expr {$side * ($lv_bar + 0.1) - 0.1}] \
+                      [expr {$x + $lv_span - 0.22}] [expr {$side * ($lv_bar + 0.1) + 0.1}]
+            rect via2 [expr {$x - $hv_span + 0.82}] [expr {$hv_y + $side * ($hv_bar + 0.1) - 0.1}] \
+                      [expr {$x + $hv_span - 0.82}] [expr {$hv_y + $side * ($hv_bar + 0.1) + 0.1}]
+        }
         continue
     }
 
@@ -108,29 +172,29 @@ for {set column 0} {$column < $columns} {incr column} {
     place $hv_cell XH$branch$unit $x $hv_y
 
     # thin device sources onto the vss rail
-    stripe_vias via2 $x $lv_sources -2.2 -0.4
+    stripe_vias via2 $x $lv_sources [expr {-$lv_via}] -0.4
 
     # mid node, thin drains up to cascode sources
-    rect metal3 [expr {$x - 1.2}] 0.35 [expr {$x + 1.2}] 2.25
-    stripe_vias via2 $x $lv_drains 0.4 2.2
-    rect metal3 [expr {$x - 0.4}] 2.25 [expr {$x + 0.4}] [expr {$hv_y - 2.9}]
-    rect metal3 [expr {$x - 3.45}] [expr {$hv_y - 2.9}] [expr {$x + 3.45}] [expr {$hv_y - 0.35}]
-    stripe_vias via2 $x $hv_sources [expr {$hv_y - 2.6}] [expr {$hv_y - 0.4}]
-    box values [expr {$x - 0.4}] 3.5 [expr {$x + 0.4}] 4.0
+    rect metal3 [expr {$x - $lv_span - 0.18}] 0.35 [expr {$x + $lv_span + 0.18}] $lv_strap
+    stripe_vias via2 $x $lv_drains 0.4 $lv_via
+    rect metal3 [expr {$x - 0.4}] $lv_strap [expr {$x + 0.4}] [expr {$hv_y - $hv_strap}]
+    rect metal3 [expr {$x - $hv_span - 0.13}] [expr {$hv_y - $hv_strap}] [expr {$x + $hv_span + 0.13}] [expr {$hv_y - 0.35}]
+    stripe_vias via2 $x $hv_sources [expr {$hv_y - $hv_via}] [expr {$hv_y - 0.4}]
+    box values [snap [expr {$x - 0.4}]] [snap [expr {$lv_half + 0.6}]] [snap [expr {$x + 0.4}]] [snap [expr {$lv_half + 1.1}]]
     label mid_$lower$unit FreeSans 0.3 0 0 0 c metal3
 
     # cascode drains, stub across both drain rails
-    rect metal3 [expr {$x - 3.45}] [expr {$hv_y + 0.35}] [expr {$x + 3.45}] [expr {$hv_y + 2.9}]
-    stripe_vias via2 $x $hv_drains [expr {$hv_y + 0.4}] [expr {$hv_y + 2.6}]
+    rect metal3 [expr {$x - $hv_span - 0.13}] [expr {$hv_y + 0.35}] [expr {$x + $hv_span + 0.13}] [expr {$hv_y + $hv_strap}]
+    stripe_vias via2 $x $hv_drains [expr {$hv_y + 0.4}] [expr {$hv_y + $hv_via}]
     rect metal4 [expr {$x - 1.5}] [expr {$hv_y + 0.35}] [expr {$x + 1.5}] [lindex [dict get $drain_rail B] 1]
-    rect via3 [expr {$x - 1.4}] [expr {$hv_y + 0.45}] [expr {$x + 1.4}] [expr {$hv_y + 2.8}]
+    rect via3 [expr {$x - 1.4}] [expr {$hv_y + 0.45}] [expr {$x + 1.4}] [expr {$hv_y + $hv_strap - 0.1}]
     lassign [dict get $drain_rail $branch] y1 y2
     rect via4 [expr {$x - 1.4}] [expr {$y1 + 0.1}] [expr {$x + 1.4}] [expr {$y2 - 0.1}]
 
     # thin gate, stub across both gate rails
-    rect via2 [expr {$x - 0.8}] -2.82 [expr {$x + 0.8}] -2.62
-    rect metal3 [expr {$x - 0.85}] -2.865 [expr {$x + 0.85}] -2.6
-    rect metal3 [expr {$x - 0.5}] [lindex [dict get $gate_rail B] 0] [expr {$x + 0.5}] -2.6
+    rect via2 [expr {$x - $lv_span + 0.22}] [expr {-$lv_bar - 0.2}] [expr {$x + $lv_span - 0.22}] [expr {-$lv_bar}]
+    rect metal3 [expr {$x - $lv_span + 0.17}] [expr {-$lv_bar - 0.245}] [expr {$x + $lv_span - 0.17}] [expr {-$lv_bar + 0.02}]
+    rect metal3 [expr {$x - 0.5}] [lindex [dict get $gate_rail B] 0] [expr {$x + 0.5}] [expr {-$lv_bar + 0.02}]
     lassign [dict get $gate_rail $branch] y1 y2
     rect via3 [expr {$x - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.4}] [expr {$y2 - 0.1}]
 }
@@ -139,8 +203,8 @@ for {set column 0} {$column < $columns} {incr column} {
 # Rails
 # ----------------------------------------------------------------------------
 
-set left  -4.0
-set right [expr {$row_end + 4.0}]
+set left  [expr {-$hv_span - 0.68}]
+set right [expr {$row_end - $left}]
 
 foreach branch {A B} {
     lassign [dict get $drain_rail $branch] y1 y2
@@ -151,7 +215,7 @@ foreach branch {A B} {
 
 # vcas joins the cascode gate bars of the active columns only
 lassign $vcas_rail y1 y2
-rect metal2 [expr {$pitch - 3.32}] $y1 [expr {$row_end - $pitch + 3.32}] $y2
+rect metal2 [expr {$pitch - $hv_span}] $y1 [expr {$row_end - $pitch + $hv_span}] $y2
 
 # vss on metal3 and metal4 through the thin row
 lassign $vss_rail y1 y2
@@ -159,7 +223,7 @@ rect metal3 [expr {[lindex $ring_inner 0] + 0.2}] $y1 [expr {$row_end - [lindex 
 rect metal4 [expr {[lindex $ring_inner 0] + 0.2}] $y1 [expr {$row_end - [lindex $ring_inner 0] - 0.2}] $y2
 for {set column 0} {$column < $columns - 1} {incr column} {
     set x [expr {($column + 0.5) * $pitch}]
-    rect via3 [expr {$x - 2.0}] [expr {$y1 + 0.1}] [expr {$x + 2.0}] [expr {$y2 - 0.1}]
+    rect via3 [expr {$x - $pitch / 4}] [expr {$y1 + 0.1}] [expr {$x + $pitch / 4}] [expr {$y2 - 0.1}]
 }
 
 # ----------------------------------------------------------------------------
@@ -203,7 +267,7 @@ pin gate_a metal4 $left $y1 [expr {$left + 2.0}] $y2 3
 lassign [dict get $gate_rail B] y1 y2
 pin gate_b metal4 $left $y1 [expr {$left + 2.0}] $y2 4
 lassign $vcas_rail y1 y2
-pin vcas metal2 [expr {$pitch - 3.32}] $y1 [expr {$pitch - 1.32}] $y2 5
+pin vcas metal2 [expr {$pitch - $hv_span}] $y1 [expr {$pitch - $hv_span + 2.0}] $y2 5
 lassign $vss_rail y1 y2
 pin vss metal4 [expr {$ring_x + 0.2}] $y1 [expr {$ring_x + 2.2}] $y2 6
 
@@ -212,7 +276,7 @@ pin vss metal4 [expr {$ring_x + 0.2}] $y1 [expr {$ring_x + 2.2}] $y2 6
 # ----------------------------------------------------------------------------
 
 select top cell
-puts "pa_core size [box size] um"
+puts "pa_core size [box size] um, units of $lv_fingers x $lv_width and $hv_fingers x $hv_width um"
 file mkdir [file dirname $output]
 gds write $output
 
