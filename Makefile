@@ -72,11 +72,15 @@ test: netlists build/decoder.vvp $(DRIVES) pytest signoff
 # Layout of pa_core
 # ----------------------------------------------------------------------------
 
-MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: layout layout-picture
 
 layout: build/layout/pa_core.gds build/extracted/pa_core_merged.spice
+
+# signoff/pa_core.toml judges the drawn core and its merged netlist
+signoff: layout
 
 build/layout/pa_core.gds: layout/pa_core.tcl build/netlist/pa_core.spice
 	@mkdir -p build/layout
