@@ -49,10 +49,17 @@ build/drives/%.inc: benches/drives.py model/encoding.py
 # Runs
 # ----------------------------------------------------------------------------
 
-# whole IP at the typical corner, figures printed
-typical: netlists build/decoder.vvp $(DRIVES)
-	signoff sim $(CONFIG) peak --corner tt
-	signoff sim $(CONFIG) function --corner tt
+# Whole IP at the typical corner, every figure and row verdict printed. A
+# missed row does not stop the job; a bench whose run printed no figures
+# (a simulation that could not run) fails it at the end.
+TYPICAL  = peak function
+
+typical: netlists build/decoder.vvp $(DRIVES) layout
+	@mkdir -p build
+	@status=0; for bench in $(TYPICAL); do \
+	  signoff sim $(CONFIG) $$bench --corner tt | tee build/typical_$$bench.log; \
+	  grep -Eq "^$$bench tt: [a-z_0-9]+=" build/typical_$$bench.log || { echo "$$bench: no figures at tt"; status=1; }; \
+	done; exit $$status
 
 pytest:
 	python3 -m pytest -q tests

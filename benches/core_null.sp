@@ -9,6 +9,7 @@
 * ----------------------------------------------------------------------------
 
 .param edge      = 45p
+.param swing     = 1.0
 .param high      = {period/2 - edge}
 .param segment   = 25
 
@@ -18,27 +19,27 @@
 
 * Drive B is two pulse trains in series: in phase with A for the peak
 * segment, then half a period late, so the null starts with one long low.
-vdrive_a      drive_a 0            pulse(0 {vdd} 0 {edge} {edge} {high} {period})
-vdrive_b      drive_b drive_b_late pulse(0 {vdd} 0 {edge} {edge} {high} {period} {segment})
-vdrive_b_late drive_b_late 0 pulse(0 {vdd} {(segment + 0.5)*period} {edge} {edge} {high} {period})
+vdrive_a      drive_a 0            pulse(0 {swing} 0 {edge} {edge} {high} {period})
+vdrive_b      drive_b drive_b_late pulse(0 {swing} 0 {edge} {edge} {high} {period} {segment})
+vdrive_b_late drive_b_late 0 pulse(0 {swing} {(segment + 0.5)*period} {edge} {edge} {high} {period})
 
 rdrive_a     drive_a coupling_a 50
 rdrive_b     drive_b coupling_b 50
-xcouple_a    coupling_a gate_a cap_cmim w=31.6e-6 l=31.6e-6 m=1
-xcouple_b    coupling_b gate_b cap_cmim w=31.6e-6 l=31.6e-6 m=1
+xcouple_a    coupling_a gate_a cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xcouple_b    coupling_b gate_b cap_cmim w=51.6e-6 l=51.6e-6 m=1
 
 * ----------------------------------------------------------------------------
 * Gate and cascode bias
 * ----------------------------------------------------------------------------
 
-xreplica_cascode iref vcas replica_mid 0 sg13_hv_nmos w=48u l=0.45u ng=8 m=1
-+ as=10.92p ad=9.12p ps=63.64u pd=51.04u
-xreplica_unit    replica_mid iref 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-+ as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xreplica_cascode iref vcas replica_mid 0 sg13_hv_nmos w=30u l=0.45u ng=5 m=1
++ as=6.48p ad=6.48p ps=38.4u pd=38.4u
+xreplica_unit    replica_mid iref 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
++ as=3.6p ad=1.8p ps=21.44u pd=10.72u
 xreplica_hold    iref 0 cap_cmim w=40e-6 l=40e-6 m=4
 
-xfeed_a      iref gate_a 0 rppd w=2e-6 l=9e-6 m=1 b=0
-xfeed_b      iref gate_b 0 rppd w=2e-6 l=9e-6 m=1 b=0
+xfeed_a      iref gate_a 0 rppd w=2e-6 l=4.8e-6 m=1 b=0
+xfeed_b      iref gate_b 0 rppd w=2e-6 l=4.8e-6 m=1 b=0
 
 xcascode_feed vdrain vcas 0 rppd w=5e-6 l=3.6e-6 m=1 b=0
 xcascode_hold vcas 0 cap_cmim w=40e-6 l=40e-6 m=8

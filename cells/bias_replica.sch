@@ -15,34 +15,34 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=det_en}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vswing}
 T {Unit replica at iref} 0 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MRH1 l=0.45u w=96u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MRH1 l=0.45u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=19.44p ad=17.28p ps=114.5u pd=101.8u}
+as=4.32p ad=4.32p ps=25.44u pd=25.44u}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vcas}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=rep_mid}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
 T {one PA unit cascode} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MRL1 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MRL1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.2p ad=5.4p ps=42.88u pd=32.16u}
+as=1.8p ad=1.8p ps=10.72u pd=10.72u}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=rep_mid}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
 T {one PA unit, 10 uA sets the threshold bias} 60 -320 0 0 0.2 0.2 {}
 T {Times-ten copy into the pmos mirror} 400 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=MMH l=0.45u w=960u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=MMH l=0.45u w=180u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=175p ad=172.8p ps=1030u pd=1018u}
+as=34.56p ad=32.4p ps=203.5u pd=190.8u}
 C {lab_pin.sym} 420 -430 0 1 {name=l9 lab=mirror}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=vcas}
 C {lab_pin.sym} 420 -370 0 1 {name=l11 lab=copy_mid}
 C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=vss}
 T {ten unit cascodes} 460 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MML l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MML l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=55.8p ad=54p ps=332.3u pd=321.6u}
+as=10.8p ad=9p ps=64.32u pd=53.6u}
 C {lab_pin.sym} 420 -330 0 1 {name=l13 lab=copy_mid}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 420 -270 0 1 {name=l15 lab=vss}
@@ -65,26 +65,26 @@ C {lab_pin.sym} 420 -90 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 -60 0 1 {name=l24 lab=vdd}
 T {matches the diode, 100 uA into the bias replica} 460 -80 0 0 0.2 0.2 {}
 T {Low-impedance bias replica} 800 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=MBH l=0.45u w=960u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=MBH l=0.45u w=180u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=175p ad=172.8p ps=1030u pd=1018u}
+as=34.56p ad=32.4p ps=203.5u pd=190.8u}
 C {lab_pin.sym} 820 -430 0 1 {name=l25 lab=vbias}
 C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 820 -370 0 1 {name=l27 lab=bias_mid}
 C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=vss}
 T {ten unit cascodes} 860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MBL l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MBL l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=55.8p ad=54p ps=332.3u pd=321.6u}
+as=10.8p ad=9p ps=64.32u pd=53.6u}
 C {lab_pin.sym} 820 -330 0 1 {name=l29 lab=bias_mid}
 C {lab_pin.sym} 780 -300 0 0 {name=l30 lab=vbias}
 C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 820 -300 0 1 {name=l32 lab=vss}
 T {ten units at unit density, 1/gm near 400 ohm so enable steps settle} 860 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CBIAS model=cap_cmim w=40e-6 l=40e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CBIAS model=cap_cmim w=40e-6 l=40e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l33 lab=vbias}
 C {lab_pin.sym} 1100 -270 0 1 {name=l34 lab=vss}
-T {10 pF: 6.5 ohm at 2.44 GHz between the gate feeds} 1130 -320 0 0 0.2 0.2 {}
+T {29 pF: 2.2 ohm at 2.44 GHz, so the replica diode sees little of the gates} 1130 -320 0 0 0.2 0.2 {}
 T {Gate feeds} 800 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RFA w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 1 {name=l35 lab=vbias}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1300 -330 0 1 {name=l41 lab=vcas}
 C {lab_pin.sym} 1300 -270 0 1 {name=l42 lab=vss}
 T {20 pF holds the cascode gates against 0.5 pF of Cgd} 1330 -320 0 0 0.2 0.2 {}
 T {Swing regulator} 0 300 0 0 0.3 0.3 {}
-T {vswing supplies the last chain stages. The loop holds a unit finger's gate, at the stage's peak current density, equal to the gate's top level, so the swing follows the corner.} 0 330 0 0 0.2 0.2 {}
+T {vswing supplies the last chain stages. It is a unit finger's gate voltage at the stage's peak current density, scaled up by RTOP and RBOT, so the swing no longer follows vdd and rises where the finger is slow. At the slow hot corner the pass device saturates.} 0 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MSR l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.9p ad=1.9p ps=10.76u pd=10.76u}
@@ -177,23 +177,23 @@ C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCOMP model=cap_cmim w=52e-6 l=52e
 C {lab_pin.sym} 2000 270 0 0 {name=l_CCOMP_a lab=swing_gate}
 C {lab_pin.sym} 2000 330 0 0 {name=l_CCOMP_b lab=vswing}
 T {Miller, unity gain near 20 MHz} 2030 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 500 0 0 {name=RTOP w=0.5e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 500 0 0 {name=RTOP w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 470 0 0 {name=l_RTOP_a lab=vswing}
 C {lab_pin.sym} 2000 530 0 0 {name=l_RTOP_b lab=swing_fb}
 T {top of the divider} 2030 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RBOT w=0.5e-6 l=131e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RBOT w=0.5e-6 l=154e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 670 0 0 {name=l_RBOT_a lab=swing_fb}
 C {lab_pin.sym} 2000 730 0 0 {name=l_RBOT_b lab=swing_low}
-T {returns to vbias, so vswing follows the overdrive} 2030 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=RNULL w=0.5e-6 l=423e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bottom of the divider} 2030 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=RNULL w=0.5e-6 l=448e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 670 0 0 {name=l_RNULL_a lab=swing_low}
-C {lab_pin.sym} 2400 730 0 0 {name=l_RNULL_b lab=vbias}
+C {lab_pin.sym} 2400 730 0 0 {name=l_RNULL_b lab=vss}
 T {in series in test modes for a smaller swing} 2430 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MNULL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.52p ad=1.52p ps=8.76u pd=8.76u}
 C {lab_pin.sym} 2420 470 0 1 {name=l_MNULL_t lab=swing_low}
-C {lab_pin.sym} 2420 530 0 1 {name=l_MNULL_b lab=vbias}
+C {lab_pin.sym} 2420 530 0 1 {name=l_MNULL_b lab=vss}
 C {lab_pin.sym} 2380 500 0 0 {name=l_MNULL_g lab=det_en_n}
 C {lab_pin.sym} 2420 500 0 1 {name=l_MNULL_k lab=vss}
 T {shorts RNULL in normal mode} 2460 480 0 0 0.2 0.2 {}

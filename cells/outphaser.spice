@@ -24,8 +24,8 @@ xbias iref gate_a gate_b vcas vdd vdrain vss det_en vswing bias_replica
 * test-mode detector
 xdetector drain_a drain_b det_en test_pin vdd vdrain vss env_detector
 
-* estimated routing, dropped once the leaves are drawn
-xwires rf_a rf_b gate_a gate_b drain_a drain_b vcas test_pin en_a en_b det_en
+* estimated routing of the leaves not yet drawn
+xwires rf_a rf_b test_pin en_a en_b det_en
 + word_a4 word_a3 word_a2 word_a1 word_a0
 + word_b4 word_b3 word_b2 word_b1 word_b0 vss wire_loads
 

@@ -2,18 +2,14 @@
 * wire_loads.spice  estimated routing capacitance of the top cell
 * ----------------------------------------------------------------------------
 
-* 0.1 fF per um of planned route to ground: rf 80 um, gate 100 um, drain
-* 250 um, vcas 150 um, test pin 100 um, enables 150 um, det_en and words 200 um
-.subckt wire_loads rf_a rf_b gate_a gate_b drain_a drain_b vcas test_pin en_a en_b det_en
+* 0.1 fF per um of planned route to ground: rf 80 um, test pin 100 um,
+* enables 150 um, det_en and words 200 um. The drawn core carries its own
+* gate, drain and cascode wiring in its extracted netlist.
+.subckt wire_loads rf_a rf_b test_pin en_a en_b det_en
 + word_a4 word_a3 word_a2 word_a1 word_a0 word_b4 word_b3 word_b2 word_b1 word_b0 vss
 
 crf_a     rf_a     vss   8f
 crf_b     rf_b     vss   8f
-cgate_a   gate_a   vss   10f
-cgate_b   gate_b   vss   10f
-cdrain_a  drain_a  vss   25f
-cdrain_b  drain_b  vss   25f
-cvcas     vcas     vss   15f
 ctest_pin test_pin vss   10f
 cen_a     en_a     vss   15f
 cen_b     en_b     vss   15f

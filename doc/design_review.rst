@@ -178,3 +178,125 @@ Both held for the plan.
        bank_switch_gate_stress. The bank switches hold at ff_cold (2.96 V
        in null mode), but the cascode reaches 3.25 V there, so the case
        held for the cascode and stays open.
+
+2. Review of the first landing
+==============================
+
+The first whole circuit (schematic, CI run of commit 2574207) was read from
+its netlists and waveforms, and the revised plan was read once more by a
+reviewer with no part in it. The findings keep that review's numbering, 13
+to 25, which is separate from the numbering of section 1. The last column
+names what now covers each case and what it showed; figures are from the
+schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The stage is current-limited at ss_hot (drain fundamental 0.78 V,
+       drain never below 0.54 V), R_S runs from 9 to 83 ohm, code 224
+       gives more output than code 255, and function misses by 4.1 dB.
+     - high
+     - The chain's last stages run from vswing, set by the swing
+       regulator in bias_replica, so the gate swing no longer follows vdd.
+       Coupling capacitor 4 pF, gate feed 0.65 kohm, thin units 30 um,
+       cascodes 96 um, gates biased at a one-finger replica (60 uA a
+       unit).
+     - ``peak`` prints drain_min_v (project row drain_minimum, at most
+       0.35 V) and rs_a_ohm, rs_b_ohm at every corner; ``function`` at
+       every corner with one table.
+   * - 14
+     - The back-off budget left out the combiner's circulating current,
+       used 0.87 pF of drain capacitance and assumed a stage ratio near
+       one, so the ratio was 45 % at tt and 35 % at ff_cold.
+     - high
+     - Chokes retuned to the measured drain capacitance. The stage ratio
+       is printed and held to no bar.
+     - ``peak`` prints the loss split at codes 255 and 128 (chokes,
+       combiner in and out, stage with banks, stage efficiency). The row
+       stays open, see the design notes.
+   * - 15
+     - The detector reads like a peak detector under the drains' in-phase
+       2f0, so a gain residual separates by 0.06 mV at the slow corners.
+     - high
+     - New detector (section 2 of the design notes) and a smaller gate
+       swing in the test modes (RNULL in the swing regulator).
+     - ``testpin``: smallest of skew+, skew-, gain and mixed separations at
+       every corner; nominal ``null`` run at every corner (project row
+       null_nominal, at most -45 dBc).
+   * - 16
+     - At ff_cold the cascode sees 3.25 V drain to source in null mode.
+     - medium
+     - Not fixed in this cut.
+     - Rows cascode_stress_null and cascode_stress_peak; open.
+   * - 17
+     - A whole-IP transient costs 1.03 s of CPU per RF period and CI took
+       47 to 56 minutes.
+     - high
+     - ``set xtrtol=7`` and a 20 ps maximum step, checked against the
+       tight settings; a bank without level shifters; one ngspice at a
+       time in the test-pin bench.
+     - Every whole-IP bench prints cpu_s_per_period; the README records it
+       with CI's wall time.
+   * - 18
+     - Magic extracts one device per finger, six times the core's device
+       count.
+     - medium
+     - ``layout/merge_fingers.py`` merges each unit's fingers into one
+       device, every capacitor kept, in the build.
+     - LVS and the extracted-netlist check of ``signoff/pa_core.toml``;
+       748 devices merged into 66 with 1787.6 fF kept.
+   * - 19
+     - A cascode gate AC-coupled to its drain falls below vdrain at the
+       trough and starves the stack at ss_hot.
+     - high
+     - The cascode gates stay on vdrain through RCAS; no coupling is used.
+     - ``peak`` at ss_hot (drain minimum and R_S).
+   * - 20
+     - A square-law detector leaves about 0.09 mV of separation at the
+       slow corner.
+     - high
+     - See finding 15.
+     - ``testpin`` at every corner.
+   * - 21
+     - At ff_cold the stage ratio is at most 0.65, and a stage strong
+       enough for ss_hot is driven deeper into triode there.
+     - high
+     - The drive no longer rises with vdd at ff_cold. The stage ratio is
+       printed at every corner.
+     - ``peak`` loss split at ff_cold; backoff_efficiency_ratio, open.
+   * - 22
+     - Z0 of 80 ohm would break supply power, drain capacitance and the
+       R_S window together.
+     - medium
+     - Z0 stays at 100 ohm.
+     - supply_power at tt; drain_tuning; function at every corner.
+   * - 23
+     - The relaxed step settings were checked only at a loaded Q near 2.
+     - medium
+     - Checked at tt on peak, null and test-pin figures (design notes,
+       section 3.1); gear is not used in whole-IP transients.
+     - The recorded comparison; CI wall time in the README.
+   * - 24
+     - A fixed stronger stage trades one corner for another (3.75 pF and
+       28 um met ss_hot's peak rows but dropped the back-off ratio to
+       39.4 % at tt).
+     - high
+     - Stronger stage with a regulated swing that no longer follows vdd;
+       the swing regulator has its own stability and start-up benches.
+     - ``swing_stability`` and ``swing_startup`` at every corner; ``peak``
+       and ``function`` at every corner.
+   * - 25
+     - The back-off efficiency sits at 17 to 23 % whatever the drive, and
+       the table built for 32 ohm sets phi too low at code 128.
+     - high
+     - Table rebuilt for the corners' R_S fits; drive and loss levers
+       tried in three recorded attempts.
+     - ``peak`` prints both efficiencies and the loss split at every
+       corner; the attempts are in the design notes.
