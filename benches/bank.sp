@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bank.sp  compensation bank capacitance, loss and switch stress
+* bank.sp  compensation bank capacitance, loss, leakage and stress
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -7,8 +7,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/comp_bank.spice
-
-.param vdd=1.2 vdrain=1.5
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -44,18 +42,17 @@ Vsense  drain_pin drain  0
 
 Xbank drain word4 word3 word2 word1 word0 vdd vdrain 0 comp_bank
 
-.save v(drain) i(vsense)
+.save v(drain) i(vsense) i(vvdrain)
 + v(xbank.plate0) v(xbank.plate1) v(xbank.plate2) v(xbank.plate3) v(xbank.plate4)
 + v(xbank.gate0)  v(xbank.gate1)  v(xbank.gate2)  v(xbank.gate3)  v(xbank.gate4)
 + v(xbank.drive0) v(xbank.drive1) v(xbank.drive2) v(xbank.drive3) v(xbank.drive4)
-+ v(xbank.shift0) v(xbank.shift1) v(xbank.shift2) v(xbank.shift3) v(xbank.shift4)
-+ v(xbank.shift_n0) v(xbank.shift_n1) v(xbank.shift_n2) v(xbank.shift_n3) v(xbank.shift_n4)
 + v(xbank.word_n0) v(xbank.word_n1) v(xbank.word_n2) v(xbank.word_n3) v(xbank.word_n4)
-+ v(word0) v(word1) v(word2) v(word3) v(word4) v(vdrain)
++ v(word0) v(word1) v(word2) v(word3) v(word4) v(vdd) v(vdrain)
 
 .control
 set num_threads=1
 let omega = 2*pi*2.44e9
+let period = 1/2.44e9
 
 * ----------------------------------------------------------------------------
 * Effective capacitance against word
@@ -143,6 +140,11 @@ foreach k 0 1 2 3 4
   let ratio_max = 0.5*(ratio_max + bit_ratio + abs(ratio_max - bit_ratio))
   let q_on_min = 0.5*(q_on_min + bit_q - abs(q_on_min - bit_q))
   let ron_coff_max_ps = 0.5*(ron_coff_max_ps + bit_ron_coff + abs(ron_coff_max_ps - bit_ron_coff))
+  let bit_step = imag(bit_on - bit_off)/omega*1e15
+  echo "step_ff_bit$k = $&bit_step"
+  echo "ratio_bit$k = $&bit_ratio"
+  echo "q_on_bit$k = $&bit_q"
+  echo "ron_coff_ps_bit$k = $&bit_ron_coff"
   if $k = 4
     let c_on_ff = imag(bit_on)/omega*1e15
     let c_off_ff = imag(bit_off)/omega*1e15
@@ -154,23 +156,80 @@ foreach k 0 1 2 3 4
 end
 
 * ----------------------------------------------------------------------------
-* Switch stress under the null-mode swing
+* Leakage from vdrain
+* ----------------------------------------------------------------------------
+
+* Only the drive inverters' hv PMOS touch vdrain. With every bit off each
+* PMOS has vdrain - vdd of gate drive and must stay off; with every bit on
+* it carries the leakage of its own NMOS and of the switch gate.
+let pmos_leak_off_na = 0
+let pmos_leak_on_na = 0
+alterparam swing = 0
+foreach word 0 31
+  let bit = $word/31
+  alterparam b0 = $&bit
+  alterparam b1 = $&bit
+  alterparam b2 = $&bit
+  alterparam b3 = $&bit
+  alterparam b4 = $&bit
+  reset
+  op
+  let leak_na = -1e9*i(vvdrain)
+  if $word = 0
+    let pmos_leak_off_na = leak_na
+  else
+    let pmos_leak_on_na = leak_na
+  end
+  destroy all
+end
+
+* ----------------------------------------------------------------------------
+* Words 16 at the peak drain swing
+* ----------------------------------------------------------------------------
+
+* The same 1.27 V fundamental as the tuning bench, so this is the bank's
+* share of the drain capacitance that the chokes resonate.
+alterparam swing = 1.27
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 1
+let c_mid_peak_ff = 0
+let q_mid_peak = 0
+reset
+tran 2p 6n 0 2p
+linearize v(drain) i(vsense)
+let window = time ge (6e-9 - 8*period)
+let count = mean(window)
+let cosine = cos(omega*time)
+let sine = sin(omega*time)
+let voltage = 2*mean(window*v(drain)*cosine)/count - j(2*mean(window*v(drain)*sine)/count)
+let current = 2*mean(window*i(vsense)*cosine)/count - j(2*mean(window*i(vsense)*sine)/count)
+let admittance = current/voltage
+let c_mid_peak_ff = imag(admittance)/omega*1e15
+let q_mid_peak = imag(admittance)/real(admittance)
+destroy all
+
+* ----------------------------------------------------------------------------
+* Stress under the null-mode swing
 * ----------------------------------------------------------------------------
 
 * The MSB is switched on at t_on and off at t_off from word 0. The plate peak
 * after turn-off depends on the RF phase at which the switch opens, so t_off
 * is stepped over one period. The gate takes about 4 ns at ss_cold, which sets
 * the 6 ns windows.
+alterparam swing = 2.35
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam b2 = 0
 alterparam b3 = 0
 alterparam b4 = 0
 alterparam toggle = 4
-let period = 1/2.44e9
 let vds_max_v = 0
 let vgd_max_v = 0
 let vdb_max_v = 0
+let lv_max_v = 0
 let switch_on_ns = 0
 let switch_off_ns = 0
 foreach phase 0 1 2 3
@@ -193,35 +252,33 @@ foreach phase 0 1 2 3
     let plate = v(xbank.plate$k)
     let gate = v(xbank.gate$k)
     let drive = v(xbank.drive$k)
-    let shift = v(xbank.shift$k)
-    let shift_n = v(xbank.shift_n$k)
+    let input = v(xbank.word_n$k)
+    let word = v(word$k)
     let rail = v(vdrain)
+    let supply = v(vdd)
 
-    * switch, driver and shifter, drain to source
+    * switch and drive inverter, drain to source
     let vds = abs(plate)
     let other = abs(rail - drive)
     let vds = 0.5*(vds + other + abs(vds - other))
     let other = abs(drive)
     let vds = 0.5*(vds + other + abs(vds - other))
-    let other = abs(rail - shift)
-    let vds = 0.5*(vds + other + abs(vds - other))
-    let other = abs(rail - shift_n)
-    let vds = 0.5*(vds + other + abs(vds - other))
-    let other = abs(shift)
-    let vds = 0.5*(vds + other + abs(vds - other))
-    let other = abs(shift_n)
-    let vds = 0.5*(vds + other + abs(vds - other))
 
-    * gate to drain
+    * switch and drive inverter, gate to drain
     let vgd = abs(gate - plate)
-    let other = abs(shift - drive)
+    let other = abs(input - drive)
     let vgd = 0.5*(vgd + other + abs(vgd - other))
-    let other = abs(shift_n - shift)
-    let vgd = 0.5*(vgd + other + abs(vgd - other))
-    let other = abs(v(word$k) - shift)
-    let vgd = 0.5*(vgd + other + abs(vgd - other))
-    let other = abs(v(xbank.word_n$k) - shift_n)
-    let vgd = 0.5*(vgd + other + abs(vgd - other))
+
+    * thin input inverter, every terminal pair
+    let lv = abs(input)
+    let other = abs(supply - input)
+    let lv = 0.5*(lv + other + abs(lv - other))
+    let other = abs(word - input)
+    let lv = 0.5*(lv + other + abs(lv - other))
+    let other = abs(supply - word)
+    let lv = 0.5*(lv + other + abs(lv - other))
+    let other = abs(word)
+    let lv = 0.5*(lv + other + abs(lv - other))
 
     let peak = vecmax(vds)
     let vds_max_v = 0.5*(vds_max_v + peak + abs(vds_max_v - peak))
@@ -229,6 +286,8 @@ foreach phase 0 1 2 3
     let vgd_max_v = 0.5*(vgd_max_v + peak + abs(vgd_max_v - peak))
     let peak = vecmax(plate)
     let vdb_max_v = 0.5*(vdb_max_v + peak + abs(vdb_max_v - peak))
+    let peak = vecmax(lv)
+    let lv_max_v = 0.5*(lv_max_v + peak + abs(lv_max_v - peak))
   end
   destroy all
 end
@@ -238,6 +297,7 @@ echo "c_step_err_ff = $&c_step_err_ff"
 echo "c_min_ff = $&c_min_ff"
 echo "c_mid_ff = $&c_mid_ff"
 echo "c_max_ff = $&c_max_ff"
+echo "c_mid_peak_ff = $&c_mid_peak_ff"
 echo "c_on_ff = $&c_on_ff"
 echo "c_off_ff = $&c_off_ff"
 echo "ratio = $&ratio"
@@ -247,10 +307,14 @@ echo "ratio_min = $&ratio_min"
 echo "ratio_max = $&ratio_max"
 echo "q_on_min = $&q_on_min"
 echo "ron_coff_max_ps = $&ron_coff_max_ps"
+echo "q_mid = $&q_mid"
+echo "q_mid_peak = $&q_mid_peak"
+echo "pmos_leak_off_na = $&pmos_leak_off_na"
+echo "pmos_leak_on_na = $&pmos_leak_on_na"
 echo "vds_max_v = $&vds_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vdb_max_v = $&vdb_max_v"
-echo "q_mid = $&q_mid"
+echo "lv_max_v = $&lv_max_v"
 echo "switch_on_ns = $&switch_on_ns"
 echo "switch_off_ns = $&switch_off_ns"
 .endc
