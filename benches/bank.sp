@@ -162,8 +162,8 @@ end
 * Only the drive inverters' hv PMOS touch vdrain. With every bit off each
 * PMOS has vdrain - vdd of gate drive and must stay off; with every bit on
 * it carries the leakage of its own NMOS and of the switch gate.
-let pmos_leak_off_na = 0
-let pmos_leak_on_na = 0
+let pmos_leak_off_pa = 0
+let pmos_leak_on_pa = 0
 alterparam swing = 0
 foreach word 0 31
   let bit = $word/31
@@ -174,11 +174,11 @@ foreach word 0 31
   alterparam b4 = $&bit
   reset
   op
-  let leak_na = -1e9*i(vvdrain)
+  let leak_pa = -1e12*i(vvdrain)
   if $word = 0
-    let pmos_leak_off_na = leak_na
+    let pmos_leak_off_pa = leak_pa
   else
-    let pmos_leak_on_na = leak_na
+    let pmos_leak_on_pa = leak_pa
   end
   destroy all
 end
@@ -217,8 +217,8 @@ destroy all
 
 * The MSB is switched on at t_on and off at t_off from word 0. The plate peak
 * after turn-off depends on the RF phase at which the switch opens, so t_off
-* is stepped over one period. The gate takes about 4 ns at ss_cold, which sets
-* the 6 ns windows.
+* is stepped over one period. The gate switches within about 1.5 ns at every
+* corner, well inside the 6 ns windows.
 alterparam swing = 2.35
 alterparam b0 = 0
 alterparam b1 = 0
@@ -309,8 +309,8 @@ echo "q_on_min = $&q_on_min"
 echo "ron_coff_max_ps = $&ron_coff_max_ps"
 echo "q_mid = $&q_mid"
 echo "q_mid_peak = $&q_mid_peak"
-echo "pmos_leak_off_na = $&pmos_leak_off_na"
-echo "pmos_leak_on_na = $&pmos_leak_on_na"
+echo "pmos_leak_off_pa = $&pmos_leak_off_pa"
+echo "pmos_leak_on_pa = $&pmos_leak_on_pa"
 echo "vds_max_v = $&vds_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vdb_max_v = $&vdb_max_v"
