@@ -230,6 +230,7 @@ let vds_max_v = 0
 let vgd_max_v = 0
 let vdb_max_v = 0
 let lv_max_v = 0
+let off_gate_max_v = 0
 let switch_on_ns = 0
 let switch_off_ns = 0
 foreach phase 0 1 2 3
@@ -288,6 +289,12 @@ foreach phase 0 1 2 3
     let vdb_max_v = 0.5*(vdb_max_v + peak + abs(vdb_max_v - peak))
     let peak = vecmax(lv)
     let lv_max_v = 0.5*(lv_max_v + peak + abs(lv_max_v - peak))
+
+    * bits 0 to 3 stay off, and their gates float with the plate
+    if $k < 4
+      let peak = vecmax(gate)
+      let off_gate_max_v = 0.5*(off_gate_max_v + peak + abs(off_gate_max_v - peak))
+    end
   end
   destroy all
 end
@@ -315,6 +322,7 @@ echo "vds_max_v = $&vds_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vdb_max_v = $&vdb_max_v"
 echo "lv_max_v = $&lv_max_v"
+echo "off_gate_max_v = $&off_gate_max_v"
 echo "switch_on_ns = $&switch_on_ns"
 echo "switch_off_ns = $&switch_off_ns"
 .endc
