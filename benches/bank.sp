@@ -159,9 +159,9 @@ end
 * Leakage from vdrain
 * ----------------------------------------------------------------------------
 
-* Only the drive inverters' hv PMOS touch vdrain. With every bit off each
-* PMOS has vdrain - vdd of gate drive and must stay off; with every bit on
-* it carries the leakage of its own NMOS and of the switch gate.
+* Only the drive inverters' hv PMOS touch vdrain. With every bit off, each
+* PMOS sees only vdrain - vdd of gate drive and must stay off. With every bit
+* on, it carries the leakage of its own NMOS and of the switch gate.
 let pmos_leak_off_pa = 0
 let pmos_leak_on_pa = 0
 alterparam swing = 0
