@@ -212,13 +212,39 @@ let q_mid_peak = imag(admittance)/real(admittance)
 destroy all
 
 * ----------------------------------------------------------------------------
+* Switching time of the MSB, quiet drain
+* ----------------------------------------------------------------------------
+
+* Gate within 10 % of its final level after each word edge. The drain is held
+* quiet because its ripple on the gate would end a threshold search early.
+alterparam swing = 0
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam toggle = 4
+alterparam t_off = 15e-9
+let switch_on_ns = 0
+let switch_off_ns = 0
+reset
+tran 2p 30n 0 5p
+let high = 0.9*v(vdrain)[0]
+let low = 0.1*v(vdrain)[0]
+meas tran gate_high when v(xbank.gate4)=$&high rise=1 > /dev/null
+meas tran gate_low when v(xbank.gate4)=$&low td=15n fall=1 > /dev/null
+let switch_on_ns = (gate_high - 1.025e-9)*1e9
+let switch_off_ns = (gate_low - 15.025e-9)*1e9
+destroy all
+
+* ----------------------------------------------------------------------------
 * Stress under the null-mode swing
 * ----------------------------------------------------------------------------
 
 * The MSB is switched on at t_on and off at t_off from word 0. The plate peak
 * after turn-off depends on the RF phase at which the switch opens, so t_off
-* is stepped over one period. The gate switches within about 1.5 ns at every
-* corner, well inside the 6 ns windows.
+* is stepped over one period. The gate settles within about 7 ns at the slow
+* corners, which sets the 10 ns windows.
 alterparam swing = 2.35
 alterparam b0 = 0
 alterparam b1 = 0
@@ -231,24 +257,13 @@ let vgd_max_v = 0
 let vdb_max_v = 0
 let lv_max_v = 0
 let off_gate_max_v = 0
-let switch_on_ns = 0
-let switch_off_ns = 0
 foreach phase 0 1 2 3
-  let t_off = 6e-9 + $phase*period/4
-  let t_stop = t_off + 6e-9
+  let t_off = 10e-9 + $phase*period/4
+  let t_stop = t_off + 10e-9
   alterparam t_off = $&t_off
   reset
   tran 2p $&t_stop 0 5p
 
-  if $phase = 0
-    let half = v(vdrain)[0]/2
-    let edge_on = 1e-9 + 25e-12
-    let edge_off = t_off + 25e-12
-    meas tran gate_rise when v(xbank.gate4)=$&half rise=1 > /dev/null
-    meas tran gate_fall when v(xbank.gate4)=$&half td=$&edge_off fall=1 > /dev/null
-    let switch_on_ns = (gate_rise - edge_on)*1e9
-    let switch_off_ns = (gate_fall - edge_off)*1e9
-  end
   foreach k 0 1 2 3 4
     let plate = v(xbank.plate$k)
     let gate = v(xbank.gate$k)

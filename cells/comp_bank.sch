@@ -47,10 +47,10 @@ C {lab_pin.sym} 4520 30 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4480 0 0 0 {name=l21 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 4520 0 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {16 fingers, less Coff per um offsets the pull-up's capacitance} 4580 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4200 200 0 0 {name=Rgate0 w=0.5e-6 l=53.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 200 0 0 {name=Rgate0 w=0.5e-6 l=26.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 170 0 0 {name=l23 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 4200 230 0 0 {name=l24 sig_type=std_logic lab=gate0}
-T {27.8 kohm, 56 kohm a unit, floats the off gate at RF} 4280 180 0 0 0.15 0.15 {}
+T {13.9 kohm, 28 kohm a unit, floats the off gate at RF} 4280 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 4500 200 0 0 {name=Rpull0 w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4500 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4500 230 0 0 {name=l26 sig_type=std_logic lab=plate0}
@@ -90,10 +90,10 @@ C {lab_pin.sym} 3620 30 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3580 0 0 0 {name=l47 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 3620 0 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {Ron Coff 1.8 ps at ss_hot, ratio 2.63 holds Q over 20} 3680 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3300 200 0 0 {name=Rgate1 w=0.5e-6 l=26.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 200 0 0 {name=Rgate1 w=0.5e-6 l=13.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 170 0 0 {name=l49 sig_type=std_logic lab=drive1}
 C {lab_pin.sym} 3300 230 0 0 {name=l50 sig_type=std_logic lab=gate1}
-T {13.9 kohm, 56 kohm a unit, floats the off gate at RF} 3380 180 0 0 0.15 0.15 {}
+T {6.95 kohm, 28 kohm a unit, floats the off gate at RF} 3380 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3600 200 0 0 {name=Rpull1 w=0.5e-6 l=28.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3600 230 0 0 {name=l52 sig_type=std_logic lab=plate1}
@@ -133,10 +133,10 @@ C {lab_pin.sym} 2720 30 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2680 0 0 0 {name=l73 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 2720 0 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {Ron Coff 1.8 ps at ss_hot, ratio 2.63 holds Q over 20} 2780 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=Rgate2 w=1e-6 l=26.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=Rgate2 w=1e-6 l=13.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 170 0 0 {name=l75 sig_type=std_logic lab=drive2}
 C {lab_pin.sym} 2400 230 0 0 {name=l76 sig_type=std_logic lab=gate2}
-T {6.95 kohm, 56 kohm a unit, floats the off gate at RF} 2480 180 0 0 0.15 0.15 {}
+T {3.48 kohm, 28 kohm a unit, floats the off gate at RF} 2480 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2700 200 0 0 {name=Rpull2 w=0.5e-6 l=58.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 170 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2700 230 0 0 {name=l78 sig_type=std_logic lab=plate2}
@@ -176,10 +176,10 @@ C {lab_pin.sym} 1820 30 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l99 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1820 0 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {Ron Coff 1.8 ps at ss_hot, ratio 2.63 holds Q over 20} 1880 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=Rgate3 w=1e-6 l=13.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=Rgate3 w=1e-6 l=6.453e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l101 sig_type=std_logic lab=drive3}
 C {lab_pin.sym} 1500 230 0 0 {name=l102 sig_type=std_logic lab=gate3}
-T {3.48 kohm, 56 kohm a unit, floats the off gate at RF} 1580 180 0 0 0.15 0.15 {}
+T {1.74 kohm, 28 kohm a unit, floats the off gate at RF} 1580 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=Rpull3 w=0.5e-6 l=58.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 230 0 0 {name=l104 sig_type=std_logic lab=plate3}
@@ -219,10 +219,10 @@ C {lab_pin.sym} 920 30 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l125 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 920 0 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {Ron Coff 1.8 ps at ss_hot, ratio 2.63 holds Q over 20} 980 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=Rgate4 w=1e-6 l=6.453e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=Rgate4 w=1e-6 l=3.091e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l127 sig_type=std_logic lab=drive4}
 C {lab_pin.sym} 600 230 0 0 {name=l128 sig_type=std_logic lab=gate4}
-T {1.74 kohm, 56 kohm a unit, floats the off gate at RF} 680 180 0 0 0.15 0.15 {}
+T {0.869 kohm, 28 kohm a unit, floats the off gate at RF} 680 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=Rpull4 w=0.5e-6 l=58.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 230 0 0 {name=l130 sig_type=std_logic lab=plate4}
