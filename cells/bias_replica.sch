@@ -104,23 +104,15 @@ C {lab_pin.sym} 1300 -330 0 1 {name=l41 lab=vcas}
 C {lab_pin.sym} 1300 -270 0 1 {name=l42 lab=vss}
 T {20 pF holds the cascode gates against 0.5 pF of Cgd} 1330 -320 0 0 0.2 0.2 {}
 T {Swing regulator} 0 300 0 0 0.3 0.3 {}
-T {vswing supplies the last chain stages. It is a unit finger's gate voltage at the stage's peak current density, scaled up by RTOP and RBOT, so the swing no longer follows vdd and rises where the finger is slow. At the slow hot corner the pass device saturates.} 0 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MSR l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {vswing supplies the last chain stages. The loop holds swing_fb at an hv replica's gate voltage at 10 uA/um, so vswing = 1.54 Vgs - 0.37 vdd and the swing rises where the cascodes are slow. At the slow corners the pass device saturates.} 0 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MSR l=0.45u w=30u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.9p ad=1.9p ps=10.76u pd=10.76u}
-C {lab_pin.sym} 20 470 0 1 {name=l_MSR_t lab=swing_rep_mid}
-C {lab_pin.sym} 20 530 0 1 {name=l_MSR_b lab=vss}
-C {lab_pin.sym} -20 500 0 0 {name=l_MSR_g lab=swing_fb}
-C {lab_pin.sym} 20 500 0 1 {name=l_MSR_k lab=vss}
-T {one unit finger, error amplifier and replica} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MSRC l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.08p ad=3.04p ps=33.52u pd=16.76u}
-C {lab_pin.sym} 20 370 0 1 {name=l_MSRC_t lab=swing_mirror}
-C {lab_pin.sym} 20 430 0 1 {name=l_MSRC_b lab=swing_rep_mid}
-C {lab_pin.sym} -20 400 0 0 {name=l_MSRC_g lab=vcas}
-C {lab_pin.sym} 20 400 0 1 {name=l_MSRC_k lab=vss}
-T {one finger of the unit cascode} 60 380 0 0 0.2 0.2 {}
+as=6.84p ad=6.84p ps=38.28u pd=38.28u}
+C {lab_pin.sym} 20 370 0 1 {name=l_MSR_t lab=swing_mirror}
+C {lab_pin.sym} 20 430 0 1 {name=l_MSR_b lab=vss}
+C {lab_pin.sym} -20 400 0 0 {name=l_MSR_g lab=swing_fb}
+C {lab_pin.sym} 20 400 0 1 {name=l_MSR_k lab=vss}
+T {cascode replica at 10 uA/um, also the error amplifier} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MSPD l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.7p ad=3.8p ps=32.28u pd=21.52u}
@@ -128,7 +120,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l_MSPD_t lab=vdd}
 C {lab_pin.sym} 420 330 0 1 {name=l_MSPD_b lab=swing_mirror}
 C {lab_pin.sym} 380 300 0 0 {name=l_MSPD_g lab=swing_mirror}
 C {lab_pin.sym} 420 300 0 1 {name=l_MSPD_k lab=vdd}
-T {diode, 300 uA} 460 280 0 0 0.2 0.2 {}
+T {diode} 460 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MSPM l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.7p ad=3.8p ps=32.28u pd=21.52u}
@@ -144,7 +136,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l_MPT_t lab=vdd}
 C {lab_pin.sym} 420 630 0 1 {name=l_MPT_b lab=swing_sink}
 C {lab_pin.sym} 380 600 0 0 {name=l_MPT_g lab=mirror}
 C {lab_pin.sym} 420 600 0 1 {name=l_MPT_k lab=vdd}
-T {3x MPD, 300 uA sets the finger at 60 uA/um} 460 580 0 0 0.2 0.2 {}
+T {3x MPD, 300 uA sets the replica at 10 uA/um} 460 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MSND l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.7p ad=3.8p ps=32.28u pd=21.52u}
@@ -173,7 +165,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CSW model=cap_cmim w=115e-6 l=115e
 C {lab_pin.sym} 1600 470 0 0 {name=l_CSW_a lab=vswing}
 C {lab_pin.sym} 1600 530 0 0 {name=l_CSW_b lab=vss}
 T {20 pF holds vswing through each edge} 1630 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCOMP model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCOMP model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l_CCOMP_a lab=swing_gate}
 C {lab_pin.sym} 2000 330 0 0 {name=l_CCOMP_b lab=vswing}
 T {Miller, unity gain near 20 MHz} 2030 280 0 0 0.2 0.2 {}
@@ -181,14 +173,14 @@ C {sg13g2_pr/rppd.sym} 2000 500 0 0 {name=RTOP w=0.5e-6 l=38e-6 model=rppd body=
 C {lab_pin.sym} 2000 470 0 0 {name=l_RTOP_a lab=vswing}
 C {lab_pin.sym} 2000 530 0 0 {name=l_RTOP_b lab=swing_fb}
 T {top of the divider} 2030 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RBOT w=0.5e-6 l=154e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RBOT w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 670 0 0 {name=l_RBOT_a lab=swing_fb}
 C {lab_pin.sym} 2000 730 0 0 {name=l_RBOT_b lab=swing_low}
 T {bottom of the divider} 2030 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=RNULL w=0.5e-6 l=448e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 670 0 0 {name=l_RNULL_a lab=swing_low}
-C {lab_pin.sym} 2400 730 0 0 {name=l_RNULL_b lab=vss}
-T {in series in test modes for a smaller swing} 2430 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=RVDD w=0.5e-6 l=87.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 670 0 0 {name=l_RVDD_a lab=vdd}
+C {lab_pin.sym} 2400 730 0 0 {name=l_RVDD_b lab=swing_fb}
+T {offset from vdd, sets the tracking gain} 2430 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MNULL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.52p ad=1.52p ps=8.76u pd=8.76u}
@@ -196,7 +188,7 @@ C {lab_pin.sym} 2420 470 0 1 {name=l_MNULL_t lab=swing_low}
 C {lab_pin.sym} 2420 530 0 1 {name=l_MNULL_b lab=vss}
 C {lab_pin.sym} 2380 500 0 0 {name=l_MNULL_g lab=det_en_n}
 C {lab_pin.sym} 2420 500 0 1 {name=l_MNULL_k lab=vss}
-T {shorts RNULL in normal mode} 2460 480 0 0 0.2 0.2 {}
+T {opens RBOT in the test modes for a smaller swing} 2460 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MINVP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.76p ad=0.76p ps=4.76u pd=4.76u}

@@ -163,7 +163,148 @@ the cause and the fix; a fix that did not close the failure says so.
      - The bench's 2f0 source held its t = 0 value at the operating point.
      - The bench ramps the RF in over 1 ns.
 
-2. Kit facts met
+3. Second cut: corners, cost and the drawn core
+===============================================
+
+3.1 Step control of the whole-IP transients
+-------------------------------------------
+
+ngspice holds trtol at 1 while the decoder's XSPICE devices are in the
+circuit, and ``tran 5p`` caps the internal step at 5 ps. The relaxed
+settings (``set xtrtol=7`` and ``tran 5p T 0 20p``) were compared with the
+tight ones (no xtrtol, ``tran 5p T``) at tt on the first cut's schematic,
+with the machine shared by other runs. The table gives both sets of
+figures. A bench keeps the relaxed settings only where its figures agree
+within 0.05 dB, 0.5 points of efficiency, 1 dB of null residual and 0.3 mV
+of pin shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (tt, schematic)
+     - Tight
+     - Relaxed
+     - Difference
+   * - peak: output power, dBm
+     - 11.727
+     - 11.685
+     - 0.042 dB
+   * - peak: drain efficiency at code 255, %
+     - 43.38
+     - 43.25
+     - 0.13 points
+   * - peak: drain efficiency at code 128, %
+     - 19.59
+     - 19.29
+     - 0.30 points
+   * - peak: cascode VDS, V
+     - 2.724
+     - 2.715
+     - 9 mV
+   * - null: residual, mismatch samples 1 and 2, dBc
+     - -38.49, -34.13
+     - -38.24, -33.76
+     - 0.25, 0.38 dB
+   * - null: cascode VDS, V
+     - 2.727 to 2.732
+     - 2.714 to 2.718
+     - 14 mV
+   * - CPU of the transient, peak and null sample 1, s
+     - 123, 168
+     - 115, 102
+     -
+
+The peak, function and null decks therefore run with the relaxed settings.
+The nominal null residual (-86.5 against -88.5 dBc) sits at the solver's
+noise and is not part of the comparison. The test-pin comparison is in
+section 3.4. No whole-IP transient uses gear.
+
+3.2 Failures met
+----------------
+
+Each failure below was met while the corners were closed on the
+schematic and the core was drawn. Figures name the bench and corner that
+showed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Drain efficiency fell from 43.4 to 38.1 % at tt once the chain's
+       last stages ran from a regulated node (peak bench).
+     - The regulator drew from vdrain, so the drive's power counted as
+       drain power.
+     - The swing regulator's pass device draws from vdd.
+   * - The regulator stopped 0.1 V short of its target at the slow
+       corners (vswing 0.88 V at ss_hot).
+     - Its five-transistor amplifier could not pull the pass device's gate
+       below its own tail node, about 0.35 V.
+     - The replica finger itself is the error amplifier, its current
+       returned to the pass gate by a PMOS mirror against a fixed sink, so
+       the gate falls to about 0.12 V in dropout.
+   * - ss_hot stayed current-limited with a stronger drive (0.86 V drain
+       fundamental, drain minimum 0.47 V).
+     - At the current peak the 48 um cascode, its gate held at vdrain of
+       1.35 V, dropped 0.35 V against 0.11 V across the thin device.
+     - Cascodes of 96 um, thin units of 30 um, a 4 pF coupling capacitor
+       and a 0.65 kohm gate feed.
+   * - Back-off ratio fell to 30.7 % at tt after the cascode was widened.
+     - The chokes were still tuned to 1.38 pF, and the chip then
+       presented 1.60 pF at the peak swing (tuning bench).
+     - The chokes follow the tuning bench, now on the extracted core
+       (cdrain 1.93 pF).
+   * - The swing regulator's loop crossed unity at only 6.8 MHz.
+     - A 13 pF Miller capacitor.
+     - 4 pF, giving 20 to 60 MHz with 59 to 74 degrees of margin.
+   * - The loop-break bench failed at ss_hot with a loop gain of 0.04.
+     - The regulator is in dropout there with the chains running, so its
+       amplifier is saturated and there is no loop.
+     - The bench reports such a load as open (open_loads) and takes the
+       margin over the loads where the loop is closed; a loop open at every
+       load fails.
+   * - The gate mean sat 10 to 15 mV above the replica at the slow and
+       fast corners (gate_settling rows).
+     - RF from both gate feeds on the replica's diode, which rectifies it.
+     - The replica's hold capacitor went from 10 to 29 pF. Not closed, see
+       signoff/pending.
+   * - Magic's netlist held 748 devices for the 64 units.
+     - One device per finger.
+     - ``layout/merge_fingers.py`` merges each unit's fingers in the build
+       (66 devices, 1787.6 fF kept).
+   * - Magic reported no room for contacts on Via2, then 612 M2.b errors
+       and M3 notches at the dummy columns.
+     - 0.19 um via regions, the hv generator's Metal2 stripes ending
+       0.15 um from its gate bars, and a 0.02 um Metal3 notch.
+     - Full-width via regions, ``viasrc 90 viadrn 90`` and Metal3 over the
+       dummies' gate vias.
+   * - The core-alone null read 2 to 3 dB high.
+     - The null mode's loaded Q near 16 had not settled 25 periods after
+       the switch.
+     - A null segment of 35.5 periods.
+   * - comp_bank: Q of 18.3 at ss_hot.
+     - Q is about 1/(omega0 Ron Coff (r - 1)), and r was 2.92.
+     - Switches 13 % wider and capacitors 3 % larger (r of 2.64 at tt).
+   * - comp_bank: bit 0 on/off ratio of 2.45 at ff_cold.
+     - The MIM corner moves r - 1 by about 11 %, and bit 0's pull-up added
+       4 % to its off capacitance.
+     - Bit 0 as one 16-finger device with a 20 kohm pull-up (2.53).
+   * - comp_bank: pull-ups on the inverter output drew 1.2 uA from vdrain
+       and put 1.6 V on the thin inverter.
+     - The plate's RF reached the hv PMOS gate through the resistor.
+     - The pull-ups stay on vdd.
+   * - comp_bank: the MSB took 10 ns to switch on at ss_cold.
+     - Gate resistance of 56 kohm a unit.
+     - 28 kohm a unit (7 ns, Q 20.1 at words 16).
+   * - bank bench: switching read 0.7 ns where the gate took 6 ns.
+     - RF on the gate crossed the half level early.
+     - Switching is timed on a quiet drain, to 90 and 10 %.
+
+
+4. Kit facts met
 ================
 
 The kit's model cards give hv devices 1.6 V on VDB and VSB. Every hv drain

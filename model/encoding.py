@@ -36,11 +36,10 @@ CODES       = 256
 FULL_SCALE  = 255
 MID_WORD    = 16
 
-# Effective R_S at tt from the function bench on the schematic. A table for
-# 32 ohm tracks within 0.55 dB; 40 ohm, the refit after the chokes were
-# retuned, gave 0.59 dB. The peak bench's two-point estimate (23 and 27 ohm)
-# reads lower.
-R_SOURCE    = 32.0
+# Effective R_S from the function bench at the four corners, extracted core:
+# 36 ohm at tt, 44 at ss_cold, 60 at ss_hot and 41 at ff_cold. The table
+# sits in the middle of that spread.
+R_SOURCE    = 46.0
 
 
 def amplitude(phi, r_source, r_load=R_LOAD):
