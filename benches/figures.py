@@ -19,11 +19,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import encoding                                             # noqa: E402
 from measure import (F0, PERIOD, R_OUT, MeasureError,      # noqa: E402
                      mean, phasor, power_dbm, ratio_db, read_wrdata,
-                     print_figures, source_resistance, tracking_error_db, window)
+                     print_figures, tracking_error_db, window)
+from scipy.optimize import minimize_scalar                  # noqa: E402
 
 SEGMENT    = 30e-9
 PERIODS    = 10
-C_END      = 0.652e-12          # combiner end capacitor, network.sp
 OMEGA0     = 2 * math.pi * F0
 FUNCTION_CODES = [64, 96, 128, 160, 192, 224, 255]
 
@@ -45,17 +45,6 @@ def gate_offset(wave, t_start, t_stop):
     offsets = [mean(wave["time"], wave[f"v(xip.gate_{branch})"], t_start, t_stop) - replica
                for branch in "ab"]
     return max(offsets, key=abs)
-
-
-def load_current(wave, branch, t_start, t_stop, word_step):
-    """Fundamental current out of one drain into the combiner, its end
-    capacitor and the bank's step from mid-scale. The choke and the on-chip
-    capacitance at mid-scale resonate, so they carry none."""
-    time = wave["time"]
-    drain = phasor(time, wave[f"v(drain_{branch})"], t_start, t_stop)
-    combiner = phasor(time, wave[f"i(lcomb_{branch})"], t_start, t_stop)
-    susceptance = OMEGA0 * C_END + word_step * OMEGA0 * encoding.C_LSB
-    return drain, combiner + 1j * susceptance * drain
 
 
 def loss_split(wave, t_start, t_stop):
@@ -111,7 +100,6 @@ def peak(folder):
     wave = read_wrdata(folder / "peak.dat", names)
     figures = {}
     efficiency = {}
-    points = {}
     offsets = []
     for segment, code in enumerate((255, 128)):
         t_start, t_stop = window(wave["time"], (segment + 1) * SEGMENT, PERIODS)
@@ -128,10 +116,6 @@ def peak(folder):
         figures[f"stage_efficiency_{code}_pct"] = 100 * losses["stage_efficiency"]
         figures[f"vswing_{code}_v"] = mean(wave["time"], wave["v(xip.vswing)"], t_start, t_stop)
 
-        step = encoding.step(encoding.angle(code))
-        points[code] = {branch: load_current(wave, branch, t_start, t_stop,
-                                             step if branch == "a" else -step)
-                        for branch in "ab"}
         if code == 255:
             figures["pout_dbm"] = power_dbm(output)
             figures["drain_efficiency_pct"] = efficiency[code]
@@ -139,7 +123,8 @@ def peak(folder):
             figures["drain_power_mw"] = 1e3 * p_drain
             figures["core_power_mw"] = 1e3 * p_core
             for branch in "ab":
-                figures[f"drain_{branch}_fundamental_v"] = abs(points[code][branch][0])
+                figures[f"drain_{branch}_fundamental_v"] = abs(
+                    phasor(wave["time"], wave[f"v(drain_{branch})"], t_start, t_stop))
             inside = (wave["time"] >= t_start) & (wave["time"] <= t_stop)
             figures["drain_min_v"] = min(float(np.min(wave[f"v(drain_{branch})"][inside]))
                                          for branch in "ab")
@@ -150,16 +135,30 @@ def peak(folder):
     figures["backoff_ratio_pct"] = 100 * efficiency[128] / efficiency[255]
     figures["gate_offset_mv"] = 1e3 * max(offsets, key=abs)
 
-    # branch A turns by +(90 - phi), branch B by -(90 - phi)
-    phi_backoff = encoding.angle(128)
-    for branch, sign in (("a", 1), ("b", -1)):
-        rotation = sign * (math.pi / 2 - phi_backoff)
-        full, back = points[255][branch], points[128][branch]
-        figures[f"rs_{branch}_ohm"] = source_resistance(full[0], full[1], back[0], back[1], rotation)
-
     figures.update(stress(wave))
     figures["cpu_s_per_period"] = cpu_per_period(folder, 2 * SEGMENT)
     return figures
+
+
+def fitted_source_resistance(amplitudes, full_scale=255, r_table=encoding.R_SOURCE):
+    """Source resistance R_S for which the compensated relation, driven
+    with the table's angles, best fits amplitude(code) / amplitude(255) in
+    dB. `amplitudes` maps code to output amplitude."""
+    if full_scale not in amplitudes or len(amplitudes) < 3:
+        raise MeasureError("an R_S fit needs full scale and two more codes")
+    codes = [code for code in amplitudes if code != full_scale]
+    measured = np.array([amplitudes[code] / amplitudes[full_scale] for code in codes])
+    if not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+        raise MeasureError("an amplitude is not a positive number")
+    angles = [encoding.angle(code, r_table) for code in codes]
+
+    def misfit(resistance):
+        full = encoding.amplitude(math.pi / 2, resistance)
+        model = np.array([encoding.amplitude(phi, resistance) / full for phi in angles])
+        return float(np.sum((20 * np.log10(measured / model)) ** 2))
+
+    return float(minimize_scalar(misfit, bounds=(0.0, 400.0), method="bounded",
+                                 options={"xatol": 0.01}).x)
 
 
 def function(folder):
@@ -175,7 +174,9 @@ def function(folder):
     for code in FUNCTION_CODES[:-1]:
         figures[f"error_{code}_db"] = ratio_db(amplitudes[code] / amplitudes[255], code / 255)
     figures["tracking_error_db"] = tracking_error_db(amplitudes)
+    figures["rs_fit_ohm"] = fitted_source_resistance(amplitudes)
     figures["gate_offset_mv"] = 1e3 * max(offsets, key=abs)
+    figures["cpu_s_per_period"] = cpu_per_period(folder, len(FUNCTION_CODES) * SEGMENT)
     return figures
 
 
@@ -187,6 +188,7 @@ def null(folder):
     residual = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
     figures = {"residual_dbc": ratio_db(residual, full)}
     figures.update(stress(wave))
+    figures["cpu_s_per_period"] = cpu_per_period(folder, 2 * SEGMENT)
     return figures
 
 # ----------------------------------------------------------------------------

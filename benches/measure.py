@@ -113,15 +113,3 @@ def tracking_error_db(amplitudes, full_scale=255):
     if not errors:
         raise MeasureError("no code besides full scale")
     return max(errors)
-
-
-def source_resistance(drain_1, current_1, drain_2, current_2, rotation):
-    """Real part of the Thevenin resistance that gives one source for two
-    load points: drain + R_S current = V_A at both, the second point's drive
-    being turned by `rotation` radians against the first. Currents flow out
-    of the drain into the load."""
-    turn = np.exp(-1j * rotation)
-    denominator = current_1 - current_2 * turn
-    if abs(denominator) == 0:
-        raise MeasureError("the two load points draw the same current")
-    return float(np.real(-(drain_1 - drain_2 * turn) / denominator))

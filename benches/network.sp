@@ -9,7 +9,7 @@
 .param f0        = 2.44e9
 .param period    = {1/f0}
 .param omega0    = {6.283185307*f0}
-.param cdrain    = 1.96p
+.param cdrain    = 2.03p
 .param qchoke    = 20
 .param lchoke    = {1/(omega0*omega0*cdrain)}
 .param lcomb     = 6.52n

@@ -84,7 +84,7 @@ T {ten units at unit density, 1/gm near 400 ohm so enable steps settle} 860 -320
 C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CBIAS model=cap_cmim w=40e-6 l=40e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l33 lab=vbias}
 C {lab_pin.sym} 1100 -270 0 1 {name=l34 lab=vss}
-T {29 pF: 2.2 ohm at 2.44 GHz, so the replica diode sees little of the gates} 1130 -320 0 0 0.2 0.2 {}
+T {29 pF: 2.2 ohm at 2.44 GHz between the gate feeds} 1130 -320 0 0 0.2 0.2 {}
 T {Gate feeds} 800 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RFA w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 1 {name=l35 lab=vbias}

@@ -304,6 +304,95 @@ showed them.
      - Switching is timed on a quiet drain, to 90 and 10 %.
 
 
+3.3 Closing function at the corners
+-----------------------------------
+
+The function row was closed at every corner on the extracted core in the
+steps below, each a run of the function bench at the four corners. R_S is
+the source resistance that fits the compensated relation (The Outphasing RF
+Power Amplifier, Section III-B, eq. (10)) to the seven measured amplitudes,
+and the table's R_t must lie within about 12 ohm of every corner's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Step (view)
+     - vswing, V (tt / ss_cold / ss_hot / ff_cold)
+     - R_S fit, ohm
+     - Worst error, dB
+   * - Swing regulator, thin 30 um, cascode 72 um, table 32 ohm (schematic)
+     - 0.98 / 0.98 / 0.99 / 0.98
+     - 37 / 97 / 100 / -
+     - 3.3 at ss_hot
+   * - Cascode 96 um, gate bias at 30 uA a unit (schematic)
+     - 0.98 / 0.98 / 1.03 / 0.96
+     - 33 / 56 / 77 / 12
+     - 2.37 at ss_hot
+   * - Gate bias at 60 uA a unit (extracted)
+     - 0.96 / 0.98 / 1.01 / 0.94
+     - 24 / 41 / 55 / 6
+     - 1.91 at ff_cold
+   * - Regulator tracking an hv replica (extracted)
+     - 0.88 / 0.97 / 0.98 / 0.75
+     - 36 / 44 / 60 / 41
+     - 1.65 at ss_hot
+   * - Table rebuilt for 48 ohm (extracted)
+     - as above
+     - as above
+     - 0.94 at tt
+
+The table is built for 46 ohm, where the fits put tt and ff_cold near -0.8 dB
+and ss_hot near +0.8 dB. The chokes were retuned between steps and did not
+move the fits (cdrain 1.98 and 1.93 pF gave the same R_S within 0.2 ohm),
+and the bank's MIM corner accounts for only a few ohm of the spread. What
+moves R_S is the drive: at ff_cold a swing of 0.94 V gives 6 ohm, 0.80 V
+gives 23 ohm and 0.75 V gives 41 ohm. The regulator therefore follows the
+gate voltage of an hv replica at 10 uA/um, with an offset from vdd that sets
+the tracking gain (vswing = 1.5 Vgs - 0.43 vdd). That offset means a slow
+part on a high vdd gets a smaller swing than the corners show, which is not
+simulated here.
+
+3.4 Missed limits and their attempts
+------------------------------------
+
+**backoff_efficiency_ratio.** Each attempt is a run of the peak bench at the
+corners named. None reaches 50 % at every corner.
+
+1. Swing regulator drawing from vdrain, coupling capacitor 2 pF, first cut's
+   stage (schematic): 40.1 % at tt, 51.4 % at ss_cold, 57.7 % at ss_hot and
+   33.0 % at ff_cold. Drain efficiency at tt fell to 38.1 %, because the
+   drive's power then counted as drain power, so the attempt was dropped.
+2. Regulator on vdd, thin units of 30 um, cascodes of 72 um, chokes retuned
+   to 1.60 pF (schematic): 40.5 % at tt and 61.9 % at ss_hot. At ff_cold
+   the ratio was 24.4 % before the retune.
+3. Cascodes of 96 um, chokes at 1.82 pF, gate bias at 30 uA a unit
+   (schematic): 35.7 % at tt, 45.1 % at ss_cold, 47.4 % at ss_hot and 28.3 %
+   at ff_cold.
+
+The loss split of the peak bench shows why. At tt the stage with its banks
+turns the drain supply into fundamental with 50 to 57 % efficiency at code
+255 but only 18 to 31 % at code 128, so the stage ratio is 0.4 to 0.6 where
+the budget needs 0.8, while chokes and combiner take about 6 to 7 mW at code
+128. The stage at code 128 is driven exactly as hard as at 255, deep into
+triode, and the gate bias that function needed at the slow corners adds a
+class-AB quiescent current. The remaining lever is to scale the active
+units with sin^2(phi) (The Outphasing RF Power Amplifier, Section V-A),
+which needs unit groups with their own coupling capacitors and a second
+decoder table, and is not built. The best figure of the final design is in
+signoff/pending.
+
+**gate_settling_peak and gate_settling_function.** The gate mean sits 10 to
+15 mV above the replica at ss_cold and ss_hot with the 0.65 kohm feed and
+4 pF coupling capacitor.
+
+1. Replica hold capacitor from 10 to 29 pF, so that less RF reaches the
+   replica diode: 11.4 mV at ss_cold before and after.
+
+The function bench shows the same offset in windows that end up to 210 ns
+after the enables, so it is no settling tail. Its cause is not isolated.
+
+
 4. Kit facts met
 ================
 

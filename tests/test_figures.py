@@ -139,3 +139,26 @@ def test_loss_split_needs_its_columns():
     del wave["v(choke_b)"]
     with pytest.raises(KeyError):
         figures.loss_split(wave, 0, 20 * PERIOD)
+
+
+def model_amplitudes(resistance, r_table):
+    codes = [64, 96, 128, 160, 192, 224, 255]
+    full = figures.encoding.amplitude(math.pi / 2, resistance)
+    return {code: 1.3 * figures.encoding.amplitude(figures.encoding.angle(code, r_table),
+                                                   resistance) / full
+            for code in codes}
+
+
+@pytest.mark.parametrize("resistance", [12.0, 36.0, 60.0])
+def test_fitted_source_resistance_of_the_model(resistance):
+    amplitudes = model_amplitudes(resistance, r_table=46.0)
+    assert figures.fitted_source_resistance(amplitudes, r_table=46.0) == pytest.approx(resistance, abs=0.2)
+
+
+def test_fitted_source_resistance_needs_full_scale():
+    amplitudes = model_amplitudes(30.0, r_table=46.0)
+    del amplitudes[255]
+    with pytest.raises(MeasureError):
+        figures.fitted_source_resistance(amplitudes, r_table=46.0)
+    with pytest.raises(MeasureError):
+        figures.fitted_source_resistance({255: 1.0, 128: -0.5, 64: 0.2}, r_table=46.0)

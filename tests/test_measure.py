@@ -90,26 +90,6 @@ def test_tracking_error_needs_full_scale():
         measure.tracking_error_db({64: 0.2, 128: 0.4})
 
 
-def test_source_resistance_of_a_known_thevenin_source():
-    r_source = 14.0
-    source = 1.4 * np.exp(1j * 0.3)
-    rotation = math.radians(63)
-    loads = [100.0, 180.0 - 60.0j]
-    points = []
-    for index, load in enumerate(loads):
-        turned = source * np.exp(1j * rotation * index)
-        current = turned / (r_source + load)
-        points.append((turned - r_source * current, current))
-    (drain_1, current_1), (drain_2, current_2) = points
-    value = measure.source_resistance(drain_1, current_1, drain_2, current_2, rotation)
-    assert value == pytest.approx(r_source, rel=1e-9)
-    wrong = measure.source_resistance(drain_1, current_1, drain_2, current_2, -rotation)
-    assert abs(wrong - r_source) > 5
-
-# ----------------------------------------------------------------------------
-# Waveform files
-# ----------------------------------------------------------------------------
-
 def test_read_wrdata(tmp_path):
     path = tmp_path / "wave.dat"
     path.write_text(" time v(out) i(l1)\n 0 1 2\n 1e-9 3 4\n")
