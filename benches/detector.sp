@@ -97,12 +97,13 @@ echo "pin_disabled_mv = $&v(test_pin)"
 * inner nodes are held to the error that moves the pin by 1 mV
 let node_tolerance = 1e-3/abs($gain_to_pin)
 set node_tolerance = "$&node_tolerance"
-save test_pin xdet.follower xdet.replica xdet.gate xdet.drive xdet.level
+save test_pin xdet.follower xdet.replica xdet.gate_low xdet.gate_high xdet.drive xdet.level
 tran 5p 45n 0
 meas tran pin_off  avg v(test_pin)      from=43n to=45n
 meas tran fol_off  avg v(xdet.follower) from=43n to=45n
 meas tran rep_off  avg v(xdet.replica)  from=43n to=45n
-meas tran gate_off avg v(xdet.gate)     from=43n to=45n
+meas tran gate_off avg v(xdet.gate_low)     from=43n to=45n
+meas tran high_off avg v(xdet.gate_high)    from=43n to=45n
 let diff_off = fol_off - rep_off
 set diff_off = "$&diff_off"
 set pin_off = "$&pin_off"
@@ -112,13 +113,16 @@ let late = time*(abs(v(xdet.follower) - fol_off) gt $node_tolerance)
 let follower_settle_ns = (vecmax(late) - 1n)*1e9
 let late = time*(abs(v(xdet.replica) - rep_off) gt $node_tolerance)
 let replica_settle_ns = (vecmax(late) - 1n)*1e9
-let late = time*(abs(v(xdet.gate) - gate_off) gt $node_tolerance)
+let late = time*(abs(v(xdet.gate_low) - gate_off) gt $node_tolerance)
 let gate_settle_ns = (vecmax(late) - 1n)*1e9
+let late = time*(abs(v(xdet.gate_high) - high_off) gt $node_tolerance)
+let gate_high_settle_ns = (vecmax(late) - 1n)*1e9
 echo "pin_off_v = $pin_off"
 echo "pin_settle_off_ns = $&pin_settle_off_ns"
 echo "follower_settle_ns = $&follower_settle_ns"
 echo "replica_settle_ns = $&replica_settle_ns"
 echo "gate_settle_ns = $&gate_settle_ns"
+echo "gate_high_settle_ns = $&gate_high_settle_ns"
 set settle_max = "$&pin_settle_off_ns"
 destroy all
 

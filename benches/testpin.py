@@ -2,19 +2,8 @@
 # ----------------------------------------------------------------------------
 # testpin.py  test-pin separation of -30 and -40 dBc residuals
 # ----------------------------------------------------------------------------
-"""Trim search of the test-pin bench, run by signoff once a corner.
 
-In null test mode a residual is made three ways: drive B skewed by +D, by -D,
-and a gain error from a shunt on drain B. The drains' second harmonics add at
-the tap and mix with the square of the residual phasor, so a skew of either
-sign reads alike on a nominal core while a gain residual, turned by 90
-degrees, reads with the opposite sign of that term. Residuals that mix skew
-and gain lie between those two. Each case is trimmed until the residual at
-the load is within TOLERANCE_DB of -30 and of -40 dBc, and the separation is
-the pin reading at -30 less that at -40, both taken against RF off. The
-smallest separation is the figure."""
-
-import concurrent.futures
+import argparse
 import math
 import os
 import pathlib
@@ -31,20 +20,34 @@ import drives                                                # noqa: E402
 from measure import (MeasureError, mean, phasor,             # noqa: E402
                      print_figures, ratio_db, read_wrdata, window)
 
-ROOT        = HERE.parent
-TRIAL       = 40e-9
-REFERENCE   = 30e-9
-PERIODS     = 10
-READ_TIME   = 2e-9
-SLOPE_TIME  = 5e-9
-TOLERANCE_DB = 0.3
-TRIES       = 4
-TARGETS_DBC = (-30.0, -40.0)
-SKEW_DEG    = {-30.0: 3.62, -40.0: 1.15}
-SHUNT_START = 1000.0
-WORKERS     = 2
-TAP         = "v(xip.xdetector.tap)"
-VECTORS     = ["v(out)", "v(test_pin)", TAP]
+ROOT = HERE.parent
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+TRIAL          = 40e-9
+REFERENCE      = 30e-9
+PERIODS        = 10
+READ_TIME      = 2e-9
+SLOPE_TIME     = 5e-9
+TOLERANCE_DB   = 0.3
+TRIES          = 4
+TARGETS_DBC    = (-30.0, -40.0)
+SKEW_START_DEG = 3.62
+SHUNT_START    = 1000.0
+MIXED_DEG      = 45.0
+CASES          = ("skew+", "skew-", "gain", "mixed")
+
+DETECTOR = "v(xip.xdetector.{})"
+TAP      = DETECTOR.format("tap")
+GATES    = {"low": DETECTOR.format("gate_low"), "high": DETECTOR.format("gate_high")}
+VECTORS  = ["v(out)", "v(test_pin)", TAP, *GATES.values()]
+
+STEPS = {
+    "relaxed": ("set xtrtol=7", "0 20p"),
+    "tight":   ("", ""),
+}
 
 
 class TrialError(Exception):
@@ -52,10 +55,46 @@ class TrialError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Residual causes
+# ----------------------------------------------------------------------------
+
+def cause(kind, scale, calibration, angle_deg=MIXED_DEG):
+    """Skew of drive B in degrees and shunt conductance on drain B in S.
+
+    `calibration` holds the skew and the conductance that each gave -30 dBc
+    alone. The mixed case splits the residual between them at `angle_deg`
+    from the skew axis, since a skew and a gain error sit in quadrature."""
+    if scale < 0 or not math.isfinite(scale):
+        raise TrialError(f"scale {scale} is not a finite positive number")
+    skew, conductance = calibration["skew"], calibration["conductance"]
+    if kind == "skew+":
+        return skew * scale, 0.0
+    if kind == "skew-":
+        return -skew * scale, 0.0
+    if kind == "gain":
+        return 0.0, conductance * scale
+    if kind == "mixed":
+        angle = math.radians(angle_deg)
+        return skew * scale * math.cos(angle), conductance * scale * math.sin(angle)
+    raise TrialError(f"unknown residual case {kind!r}")
+
+
+def shunt_ohms(conductance):
+    return 1.0 / conductance if conductance > 0 else 1e12
+
+
+def next_scale(scale, residual_dbc, target_dbc):
+    """The residual grows in proportion to its cause, so one scaled retry
+    normally lands within tolerance."""
+    return scale * 10 ** ((target_dbc - residual_dbc) / 20)
+
+
+# ----------------------------------------------------------------------------
 # One transient
 # ----------------------------------------------------------------------------
 
-def deck_text(name, stop, shunt):
+def deck_text(name, stop, shunt, steps):
+    option, limit = STEPS[steps]
     network = (ROOT / "benches" / "network.sp").read_text()
     network = re.sub(r"^\.param rshunt_b\s*=.*$", f".param rshunt_b  = {shunt:.6g}",
                      network, flags=re.M)
@@ -74,28 +113,49 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 5p {stop:.6e}
+{option}
+tran 5p {stop:.6e} {limit}
+rusage trantime
 wrdata {name}.dat {vectors}
 .endc
 .end
 """
 
 
-def simulate(folder, name, segment, stop, shunt=1e12, vdrive=drives.VDRIVE):
+def cpu_seconds(log):
+    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise TrialError("the trial log has no transient analysis time")
+    return float(match.group(1))
+
+
+def simulate(folder, name, segment, stop, steps, shunt=1e12, vdrive=drives.VDRIVE):
     drives.write("testpin", [segment], folder / f"{name}.inc", vdrive=vdrive, segment=stop)
-    (folder / f"{name}.sp").write_text(deck_text(name, stop, shunt))
+    (folder / f"{name}.sp").write_text(deck_text(name, stop, shunt, steps))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.I | re.M):
         raise TrialError(f"ngspice failed in {name}, see {name}.log")
-    return read_wrdata(folder / f"{name}.dat", VECTORS)
+    wave = read_wrdata(folder / f"{name}.dat", VECTORS)
+    return wave, cpu_seconds(log)
 
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
 
 def pin_reading(wave, stop):
+    """Mean pin level over the last READ_TIME and its slope over the last
+    SLOPE_TIME, in V and V/s."""
     time, pin = wave["time"], wave["v(test_pin)"]
+    if time[0] > stop - SLOPE_TIME or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError("the pin trace does not cover its reading window")
     level = mean(time, pin, stop - READ_TIME, stop)
-    tail = (time >= stop - SLOPE_TIME)
+    tail = time >= stop - SLOPE_TIME
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError("too few pin samples for a slope")
     slope = np.polyfit(time[tail], pin[tail], 1)[0]
     return level, slope
 
@@ -104,39 +164,18 @@ def residual_dbc(wave, stop, full):
     start, stop = window(wave["time"], stop, PERIODS)
     return ratio_db(abs(phasor(wave["time"], wave["v(out)"], start, stop)), full)
 
-# ----------------------------------------------------------------------------
-# Trim search
-# ----------------------------------------------------------------------------
 
-def trim(folder, kind, target, full, shunt_per_unit):
-    """Scale the residual's cause until the residual is within tolerance.
-    Residual amplitude grows in proportion to the skew or the shunt
-    conductance, so each try scales by the miss."""
-    scale = 1.0 if target == -30.0 else 10 ** ((target + 30.0) / 20)
-    sign = {"skew+": 1.0, "skew-": -1.0, "gain": 0.0}[kind]
-    tries = []
-    for attempt in range(TRIES):
-        skew = sign * SKEW_DEG[-30.0] * scale
-        conductance = scale / shunt_per_unit if kind == "gain" else 0.0
-        shunt = 1 / conductance if conductance > 0 else 1e12
-        name = f"{kind.replace('+', 'p').replace('-', 'm')}_{int(-target)}_{attempt}"
-        wave = simulate(folder, name, (0, 1, 0.0, skew), TRIAL, shunt)
-        residual = residual_dbc(wave, TRIAL, full)
-        pin, slope = pin_reading(wave, TRIAL)
-        start, stop = window(wave["time"], TRIAL, PERIODS)
-        second = abs(phasor(wave["time"], wave[TAP], start, stop, harmonic=2))
-        tries.append({"residual": residual, "pin": pin, "slope": slope, "tap_2f0": second,
-                      "skew": skew, "shunt": shunt})
-        if abs(residual - target) <= TOLERANCE_DB:
-            return tries[-1]
-        scale *= 10 ** ((target - residual) / 20)
-    raise TrialError(f"{kind} did not reach {target} dBc within {TOLERANCE_DB} dB in "
-                     f"{TRIES} tries: " + ", ".join(f"{t['residual']:.2f}" for t in tries))
+def second_harmonics(wave, stop):
+    """2f0 amplitudes at the tap and at each follower gate, in V."""
+    start, stop = window(wave["time"], stop, PERIODS)
+    nodes = {"tap": TAP, **{f"gate_{side}": vector for side, vector in GATES.items()}}
+    return {label: abs(phasor(wave["time"], wave[vector], start, stop, harmonic=2))
+            for label, vector in nodes.items()}
 
 
 def separation(readings, off):
-    """Size of the pin shift at -30 dBc less that at -40 dBc for each kind,
-    in V, shifts taken against RF off."""
+    """Size of the pin reading at -30 dBc less that at -40 dBc for each
+    case, in V, both readings taken against RF off."""
     return {kind: abs((pair[-30.0]["pin"] - off) - (pair[-40.0]["pin"] - off))
             for kind, pair in readings.items()}
 
@@ -144,51 +183,110 @@ def separation(readings, off):
 def smallest(separations):
     if not separations:
         raise MeasureError("no residual case was measured")
-    return min(separations.values())
+    values = list(separations.values())
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a separation is not a finite number")
+    return min(values)
 
 
-def measure_corner(folder):
-    reference = simulate(folder, "reference", (255, 0, None, 0.0), REFERENCE)
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+
+def label_of(kind):
+    return kind.replace("+", "_plus").replace("-", "_minus")
+
+
+def trim(folder, kind, target, full, calibration, scale, steps):
+    tries = []
+    for attempt in range(TRIES):
+        skew, conductance = cause(kind, scale, calibration)
+        name = f"{label_of(kind)}_{int(-target)}_{attempt}"
+        wave, cpu = simulate(folder, name, (0, 1, 0.0, skew), TRIAL, steps,
+                             shunt=shunt_ohms(conductance))
+        residual = residual_dbc(wave, TRIAL, full)
+        pin, slope = pin_reading(wave, TRIAL)
+        tries.append({"residual": residual, "pin": pin, "slope": slope, "scale": scale,
+                      "skew": skew, "conductance": conductance, "cpu": cpu,
+                      **second_harmonics(wave, TRIAL)})
+        if abs(residual - target) <= TOLERANCE_DB:
+            return tries[-1], tries
+        scale = next_scale(scale, residual, target)
+    raise TrialError(f"{kind} did not reach {target} dBc within {TOLERANCE_DB} dB in "
+                     f"{TRIES} tries: " + ", ".join(f"{t['residual']:.2f}" for t in tries))
+
+
+def measure_corner(folder, kinds=CASES, steps="relaxed"):
+    cpu_total = 0.0
+    reference, cpu = simulate(folder, "reference", (255, 0, None, 0.0), REFERENCE, steps)
+    cpu_total += cpu
     start, stop = window(reference["time"], REFERENCE, PERIODS)
     full = abs(phasor(reference["time"], reference["v(out)"], start, stop))
 
-    off_wave = simulate(folder, "rf_off", (0, 1, 0.0, 0.0), TRIAL, vdrive=0.0)
+    off_wave, cpu = simulate(folder, "rf_off", (0, 1, 0.0, 0.0), TRIAL, steps, vdrive=0.0)
+    cpu_total += cpu
     off, off_slope = pin_reading(off_wave, TRIAL)
 
-    kinds = ("skew+", "skew-", "gain")
-    readings = {kind: {} for kind in kinds}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(kind, target): pool.submit(trim, folder, kind, target, full, SHUNT_START)
-                for kind in kinds for target in TARGETS_DBC}
-        for (kind, target), job in jobs.items():
-            readings[kind][target] = job.result()
+    # mixed takes its two causes from the skew+ and gain landings at -30 dBc
+    calibration = {"skew": SKEW_START_DEG, "conductance": 1.0 / SHUNT_START}
+    order = sorted(kinds, key=lambda kind: kind == "mixed")
+    readings, trials = {}, 0
+    for kind in order:
+        readings[kind] = {}
+        scale = 1.0
+        for target in TARGETS_DBC:
+            landed, tries = trim(folder, kind, target, full, calibration, scale, steps)
+            readings[kind][target] = landed
+            trials += len(tries)
+            cpu_total += sum(t["cpu"] for t in tries)
+            scale = next_scale(landed["scale"], landed["residual"], TARGETS_DBC[-1])
+        first = readings[kind][TARGETS_DBC[0]]
+        if kind == "skew+":
+            calibration["skew"] = abs(first["skew"])
+        if kind == "gain":
+            calibration["conductance"] = first["conductance"]
 
     figures = {}
     separations = separation(readings, off)
     for kind in kinds:
-        label = kind.replace("+", "_plus").replace("-", "_minus")
+        label = label_of(kind)
         for target in TARGETS_DBC:
             reading = readings[kind][target]
             suffix = f"{label}_{int(-target)}"
-            figures[f"residual_{suffix}_dbc"] = reading["residual"]
-            figures[f"shift_{suffix}_mv"] = 1e3 * (reading["pin"] - off)
-            figures[f"tap_2f0_{suffix}_mv"] = 1e3 * reading["tap_2f0"]
-            figures[f"pin_slope_{suffix}_mv_per_ns"] = reading["slope"] * 1e-6
+            figures[f"residual_{suffix}_dbc"]          = reading["residual"]
+            figures[f"shift_{suffix}_mv"]              = 1e3 * (reading["pin"] - off)
+            figures[f"tap_2f0_{suffix}_mv"]            = 1e3 * reading["tap"]
+            figures[f"gate_low_2f0_{suffix}_mv"]       = 1e3 * reading["gate_low"]
+            figures[f"gate_high_2f0_{suffix}_mv"]      = 1e3 * reading["gate_high"]
+            figures[f"pin_slope_{suffix}_mv_per_ns"]   = reading["slope"] * 1e-6
+            figures[f"skew_{suffix}_deg"]              = reading["skew"]
+            figures[f"shunt_{suffix}_ohm"]             = shunt_ohms(reading["conductance"])
         figures[f"separation_{label}_mv"] = 1e3 * separations[kind]
-    figures["pin_off_v"] = off
+    figures["pin_off_v"]               = off
     figures["pin_off_slope_mv_per_ns"] = off_slope * 1e-6
-    figures["separation_mv"] = 1e3 * smallest(separations)
+    figures["trials"]                  = trials + 2
+    figures["cpu_s"]                   = cpu_total
+    figures["separation_mv"]           = 1e3 * smallest(separations)
     return figures
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="test-pin separation of one corner")
+    parser.add_argument("--steps", choices=sorted(STEPS), default="relaxed")
+    parser.add_argument("--cases", nargs="+", choices=CASES, default=list(CASES))
+    args = parser.parse_args(argv)
+
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if key not in os.environ:
             print(f"testpin.py: {key} is not set", file=sys.stderr)
             return 2
+    if "mixed" in args.cases and not {"skew+", "gain"} <= set(args.cases):
+        print("testpin.py: the mixed case needs skew+ and gain", file=sys.stderr)
+        return 2
+
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = measure_corner(folder)
+        figures = measure_corner(folder, tuple(args.cases), args.steps)
     except (TrialError, MeasureError) as error:
         print(f"testpin.py: {error}", file=sys.stderr)
         return 1

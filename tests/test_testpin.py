@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# test_testpin.py  known answers of the test-pin trim bench
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import testpin                                            # noqa: E402
+from measure import F0, MeasureError, read_wrdata         # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+STOP  = 40e-9
+
+
+def pin_trace(level, slope, stop=STOP, points=8001):
+    time = np.linspace(0, stop, points)
+    return {"time": time, "v(test_pin)": level + slope * (time - stop)}
+
+
+# ----------------------------------------------------------------------------
+# Pin reading
+# ----------------------------------------------------------------------------
+
+def test_pin_level_and_slope_of_a_ramp():
+    slope = 2e6                                   # 2 mV/ns
+    level, fitted = testpin.pin_reading(pin_trace(0.48, slope), STOP)
+    assert fitted == pytest.approx(slope, rel=1e-6)
+    assert level == pytest.approx(0.48 - slope * testpin.READ_TIME / 2, abs=1e-6)
+
+
+def test_pin_slope_keeps_its_sign():
+    _, falling = testpin.pin_reading(pin_trace(0.48, -5e5), STOP)
+    assert falling == pytest.approx(-5e5, rel=1e-6)
+
+
+def test_pin_trace_that_ends_early_fails():
+    wave = pin_trace(0.48, 0.0, stop=30e-9)
+    with pytest.raises(MeasureError):
+        testpin.pin_reading(wave, STOP)
+
+
+# ----------------------------------------------------------------------------
+# Residual and second harmonics
+# ----------------------------------------------------------------------------
+
+def test_residual_of_a_known_tone():
+    time = np.linspace(0, STOP, 16001)
+    wave = {"time": time, "v(out)": 0.0316228 * np.sin(2 * math.pi * F0 * time + 0.3)}
+    assert testpin.residual_dbc(wave, STOP, 1.0) == pytest.approx(-30.0, abs=0.01)
+
+
+def test_second_harmonics_at_tap_and_gates():
+    time = np.linspace(0, STOP, 16001)
+    tone = lambda amplitude: 1.2 + 0.02 * np.cos(2 * math.pi * F0 * time) \
+        + amplitude * np.cos(4 * math.pi * F0 * time + 0.7)
+    wave = {"time": time, testpin.TAP: tone(0.200),
+            testpin.GATES["low"]: tone(0.110), testpin.GATES["high"]: tone(0.125)}
+    result = testpin.second_harmonics(wave, STOP)
+    assert result["tap"] == pytest.approx(0.200, rel=1e-3)
+    assert result["gate_low"] == pytest.approx(0.110, rel=1e-3)
+    assert result["gate_high"] == pytest.approx(0.125, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Residual causes and trim steps
+# ----------------------------------------------------------------------------
+
+CALIBRATION = {"skew": 3.0, "conductance": 2e-3}
+
+
+def test_mixed_case_splits_at_its_angle():
+    skew, conductance = testpin.cause("mixed", 0.5, CALIBRATION, angle_deg=45)
+    assert skew == pytest.approx(0.5 * 3.0 / math.sqrt(2))
+    assert conductance == pytest.approx(0.5 * 2e-3 / math.sqrt(2))
+    skew, conductance = testpin.cause("mixed", 1.0, CALIBRATION, angle_deg=30)
+    assert skew == pytest.approx(3.0 * math.cos(math.radians(30)))
+    assert conductance == pytest.approx(2e-3 * 0.5)
+
+
+def test_single_causes_and_their_signs():
+    assert testpin.cause("skew+", 2.0, CALIBRATION) == (6.0, 0.0)
+    assert testpin.cause("skew-", 2.0, CALIBRATION) == (-6.0, 0.0)
+    assert testpin.cause("gain", 2.0, CALIBRATION) == (0.0, 4e-3)
+
+
+def test_bad_case_or_scale_fails():
+    with pytest.raises(testpin.TrialError):
+        testpin.cause("phase", 1.0, CALIBRATION)
+    with pytest.raises(testpin.TrialError):
+        testpin.cause("gain", -1.0, CALIBRATION)
+    with pytest.raises(testpin.TrialError):
+        testpin.cause("gain", float("nan"), CALIBRATION)
+
+
+def test_next_scale_corrects_the_miss():
+    assert testpin.next_scale(1.0, -28.0, -30.0) == pytest.approx(10 ** (-2 / 20))
+    assert testpin.next_scale(1.0, -33.0, -30.0) == pytest.approx(10 ** (3 / 20))
+    assert testpin.next_scale(0.8, -30.1, -40.0) == pytest.approx(0.8 * 10 ** (-9.9 / 20))
+
+
+def test_open_shunt_for_no_gain_error():
+    assert testpin.shunt_ohms(0.0) == 1e12
+    assert testpin.shunt_ohms(2e-3) == pytest.approx(500.0)
+
+
+# ----------------------------------------------------------------------------
+# Separation
+# ----------------------------------------------------------------------------
+
+def test_separation_of_each_case():
+    readings = {"skew+": {-30.0: {"pin": 0.470}, -40.0: {"pin": 0.482}},
+                "gain":  {-30.0: {"pin": 0.476}, -40.0: {"pin": 0.483}}}
+    result = testpin.separation(readings, 0.480)
+    assert result["skew+"] == pytest.approx(0.012)
+    assert result["gain"] == pytest.approx(0.007)
+
+
+def test_smallest_of_four_in_either_order():
+    cases = {"skew+": 0.014, "skew-": 0.013, "gain": 0.004, "mixed": 0.009}
+    assert testpin.smallest(cases) == 0.004
+    assert testpin.smallest(dict(reversed(list(cases.items())))) == 0.004
+
+
+def test_smallest_of_nothing_or_nan_fails():
+    with pytest.raises(MeasureError):
+        testpin.smallest({})
+    with pytest.raises(MeasureError):
+        testpin.smallest({"skew+": 0.010, "gain": float("nan")})
+
+
+# ----------------------------------------------------------------------------
+# Decks, logs and inputs
+# ----------------------------------------------------------------------------
+
+def test_step_settings_in_the_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    relaxed = testpin.deck_text("trial", STOP, 1e12, "relaxed")
+    tight = testpin.deck_text("trial", STOP, 1e12, "tight")
+    assert "set xtrtol=7" in relaxed and "0 20p" in relaxed
+    assert "xtrtol" not in tight and "0 20p" not in tight
+    assert ".param rshunt_b  = 500" in testpin.deck_text("trial", STOP, 500, "tight")
+
+
+def test_cpu_seconds_from_the_log():
+    assert testpin.cpu_seconds("Transient analysis time = 42.5\n") == pytest.approx(42.5)
+    with pytest.raises(testpin.TrialError):
+        testpin.cpu_seconds("no timing here\n")
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "garbled.dat", ["v(out)"])
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert testpin.main([]) == 2
+
+
+def test_mixed_without_its_calibration_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert testpin.main(["--cases", "mixed"]) == 2
