@@ -32,7 +32,7 @@ PERIODS        = 10
 READ_TIME      = 2e-9
 SLOPE_TIME     = 5e-9
 TOLERANCE_DB   = 0.3
-TRIES          = 4
+TRIES          = 5
 TARGETS_DBC    = (-30.0, -40.0)
 SKEW_START_DEG = 3.62
 SHUNT_START    = 1000.0
@@ -87,6 +87,37 @@ def next_scale(scale, residual_dbc, target_dbc):
     """The residual grows in proportion to its cause, so one scaled retry
     normally lands within tolerance."""
     return scale * 10 ** ((target_dbc - residual_dbc) / 20)
+
+
+def solve_scale(points, target_dbc):
+    """Scale of the cause that puts the residual at target_dbc.
+
+    Each point is (scale, residual phasor over the full-scale output). The
+    nominal core leaves a residual of its own, so the phasor is fitted as
+    k * scale + n from the last two points, and the root of
+    |k * scale + n| = target nearest the last scale is taken. With one
+    point, or no real root, the last scale is corrected in proportion."""
+    if not points:
+        raise TrialError("no trial to scale from")
+    last_scale, last_phasor = points[-1]
+    proportional = next_scale(last_scale, 20 * math.log10(abs(last_phasor)), target_dbc)
+    if len(points) < 2 or points[-2][0] == last_scale:
+        return proportional
+    (scale_1, phasor_1), (scale_2, phasor_2) = points[-2], points[-1]
+    slope = (phasor_2 - phasor_1) / (scale_2 - scale_1)
+    offset = phasor_2 - slope * scale_2
+    target = 10 ** (target_dbc / 20)
+    a = abs(slope) ** 2
+    b = 2 * (slope * offset.conjugate()).real
+    c = abs(offset) ** 2 - target ** 2
+    discriminant = b * b - 4 * a * c
+    if a == 0 or discriminant < 0:
+        return proportional
+    roots = [(-b + sign * math.sqrt(discriminant)) / (2 * a) for sign in (1, -1)]
+    roots = [root for root in roots if root > 0]
+    if not roots:
+        return proportional
+    return min(roots, key=lambda root: abs(root - last_scale))
 
 
 # ----------------------------------------------------------------------------
@@ -160,9 +191,16 @@ def pin_reading(wave, stop):
     return level, slope
 
 
-def residual_dbc(wave, stop, full):
+def residual_phasor(wave, stop, full):
+    """Output fundamental over the full-scale output, as a complex ratio."""
+    if full <= 0:
+        raise MeasureError("the full-scale output is zero")
     start, stop = window(wave["time"], stop, PERIODS)
-    return ratio_db(abs(phasor(wave["time"], wave["v(out)"], start, stop)), full)
+    return phasor(wave["time"], wave["v(out)"], start, stop) / full
+
+
+def residual_dbc(wave, stop, full):
+    return ratio_db(abs(residual_phasor(wave, stop, full)), 1.0)
 
 
 def second_harmonics(wave, stop):
@@ -197,21 +235,22 @@ def label_of(kind):
     return kind.replace("+", "_plus").replace("-", "_minus")
 
 
-def trim(folder, kind, target, full, calibration, scale, steps):
+def trim(folder, kind, target, full, calibration, scale, steps, points):
     tries = []
     for attempt in range(TRIES):
         skew, conductance = cause(kind, scale, calibration)
         name = f"{label_of(kind)}_{int(-target)}_{attempt}"
         wave, cpu = simulate(folder, name, (0, 1, 0.0, skew), TRIAL, steps,
                              shunt=shunt_ohms(conductance))
-        residual = residual_dbc(wave, TRIAL, full)
+        residual = residual_phasor(wave, TRIAL, full)
         pin, slope = pin_reading(wave, TRIAL)
-        tries.append({"residual": residual, "pin": pin, "slope": slope, "scale": scale,
-                      "skew": skew, "conductance": conductance, "cpu": cpu,
+        tries.append({"residual": ratio_db(abs(residual), 1.0), "pin": pin, "slope": slope,
+                      "scale": scale, "skew": skew, "conductance": conductance, "cpu": cpu,
                       **second_harmonics(wave, TRIAL)})
-        if abs(residual - target) <= TOLERANCE_DB:
+        points.append((scale, residual))
+        if abs(tries[-1]["residual"] - target) <= TOLERANCE_DB:
             return tries[-1], tries
-        scale = next_scale(scale, residual, target)
+        scale = solve_scale(points, target)
     raise TrialError(f"{kind} did not reach {target} dBc within {TOLERANCE_DB} dB in "
                      f"{TRIES} tries: " + ", ".join(f"{t['residual']:.2f}" for t in tries))
 
@@ -233,13 +272,13 @@ def measure_corner(folder, kinds=CASES, steps="relaxed"):
     readings, trials = {}, 0
     for kind in order:
         readings[kind] = {}
-        scale = 1.0
+        scale, points = 1.0, []
         for target in TARGETS_DBC:
-            landed, tries = trim(folder, kind, target, full, calibration, scale, steps)
+            landed, tries = trim(folder, kind, target, full, calibration, scale, steps, points)
             readings[kind][target] = landed
             trials += len(tries)
             cpu_total += sum(t["cpu"] for t in tries)
-            scale = next_scale(landed["scale"], landed["residual"], TARGETS_DBC[-1])
+            scale = solve_scale(points, TARGETS_DBC[-1])
         first = readings[kind][TARGETS_DBC[0]]
         if kind == "skew+":
             calibration["skew"] = abs(first["skew"])

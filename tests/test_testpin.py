@@ -169,3 +169,48 @@ def test_mixed_without_its_calibration_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     assert testpin.main(["--cases", "mixed"]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Trim solver
+# ----------------------------------------------------------------------------
+
+SLOPE  = 0.0316 * np.exp(1j * math.radians(20))
+OFFSET = 0.0040 * np.exp(1j * math.radians(100))
+
+
+def model(scale):
+    return SLOPE * scale + OFFSET
+
+
+def test_solver_lands_on_target_despite_a_nominal_residual():
+    points = [(1.0, model(1.0)), (0.8, model(0.8))]
+    for target in (-30.0, -40.0):
+        scale = testpin.solve_scale(points, target)
+        assert 20 * math.log10(abs(model(scale))) == pytest.approx(target, abs=1e-6)
+
+
+def test_solver_takes_the_root_near_the_last_scale():
+    slope, offset = 0.03, -0.02
+    line = lambda scale: slope * scale + offset + 0j
+    high = [(1.2, line(1.2)), (1.1, line(1.1))]
+    low = [(0.2, line(0.2)), (0.3, line(0.3))]
+    assert testpin.solve_scale(high, -40.0) == pytest.approx((0.02 + 0.01) / 0.03)
+    assert testpin.solve_scale(low, -40.0) == pytest.approx((0.02 - 0.01) / 0.03)
+
+
+def test_solver_with_one_point_scales_in_proportion():
+    points = [(1.0, 0.0316228 + 0j)]
+    assert testpin.solve_scale(points, -40.0) == pytest.approx(10 ** (-10 / 20), rel=1e-4)
+
+
+def test_solver_without_points_fails():
+    with pytest.raises(testpin.TrialError):
+        testpin.solve_scale([], -30.0)
+
+
+def test_residual_phasor_needs_a_full_scale():
+    time = np.linspace(0, STOP, 4001)
+    wave = {"time": time, "v(out)": 0.01 * np.sin(2 * math.pi * F0 * time)}
+    with pytest.raises(MeasureError):
+        testpin.residual_phasor(wave, STOP, 0.0)
