@@ -94,21 +94,24 @@ def solve_scale(points, target_dbc):
 
     Each point is (scale, residual phasor over the full-scale output). The
     nominal core leaves a residual of its own, so the phasor is fitted as
-    k * scale + n from the last two points, and the root of
-    |k * scale + n| = target nearest the last scale is taken. With one
-    point, or no real root, the last scale is corrected in proportion."""
+    k * scale + n by least squares over every point of the case, and the
+    root of |k * scale + n| = target nearest the last scale is taken. With
+    one scale only, or no positive root, the last scale is corrected in
+    proportion."""
     if not points:
         raise TrialError("no trial to scale from")
     last_scale, last_phasor = points[-1]
     proportional = next_scale(last_scale, 20 * math.log10(abs(last_phasor)), target_dbc)
-    if len(points) < 2 or points[-2][0] == last_scale:
+    scales = np.array([point[0] for point in points], dtype=float)
+    phasors = np.array([point[1] for point in points], dtype=complex)
+    spread = np.sum((scales - scales.mean()) ** 2)
+    if len(points) < 2 or spread == 0:
         return proportional
-    (scale_1, phasor_1), (scale_2, phasor_2) = points[-2], points[-1]
-    slope = (phasor_2 - phasor_1) / (scale_2 - scale_1)
-    offset = phasor_2 - slope * scale_2
+    slope = np.sum((scales - scales.mean()) * (phasors - phasors.mean())) / spread
+    offset = phasors.mean() - slope * scales.mean()
     target = 10 ** (target_dbc / 20)
     a = abs(slope) ** 2
-    b = 2 * (slope * offset.conjugate()).real
+    b = 2 * (slope * np.conj(offset)).real
     c = abs(offset) ** 2 - target ** 2
     discriminant = b * b - 4 * a * c
     if a == 0 or discriminant < 0:
@@ -117,7 +120,7 @@ def solve_scale(points, target_dbc):
     roots = [root for root in roots if root > 0]
     if not roots:
         return proportional
-    return min(roots, key=lambda root: abs(root - last_scale))
+    return float(min(roots, key=lambda root: abs(root - last_scale)))
 
 
 # ----------------------------------------------------------------------------

@@ -214,3 +214,10 @@ def test_residual_phasor_needs_a_full_scale():
     wave = {"time": time, "v(out)": 0.01 * np.sin(2 * math.pi * F0 * time)}
     with pytest.raises(MeasureError):
         testpin.residual_phasor(wave, STOP, 0.0)
+
+
+def test_solver_fits_every_point_of_the_case():
+    scales = [1.0, 1.3, 0.45, 0.42]
+    points = [(scale, model(scale)) for scale in scales]
+    scale = testpin.solve_scale(points, -40.0)
+    assert 20 * math.log10(abs(model(scale))) == pytest.approx(-40.0, abs=1e-6)
