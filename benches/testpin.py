@@ -32,6 +32,7 @@ PERIODS        = 10
 READ_TIME      = 2e-9
 SLOPE_TIME     = 5e-9
 TOLERANCE_DB   = 0.3
+LOCAL_DB       = 6.0
 TRIES          = 5
 TARGETS_DBC    = (-30.0, -40.0)
 SKEW_START_DEG = 3.62
@@ -94,19 +95,21 @@ def solve_scale(points, target_dbc):
 
     Each point is (scale, residual phasor over the full-scale output). The
     nominal core leaves a residual of its own, so the phasor is fitted as
-    k * scale + n by least squares over every point of the case, and the
-    root of |k * scale + n| = target nearest the last scale is taken. With
-    one scale only, or no positive root, the last scale is corrected in
-    proportion."""
+    k * scale + n by least squares over the points within LOCAL_DB of the
+    target, and the root of |k * scale + n| = target nearest the last scale
+    is taken. With fewer than two such scales, or no positive root, the last
+    scale is corrected in proportion."""
     if not points:
         raise TrialError("no trial to scale from")
     last_scale, last_phasor = points[-1]
     proportional = next_scale(last_scale, 20 * math.log10(abs(last_phasor)), target_dbc)
-    scales = np.array([point[0] for point in points], dtype=float)
-    phasors = np.array([point[1] for point in points], dtype=complex)
-    spread = np.sum((scales - scales.mean()) ** 2)
-    if len(points) < 2 or spread == 0:
+    local = [(scale, value) for scale, value in points
+             if abs(20 * math.log10(abs(value)) - target_dbc) <= LOCAL_DB]
+    scales = np.array([point[0] for point in local], dtype=float)
+    phasors = np.array([point[1] for point in local], dtype=complex)
+    if len(local) < 2 or np.sum((scales - scales.mean()) ** 2) == 0:
         return proportional
+    spread = np.sum((scales - scales.mean()) ** 2)
     slope = np.sum((scales - scales.mean()) * (phasors - phasors.mean())) / spread
     offset = phasors.mean() - slope * scales.mean()
     target = 10 ** (target_dbc / 20)

@@ -184,17 +184,23 @@ def model(scale):
 
 
 def test_solver_lands_on_target_despite_a_nominal_residual():
-    points = [(1.0, model(1.0)), (0.8, model(0.8))]
-    for target in (-30.0, -40.0):
+    for target, scales in ((-30.0, (1.0, 0.8)), (-40.0, (0.35, 0.25))):
+        points = [(scale, model(scale)) for scale in scales]
         scale = testpin.solve_scale(points, target)
         assert 20 * math.log10(abs(model(scale))) == pytest.approx(target, abs=1e-6)
+
+
+def test_solver_ignores_points_far_from_the_target():
+    points = [(1.0, model(1.0)), (1.2, 0.9 * model(1.2)), (0.3, model(0.3))]
+    proportional = testpin.next_scale(0.3, 20 * math.log10(abs(model(0.3))), -40.0)
+    assert testpin.solve_scale(points, -40.0) == pytest.approx(proportional)
 
 
 def test_solver_takes_the_root_near_the_last_scale():
     slope, offset = 0.03, -0.02
     line = lambda scale: slope * scale + offset + 0j
-    high = [(1.2, line(1.2)), (1.1, line(1.1))]
-    low = [(0.2, line(0.2)), (0.3, line(0.3))]
+    high = [(1.05, line(1.05)), (1.1, line(1.1))]
+    low = [(0.3, line(0.3)), (0.25, line(0.25))]
     assert testpin.solve_scale(high, -40.0) == pytest.approx((0.02 + 0.01) / 0.03)
     assert testpin.solve_scale(low, -40.0) == pytest.approx((0.02 - 0.01) / 0.03)
 
@@ -217,7 +223,7 @@ def test_residual_phasor_needs_a_full_scale():
 
 
 def test_solver_fits_every_point_of_the_case():
-    scales = [1.0, 1.3, 0.45, 0.42]
+    scales = [0.45, 0.2, 0.35, 0.3]
     points = [(scale, model(scale)) for scale in scales]
     scale = testpin.solve_scale(points, -40.0)
     assert 20 * math.log10(abs(model(scale))) == pytest.approx(-40.0, abs=1e-6)
