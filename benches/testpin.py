@@ -45,6 +45,9 @@ TAP      = DETECTOR.format("tap")
 GATES    = {"low": DETECTOR.format("gate_low"), "high": DETECTOR.format("gate_high")}
 VECTORS  = ["v(out)", "v(test_pin)", TAP, *GATES.values()]
 
+# Trials run tight (trtol 1, 5 ps step). The relaxed pair moved the pin shift
+# at tt by about 10 mV, because the null-mode drains ring with a loaded Q
+# near 16 and the 2f0 at the tap sets the detector's offset.
 STEPS = {
     "relaxed": ("set xtrtol=7", "0 20p"),
     "tight":   ("", ""),
@@ -107,9 +110,9 @@ def solve_scale(points, target_dbc):
              if abs(20 * math.log10(abs(value)) - target_dbc) <= LOCAL_DB]
     scales = np.array([point[0] for point in local], dtype=float)
     phasors = np.array([point[1] for point in local], dtype=complex)
-    if len(local) < 2 or np.sum((scales - scales.mean()) ** 2) == 0:
+    spread = np.sum((scales - scales.mean()) ** 2) if local else 0.0
+    if len(local) < 2 or spread == 0:
         return proportional
-    spread = np.sum((scales - scales.mean()) ** 2)
     slope = np.sum((scales - scales.mean()) * (phasors - phasors.mean())) / spread
     offset = phasors.mean() - slope * scales.mean()
     target = 10 ** (target_dbc / 20)
@@ -261,7 +264,7 @@ def trim(folder, kind, target, full, calibration, scale, steps, points):
                      f"{TRIES} tries: " + ", ".join(f"{t['residual']:.2f}" for t in tries))
 
 
-def measure_corner(folder, kinds=CASES, steps="relaxed"):
+def measure_corner(folder, kinds=CASES, steps="tight"):
     cpu_total = 0.0
     reference, cpu = simulate(folder, "reference", (255, 0, None, 0.0), REFERENCE, steps)
     cpu_total += cpu
@@ -317,7 +320,7 @@ def measure_corner(folder, kinds=CASES, steps="relaxed"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="test-pin separation of one corner")
-    parser.add_argument("--steps", choices=sorted(STEPS), default="relaxed")
+    parser.add_argument("--steps", choices=sorted(STEPS), default="tight")
     parser.add_argument("--cases", nargs="+", choices=CASES, default=list(CASES))
     args = parser.parse_args(argv)
 
