@@ -8,7 +8,7 @@ L 4 -40 -1640 2300 -1640 {}
 T {env_detector.sch  tap, filter pair and pin driver} -40 -1630 0 0 0.4 0.4 {}
 L 4 -40 -1590 2300 -1590 {}
 T {Both filter corners sit near 2f0, so the follower and the replica see equal 2f0 and their square-law offsets cancel.} -40 -1570 0 0 0.25 0.25 {}
-T {The residual at f0 passes the low-pass about twice as strongly as the high-pass, so only the residual reaches the pin.} -40 -1545 0 0 0.25 0.25 {}
+T {The low-pass passes the f0 residual about twice as strongly as the high-pass, so the difference of the two reads the residual.} -40 -1545 0 0 0.25 0.25 {}
 T {Every stage is open loop with no feedback amplifier. det_en low removes every bias and opens the pin switch.} -40 -1520 0 0 0.25 0.25 {}
 C {ipin.sym} -20 -1480 0 0 {name=pdrain_a lab=drain_a}
 C {ipin.sym} -20 -1440 0 0 {name=pdrain_b lab=drain_b}
