@@ -217,8 +217,31 @@ of pin shift.
 
 The peak, function and null decks therefore run with the relaxed settings.
 The nominal null residual (-86.5 against -88.5 dBc) sits at the solver's
-noise and is not part of the comparison. The test-pin comparison is in
-section 3.4. No whole-IP transient uses gear.
+noise and is not part of the comparison. No whole-IP transient uses gear.
+
+The test-pin bench was compared on the new detector at tt (schematic, first
+cut's stage), one skew case at the same skews of 5.061 and 1.334 degrees.
+The residuals agreed within 0.6 dB, but the pin shift moved by about 11 mV,
+because the relaxed step changes the 2f0 balance between the detector's two
+gates (118 and 115 mV against 121 and 116 mV), and that balance sets the
+detector's offset. The test-pin bench therefore keeps the tight settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Setting (tt, skew+)
+     - Residual, dBc
+     - Pin shift, mV
+     - Separation, mV
+   * - Tight
+     - -30.36, -40.49
+     - 29.13, 43.01
+     - 13.88
+   * - Relaxed
+     - -29.93, -39.90
+     - 39.85, 54.95
+     - 15.10
 
 3.2 Failures met
 ----------------
@@ -302,6 +325,34 @@ showed them.
    * - bank bench: switching read 0.7 ns where the gate took 6 ns.
      - RF on the gate crossed the half level early.
      - Switching is timed on a quiet drain, to 90 and 10 %.
+   * - env_detector: the follower pair summed in weak inversion separated
+       by only 0.38 mV at 120 mV of tap 2f0, with a 17.6 mV offset (98 mV
+       at 320 mV) that clips a chain gain of 20 (block bench, tt).
+     - Each follower rectifies the 2f0 by its own square law.
+     - A follower behind an RC low-pass against a replica behind a CR
+       high-pass, both corners near 2f0 and in strong inversion, so both
+       gates see the same 2f0 and its offsets cancel (-0.3 mV at 120 mV,
+       flat within about 5 % over the residual's phase).
+   * - env_detector: the pin fell slew-limited (160 uA into 10 pF).
+     - A large pin offset.
+     - Removed with the offset above.
+   * - env_detector: first-stage gain capped by its input common mode.
+     - Followers sit at 0.20 to 0.42 V.
+     - A third open-loop stage.
+   * - env_detector: a pole near 30 ns.
+     - A 128/0.5 um second-stage pair.
+     - Small devices.
+   * - env_detector: 35.6 ns to settle after det_en.
+     - Follower and replica slewing into a 48 um pair, unequal gate kicks.
+     - 24 um pair, 50 fF holds, 1.7 kohm tap bias.
+   * - env_detector: a 12 um, 20 uA follower lost about 30 % of its signal.
+     - Source ripple (gm against omega C).
+     - 6 um at 10 uA.
+   * - testpin: a proportional retry missed -40 dBc at tt, a secant
+       overshot, and a fit over every trial stalled at ss_cold.
+     - The nominal core's own residual adds to the trimmed one.
+     - The residual phasor is fitted as a line in its cause over the
+       trials within 6 dB of the target.
 
 
 3.3 Closing function at the corners

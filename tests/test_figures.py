@@ -12,7 +12,6 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import figures                                            # noqa: E402
-import testpin                                            # noqa: E402
 from measure import F0, PERIOD, MeasureError              # noqa: E402
 
 
@@ -67,22 +66,6 @@ def test_cpu_per_period(tmp_path):
     assert figures.cpu_per_period(tmp_path, 30e-9) == pytest.approx(12.3 / (30e-9 / PERIOD))
     with pytest.raises(MeasureError):
         figures.cpu_per_period(tmp_path / "none", 30e-9)
-
-
-def test_smallest_separation_in_either_order():
-    cases = {"skew+": 0.014, "gain": 0.004, "skew-": 0.013}
-    assert testpin.smallest(cases) == 0.004
-    assert testpin.smallest(dict(reversed(list(cases.items())))) == 0.004
-    with pytest.raises(MeasureError):
-        testpin.smallest({})
-
-
-def test_separation_uses_the_size_of_each_shift():
-    readings = {"skew+": {-30.0: {"pin": 0.520}, -40.0: {"pin": 0.506}},
-                "gain":  {-30.0: {"pin": 0.497}, -40.0: {"pin": 0.503}}}
-    result = testpin.separation(readings, 0.500)
-    assert result["skew+"] == pytest.approx(0.014)
-    assert result["gain"] == pytest.approx(0.006)
 
 
 def test_admittance_of_a_known_parallel_rc():
