@@ -76,8 +76,8 @@ the cause and the fix; a fix that did not close the failure says so.
      - About 210 PSP devices evaluated at every time point, 64 of them in
        pa_core and 90 in the two banks, whose level shifters never move
        during a transient. ``reltol=1e-4`` doubled the time points.
-     - ``method=trap reltol=1e-3`` for every run. Not closed: see the
-       README for the figure that CI measures.
+     - ``method=trap reltol=1e-3`` for every run. Closed further in the
+       second cut (section 3.1 and the README).
 
 1.2 Blocks
 ----------

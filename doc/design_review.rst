@@ -85,8 +85,9 @@ belongs to later work.
      - Bank switches gated from vdd reach Ron Coff of 2.5 to 3.5 ps, so the
        off capacitance nearly equals the bit's capacitor.
      - medium
-     - Gate drivers on vdrain behind a level shifter, Ron Coff at most
-       2 ps, on/off ratio at least 2.5, Q at least 15.
+     - Gate drivers on vdrain, an hv inverter fed straight from 1.2 V
+       logic whose PMOS stays off with vdrain - vdd (0.27 to 0.33 V),
+       Ron Coff at most 2 ps, on/off ratio at least 2.5, Q at least 20.
      - ``bank`` bench at every corner: c_on_ff, c_off_ff, ratio, q_on and
        ron_coff_ps of the MSB, and the worst over all bits.
    * - 8
@@ -209,8 +210,10 @@ schematic unless they say extracted.
        cascodes 96 um, gates biased at a one-finger replica (60 uA a
        unit).
      - ``peak`` prints drain_min_v (project row drain_minimum, at most
-       0.35 V) and rs_a_ohm, rs_b_ohm at every corner; ``function`` at
-       every corner with one table.
+       0.35 V) at every corner; ``function`` at every corner with one
+       table, printing rs_fit_ohm, the R_S that fits the compensated
+       relation. The peak bench's two-point R_S read negative on the
+       second cut and was dropped.
    * - 14
      - The back-off budget left out the combiner's circulating current,
        used 0.87 pF of drain capacitance and assumed a stage ratio near
@@ -233,15 +236,20 @@ schematic unless they say extracted.
    * - 16
      - At ff_cold the cascode sees 3.25 V drain to source in null mode.
      - medium
-     - Not fixed in this cut.
-     - Rows cascode_stress_null and cascode_stress_peak; open.
+     - The swing regulator gives ff_cold a 0.75 V swing against 0.88 V at
+       tt, so the fast corner is no longer overdriven.
+     - Rows cascode_stress_null and cascode_stress_peak, met: 2.49 and
+       2.46 V at ff_cold on the extracted core.
    * - 17
      - A whole-IP transient costs 1.03 s of CPU per RF period and CI took
        47 to 56 minutes.
      - high
      - ``set xtrtol=7`` and a 20 ps maximum step, checked against the
-       tight settings; a bank without level shifters; one ngspice at a
-       time in the test-pin bench.
+       tight settings and kept on the peak, function and null decks; the
+       test-pin bench keeps the tight settings, because the relaxed step
+       moved its pin shift by 11 mV. A bank without level shifters (170
+       devices in all against 210); one ngspice at a time in the test-pin
+       bench.
      - Every whole-IP bench prints cpu_s_per_period; the README records it
        with CI's wall time.
    * - 18
@@ -281,7 +289,9 @@ schematic unless they say extracted.
      - The relaxed step settings were checked only at a loaded Q near 2.
      - medium
      - Checked at tt on peak, null and test-pin figures (design notes,
-       section 3.1); gear is not used in whole-IP transients.
+       section 3.1). Peak and null agree within the bounds; the test-pin
+       bench does not and keeps trtol 1 and a 5 ps step. Gear is not used
+       in whole-IP transients.
      - The recorded comparison; CI wall time in the README.
    * - 24
      - A fixed stronger stage trades one corner for another (3.75 pF and
