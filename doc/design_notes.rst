@@ -291,9 +291,9 @@ showed them.
        load fails.
    * - The gate mean sat 10 to 15 mV above the replica at the slow and
        fast corners (gate_settling rows).
-     - RF from both gate feeds on the replica's diode, which rectifies it.
-     - The replica's hold capacitor went from 10 to 29 pF. Not closed, see
-       signoff/pending.
+     - The gate mean follows the swing regulator's slow settling after the
+       enables (section 3.4).
+     - Not closed, see section 3.4 and signoff/pending.
    * - Magic's netlist held 748 devices for the 64 units.
      - One device per finger.
      - ``layout/merge_fingers.py`` merges each unit's fingers in the build
@@ -421,17 +421,48 @@ corners named. None reaches 50 % at every corner.
    (schematic): 35.7 % at tt, 45.1 % at ss_cold, 47.4 % at ss_hot and 28.3 %
    at ff_cold.
 
-The loss split of the peak bench shows why. At tt the stage with its banks
-turns the drain supply into fundamental with 50 to 57 % efficiency at code
-255 but only 18 to 31 % at code 128, so the stage ratio is 0.4 to 0.6 where
-the budget needs 0.8, while chokes and combiner take about 6 to 7 mW at code
-128. The stage at code 128 is driven exactly as hard as at 255, deep into
-triode, and the gate bias that function needed at the slow corners adds a
-class-AB quiescent current. The remaining lever is to scale the active
-units with sin^2(phi) (The Outphasing RF Power Amplifier, Section V-A),
-which needs unit groups with their own coupling capacitors and a second
-decoder table, and is not built. The best figure of the final design is in
-signoff/pending.
+The loss split of the peak bench (CI run before landing, extracted core)
+shows why. The stage with its banks turns the drain supply into
+fundamental at 47 to 57 % at code 255 but only 20 to 25 % at code 128, so
+the stage ratio is about 0.4 where the budget needs 0.8. At tt and code 128
+the chokes take 4.3 mW and the combiner passes 4.6 mW in and 3.2 mW out,
+against 17.6 mW dissipated in the stage and banks. The stage at code 128 is
+driven exactly as hard as at 255, deep into triode, and the gate bias that
+function needed at the slow corners adds a class-AB quiescent current. The
+remaining lever is to scale the active units with sin^2(phi) (The
+Outphasing RF Power Amplifier, Section V-A), which needs unit groups with
+their own coupling capacitors and a second decoder table, and is not
+built. The final design gives 26.3 % at tt, 27.8 % at ff_cold, 32.2 % at
+ss_cold and 34.0 % at ss_hot (extracted core, CI run before landing),
+because the table for 46 ohm and the gate bias that function needed both
+cost back-off efficiency.
+
+**test_pin_separation.** Each attempt is a run of the test-pin bench, the
+smallest separation of the skew+, skew-, gain and mixed cases.
+
+1. First cut's detector (schematic, first cut's stage): 0.06 mV at ss_cold
+   and ss_hot, the gain residual worst.
+2. New detector, low-pass follower against high-pass replica (schematic,
+   first cut's stage): 14.3 mV at tt, 2.71 mV at ss_hot, about 0.04 mV at
+   ff_cold, where 333 mV of tap 2f0 drove the pin to its floor.
+3. New detector with the second cut's stage and the swing regulator's
+   smaller swing in the test modes (extracted core, tap 2f0 of 143 to
+   153 mV at the slow corners): 20.6 mV at tt, 5.22 mV at ss_cold,
+   4.88 mV at ss_hot (skew+) and 4.12 mV at ff_cold (gain).
+
+The chain after the followers has an open-loop gain that runs from about
+26 at ss_hot to 112 at ff_cold, because its tails are biased by
+(vdd - Vsg)/R and its gain goes as the drop over n U_T. At ss_hot the tap's
+f0 at -30 dBc is also about half that at tt. A constant-gm bias for the
+tails is the next step and would need its own start-up bench.
+
+**drain_minimum.** At ff_cold the swing regulator gives 0.75 V, where the
+drain falls only to 0.48 V (extracted core). A run with 0.80 V (schematic
+copy with a smaller RTOP) gave 0.29 V, but an R_S of 23 ohm, which with
+the one table moves ff_cold's function error past 1 dB. A swing of 0.94 V
+gave 0.13 V and an R_S of 6 ohm. The function row was given priority, so
+ff_cold stays at 0.75 V. The drain minimum at the other corners is 0.15 to
+0.27 V.
 
 **gate_settling_peak and gate_settling_function.** The gate mean sits 10 to
 15 mV above the replica at ss_cold and ss_hot with the 0.65 kohm feed and
@@ -439,9 +470,16 @@ signoff/pending.
 
 1. Replica hold capacitor from 10 to 29 pF, so that less RF reaches the
    replica diode: 11.4 mV at ss_cold before and after.
+2. Swing regulator's Miller capacitor from 8 to 6 pF, for a faster loop:
+   16.8 mV at ss_hot and 15.4 mV at ss_cold, and only 45.8 degrees of
+   margin at ff_cold, so 8 pF was kept.
 
-The function bench shows the same offset in windows that end up to 210 ns
-after the enables, so it is no settling tail. Its cause is not isolated.
+The gate mean is not held off by a DC current (the units' gate current is
+under 3 nA at every corner). It follows the swing regulator's settling
+after the enables: at ss_hot the gates sit 81 mV above the replica at 8 ns,
+31 mV at 20 ns and 14 mV at 30 ns, while vswing is still rising from 0.93
+to 0.97 V, because the loop crosses unity at only 10 to 13 MHz at the slow
+corners.
 
 
 4. Kit facts met

@@ -63,10 +63,56 @@ columns are from `signoff sim signoff/outphaser.toml peak function
 are the specification's and the rest are the project's own. Rows not met
 stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
+|---|---|---|---|---|---|
+| peak_output_power | at least 8 dBm | 11.2 | 9.42 (ss_hot) | 12 | 10.3 (ss_hot) |
+| peak_drain_efficiency | at least 30 % | 37.6 | 28.5 (ff_cold) | 45.7 | 39.4 (ss_hot) |
+| backoff_efficiency_ratio | at least 50 % | 40.4 | 40.4 (tt) | 26.3 | 26.3 (tt) |
+| supply_power | at most 60 mW | 44 | 44 (tt) | 43.5 | 43.5 (tt) |
+| null_residual | at most -30 dBc | not run | not run | -35.1 (sample 2) | -33.8 (ss_hot sample 2) |
+| test_pin_separation | at least 5 mV | not run | not run | 20.6 | 4.12 (ff_cold) |
+| function_typical | at most 1 dB | 0.956 | 0.956 (tt) | 0.849 | 0.849 (tt) |
+| function | at most 1 dB | 0.956 | 2.02 (ff_cold) | 0.849 | 0.868 (ss_hot) |
+| buffer_phase_margin | at least 45 deg | as extracted | as extracted | 60.4 | 60.4 (tt) |
+| buffer_startup | at most 100 ns | as extracted | as extracted | 0 | 0 (tt) |
+| evm | at most 4 % |  |  |  | not built |
+| average_efficiency | at least 25 % |  |  |  | not built |
+| model_agreement | at most 0.5 dB |  |  |  | not built |
+| decoder_bench | at most 0 |  |  |  | not built |
+| decoder_reset | at most 0 |  |  |  | not built |
+| decoder_route | at most 0 |  |  |  | not built |
+| decoder_setup_slack | at least 0 ns |  |  |  | not built |
+| decoder_hold_slack | at least 0 ns |  |  |  | not built |
+| decoder_clock_period | at most 10 ns |  |  |  | not built |
+| drain_tuning | at most 0.1 | not run | not run | 0.00137 | 0.0752 (ss_hot) |
+| drain_minimum | at most 0.35 V | 0.416 | 0.794 (ff_cold) | 0.252 | 0.513 (ff_cold) |
+| null_nominal | at most -45 dBc | not run | not run | -60.4 | -50.6 (ff_cold) |
+| swing_phase_margin | at least 45 deg | as extracted | as extracted | 60.5 | 52.1 (ff_cold) |
+| swing_startup | at most 100 ns | as extracted | as extracted | 0 | 22.8 (ss_hot) |
+| gate_settling_peak | -10 to 10 mV | 6.7 | 14.6 (ss_hot) | 6.4 | 15 (ss_cold) |
+| gate_settling_function | -10 to 10 mV | 6.81 | 15.1 (ss_cold) | 6.48 | 14.4 (ss_hot) |
+| detector_settling | at most 30 ns | as extracted | as extracted | 20.9 | 29.9 (ss_hot) |
+| cascode_stress_null | at most 3 V | not run | not run | 2.45 | 2.47 (ff_cold) |
+| cascode_gate_stress_null | at most 3 V | not run | not run | 1.98 | 2.04 (ff_cold) |
+| thin_stress_null | at most 1.6 V | not run | not run | 1.02 | 1.2 (ff_cold) |
+| cascode_stress_peak | at most 3 V | 2.81 | 2.81 (tt) | 2.47 | 2.47 (tt) |
+| thin_stress_peak | at most 1.6 V | 0.892 | 1.01 (ss_cold) | 1.01 | 1.2 (ff_cold) |
+| bank_stress_null | at most 3 V | not run | not run | 2.45 | 2.58 (ff_cold) |
+| bank_gate_stress_null | at most 3 V | not run | not run | 2.15 | 2.27 (ff_cold) |
+| bank_switch_stress | at most 3 V | as extracted | as extracted | 2.73 | 2.84 (ff_cold) |
+| bank_switch_gate_stress | at most 3 V | as extracted | as extracted | 2.35 | 2.44 (ff_cold) |
+
+The chokes are tuned to the extracted core's drain capacitance (2.03 pF),
+which includes about 0.14 pF a drain of drawn rails that the schematic
+lacks, so the schematic columns run off resonance and read lower than the
+extracted ones. The block benches (stability, startup, swing_stability,
+swing_startup, detector, bank) hold no core, so one figure serves both
+views. Only the peak and function benches were run on the schematic; the
+rows marked not run were not.
 
 The drawn core alone has its own configuration, `signoff/pa_core.toml`: DRC
-with no errors, LVS matched, and a core-alone null residual of CORE_NULL. The
+with no errors, LVS matched, and a core-alone null residual of -53.8 dBc at worst over 8 samples (the CI
+run of this landing). The
 locked row names no corners, so `signoff run` simulates its samples at tt
 alone; `signoff sim signoff/pa_core.toml core_null --corner
 tt,ss_cold,ss_hot,ff_cold` gave a worst of -50.5 dBc at ss_hot (sample 2)
@@ -106,7 +152,24 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 4. Simulation cost
 
-COST_TEXT
+The whole-IP transient costs 0.36 s of CPU per RF period at tt on the
+extracted core and 0.38 s on the schematic (peak bench, `signoff sim
+signoff/outphaser.toml peak --corner tt` with and without `--schematic`, on
+a machine with one other run going), against a budget of 0.35 s and a
+ceiling of 0.5 s. In the CI run, with eight runs sharing eight cores, the
+same bench measured 0.57 s, the function bench 0.59 s and the null bench
+0.42 s. About 179 PSP devices are evaluated at every time point (66 of them
+in the merged core and 50 in the two banks). The peak, function and null
+decks run with `set xtrtol=7` and a 20 ps maximum step, checked against the
+tight settings (design notes, section 3.1).
+
+The CI run of `.ci/run` on a fresh clone with an empty HOME took 49 minutes
+(2932 s) on eight cores, over the aim of 30 minutes, and the spec check of
+`signoff/outphaser.toml` took 44 minutes of that. The test-pin bench is the
+long pole: it keeps the tight step settings, because the relaxed ones moved
+its pin shift by 11 mV, and its trim search takes 13 to 23 transients of
+40 ns a corner, 1290 to 2600 s of CPU, one ngspice at a time. The planted
+faults took 4 minutes and the drawn core's configuration about a minute.
 
 ## 5. Layout of the repository
 
