@@ -95,6 +95,24 @@ def break_loop(netlist, cell=CELL, resistor=RESISTOR):
 # Deck
 # ----------------------------------------------------------------------------
 
+def loop_break(output):
+    """Break at the instance's output, the .ac and its data file."""
+    return f"""\
+lbreak   {output} {BREAK_NODE} 1e6
+cbreak   {BREAK_NODE} inject 1
+vinject  inject   0         dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 50 1e3 1e12
+set wr_singlescale
+set wr_vecnames
+wrdata {DATA} v({output}) v({BREAK_NODE})
+.endc
+.end
+"""
+
+
 def buffer_deck(header_path, loop_cell, load, output):
     return f"""\
 * ----------------------------------------------------------------------------
@@ -114,25 +132,13 @@ cpad     rf       0         100f
 vswing   vswing   0         {{vdd}}
 
 * gate load and feed
-rfeed    gate     bias      1.0k
+rfeed    gate     bias      650
 vbias    bias     0         0.45
 cgate    gate     0         0.4p
 
 * loop break, closed for DC and open for AC
 xdut     rf en gate vdd 0 vswing {BREAK_NODE} {output} driver_loop
-lbreak   {output} {BREAK_NODE} 1e6
-cbreak   {BREAK_NODE} inject 1
-vinject  inject   0         dc 0 ac 1
-
-.control
-set num_threads=1
-ac dec 50 1e3 1e12
-set wr_singlescale
-set wr_vecnames
-wrdata {DATA} v({output}) v({BREAK_NODE})
-.endc
-.end
-"""
+{loop_break(output)}"""
 
 
 def swing_deck(header_path, loop_cell, load, output):
@@ -164,19 +170,7 @@ cgate_b  gate_b   0         0.4p
 
 * loop break, closed for DC and open for AC
 xdut     iref gate_a gate_b vcas vdd vdrain 0 det_en {output} {BREAK_NODE} bias_replica_loop
-lbreak   {output} {BREAK_NODE} 1e6
-cbreak   {BREAK_NODE} inject 1
-vinject  inject   0         dc 0 ac 1
-
-.control
-set num_threads=1
-ac dec 50 1e3 1e12
-set wr_singlescale
-set wr_vecnames
-wrdata {DATA} v({output}) v({BREAK_NODE})
-.endc
-.end
-"""
+{loop_break(output)}"""
 
 
 # loop: cell, feedback resistor, node the deck names its output, deck, loads
