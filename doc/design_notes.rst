@@ -473,6 +473,9 @@ ff_cold stays at 0.75 V. The drain minimum at the other corners is 0.15 to
 2. Swing regulator's Miller capacitor from 8 to 6 pF, for a faster loop:
    16.8 mV at ss_hot and 15.4 mV at ss_cold, and only 45.8 degrees of
    margin at ff_cold, so 8 pF was kept.
+3. vswing's hold capacitor from 20 to 40 pF, for a smaller droop when the
+   chains start (peak bench, extracted core, on a copy): 14.7 mV at ss_hot
+   and 15.6 mV at ss_cold, so 20 pF was kept.
 
 The gate mean is not held off by a DC current (the units' gate current is
 under 3 nA at every corner). It follows the swing regulator's settling

@@ -59,9 +59,9 @@ residual over 8 fixed-seed mismatch samples at each). The extracted columns
 are from the CI run of this landing (section 4), with pa_core simulated as
 its extracted netlist and the other leaves as schematics. The schematic
 columns are from `signoff sim signoff/outphaser.toml peak function
---schematic` at the four corners on the same commit. The first nineteen rows
-are the specification's and the rest are the project's own. Rows not met
-stand in `signoff/pending` with their reasons.
+--schematic` at the four corners, run on the same circuits and benches.
+The first nineteen rows are the specification's and the rest are the
+project's own. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
