@@ -8,7 +8,6 @@ prints its figures as `name = value` lines. Usage: figures.py BENCH."""
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -19,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import encoding                                             # noqa: E402
 from measure import (F0, PERIOD, R_OUT, MeasureError,      # noqa: E402
                      mean, phasor, power_dbm, ratio_db, read_wrdata,
-                     print_figures, tracking_error_db, window)
+                     print_figures, tracking_error_db, transient_cpu_seconds, window)
 from scipy.optimize import minimize_scalar                  # noqa: E402
 
 SEGMENT    = 30e-9
@@ -105,12 +104,12 @@ def peak(folder):
         t_start, t_stop = window(wave["time"], (segment + 1) * SEGMENT, PERIODS)
         output = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
         p_out = output**2 / (2 * R_OUT)
-        p_drain = supply_power(wave, t_start, t_stop, "vdrain")
+        losses = loss_split(wave, t_start, t_stop)
+        p_drain = losses["supply"]
         p_core = supply_power(wave, t_start, t_stop, "vdd")
         efficiency[code] = 100 * p_out / p_drain
         offsets.append(gate_offset(wave, t_start, t_stop))
 
-        losses = loss_split(wave, t_start, t_stop)
         for part in ("chokes", "combiner_in", "combiner", "stage_and_banks"):
             figures[f"loss_{part}_{code}_mw"] = 1e3 * losses[part]
         figures[f"stage_efficiency_{code}_pct"] = 100 * losses["stage_efficiency"]
@@ -198,10 +197,7 @@ def null(folder):
 def cpu_per_period(folder, duration):
     """CPU seconds of the transient, from `rusage trantime`, per RF period."""
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if not match:
-        raise MeasureError("run.log has no transient analysis time")
-    return float(match.group(1)) / (duration / PERIOD)
+    return transient_cpu_seconds(log) / (duration / PERIOD)
 
 
 def admittance(wave, branch, t_stop, periods=PERIODS):

@@ -12,6 +12,7 @@ with peak amplitude |X|.
 """
 
 import math
+import re
 
 import numpy as np
 
@@ -54,6 +55,14 @@ def read_wrdata(path, names):
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     return {name: columns[name.lower()] for name in ["time", *names]}
+
+
+def transient_cpu_seconds(log):
+    """CPU seconds of the transient, from the log of `rusage trantime`."""
+    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise MeasureError("the log has no transient analysis time")
+    return float(match.group(1))
 
 
 def window(time, t_stop, periods):

@@ -18,7 +18,8 @@ sys.path.insert(0, str(HERE))
 
 import drives                                                # noqa: E402
 from measure import (MeasureError, mean, phasor,             # noqa: E402
-                     print_figures, ratio_db, read_wrdata, window)
+                     print_figures, ratio_db, read_wrdata, transient_cpu_seconds,
+                     window)
 
 ROOT = HERE.parent
 
@@ -163,10 +164,10 @@ wrdata {name}.dat {vectors}
 
 
 def cpu_seconds(log):
-    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if not match:
-        raise TrialError("the trial log has no transient analysis time")
-    return float(match.group(1))
+    try:
+        return transient_cpu_seconds(log)
+    except MeasureError as error:
+        raise TrialError(f"trial log: {error}") from error
 
 
 def simulate(folder, name, segment, stop, steps, shunt=1e12, vdrive=drives.VDRIVE):

@@ -120,3 +120,10 @@ def test_read_wrdata_ragged_rows(tmp_path):
     path.write_text(" time v(out)\n 0 1\n 1e-9\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, ["v(out)"])
+
+
+def test_transient_cpu_seconds():
+    log = "Total analysis time (seconds) = 99\nTransient analysis time = 7.25\n"
+    assert measure.transient_cpu_seconds(log) == pytest.approx(7.25)
+    with pytest.raises(MeasureError):
+        measure.transient_cpu_seconds("Total analysis time (seconds) = 99\n")
