@@ -100,3 +100,22 @@ build/extracted/pa_core_merged.spice: build/layout/pa_core.gds build/netlist/pa_
 
 layout-picture: build/layout/pa_core.gds
 	$(PYTHON_EXE) layout/pa_core_picture.py $< doc/pa_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+
+JOBS    ?= 4
+CROSSED  = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ss_hot_drain_high,ff_cold_drain_low,sf_hot_low,fs_cold_high
+
+.PHONY: crossed
+
+# every block's shortest bench and the short whole-IP benches at the crossed
+# corners of runs/crossed_corners.toml; the rows' verdicts are printed and
+# left in build/runs/crossed*/spec/table.md
+crossed: netlists build/decoder.vvp $(DRIVES) layout
+	signoff sim runs/crossed.toml stability swing_stability startup swing_startup \
+	  bank detector tuning peak null function --samples 0 --corner $(CROSSED) \
+	  -j $(JOBS) --out build/runs/crossed
+	signoff sim runs/crossed_core.toml core_null --corner $(CROSSED) \
+	  -j $(JOBS) --out build/runs/crossed_core

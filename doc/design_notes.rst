@@ -484,6 +484,134 @@ after the enables: at ss_hot the gates sit 81 mV above the replica at 8 ns,
 to 0.97 V, because the loop crosses unity at only 10 to 13 MHz at the slow
 corners.
 
+3.5 Crossed corners
+-------------------
+
+The locked corners pair slow transistors with a low supply and weak
+passives, and fast ones with a high supply and strong passives. Eight
+crossings inside the specified ranges were run once, outside CI, with the
+corners of ``runs/crossed_corners.toml``: slow and cold at the high
+supplies (ss_cold_high), fast and hot at the low supplies (ff_hot_low),
+passives against transistors (ss_hot_bcs, ff_cold_wcs), the core and drain
+supplies at opposite ends (ss_hot_drain_high, ff_cold_drain_low) and the
+skewed process corners (sf_hot_low, fs_cold_high). The runs were
+``signoff sim runs/crossed.toml stability swing_stability startup
+swing_startup bank detector tuning --corner CROSSED``, the same with
+``peak null function --samples 0``, and ``signoff sim
+runs/crossed_core.toml core_null --corner CROSSED`` (CROSSED is the list
+of eight in the Makefile; ``make crossed`` runs all three). The core is the
+extracted one, the other leaves are schematics.
+
+Every block bench held its row at every crossing: the buffer's phase margin
+59.2 deg worst (ss_cold_high), the swing regulator's 50.1 deg (fs_cold_high)
+and its start-up 21.8 ns (ss_hot_drain_high), detector settling 29.9 ns,
+bank switch stress 2.94 V (ff_cold_wcs), and the core's null residual
+-47.6 dBc worst of 64 samples (ss_hot_bcs). The whole-IP benches gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Peak power, dBm
+     - Drain efficiency, %
+     - Function, dB
+     - R_S fit, ohm
+     - vswing, V
+     - Cascode VDS, V
+   * - ss_cold_high
+     - 12.7
+     - 46.8
+     - 0.50
+     - 51
+     - 0.91
+     - 3.09
+   * - ff_hot_low
+     - 11.1
+     - 42.7
+     - 1.48
+     - 25
+     - 0.86
+     - 2.24
+   * - ss_hot_bcs
+     - 10.1
+     - 38.3
+     - 0.53
+     - 40
+     - 0.98
+     - 2.24
+   * - ff_cold_wcs
+     - 11.5
+     - 41.1
+     - 0.91
+     - 58
+     - 0.75
+     - 2.70
+   * - ss_hot_drain_high
+     - 12.3
+     - 41.2
+     - 0.70
+     - 57
+     - 0.97
+     - 2.57
+   * - ff_cold_drain_low
+     - 9.3
+     - 39.7
+     - 0.74
+     - 57
+     - 0.73
+     - 2.14
+   * - sf_hot_low
+     - 11.1
+     - 40.7
+     - 0.39
+     - 45
+     - 0.96
+     - 2.28
+   * - fs_cold_high
+     - 6.9
+     - 24.6
+     - 2.93
+     - 113
+     - 0.78
+     - 2.69
+
+Three crossings miss rows that the locked corners meet, and each stands in
+signoff/pending.
+
+- fs_cold_high (fast NMOS, slow PMOS, -40 C, 1.32 and 1.65 V) misses peak
+  power, peak efficiency and function. The chain's last stage pulls up
+  through a thin PMOS whose gate falls only to ground, so its overdrive is
+  vswing less its threshold. The regulator follows the NMOS and lowers
+  vswing for a fast NMOS and a high vdd (0.78 V), while the cold slow PMOS
+  needs more. The driver's output rose only to 0.44 V against 0.69 V at
+  ss_cold_high and 0.57 V at ff_cold_wcs, 0.56 of vswing against 0.76 and
+  0.77 (a copy of the peak deck that probed the driver), so the gate swing
+  fell to 0.16 V of fundamental. At fs, 27 C and the nominal supplies the
+  peak rows are met with little margin (9.6 dBm, 36.7 %, a peak run with
+  that corner added to the same file). A wider PMOS alone was not tried,
+  because the regulator would then have to lower vswing to keep the locked
+  corners' swing, and the PMOS's overdrive with it. The mend is a pull-up
+  whose strength the regulator sets against a replica of that PMOS (a
+  current-starved last stage, or a reference that adds the PMOS's
+  threshold to vswing). It changes the drive at every corner and is not
+  built.
+- ff_hot_low misses function (1.48 dB) with an R_S of 25 ohm. The
+  regulator's offset from vdd gives a fast part on a low vdd the swing of
+  a slow one (0.86 V), so the stage is driven harder than the table's
+  46 ohm assumes. The same mend, a reference that does not lean on vdd,
+  would close it.
+- ss_cold_high exceeds cascode_stress_null (3.09 V against 3.0 V) for about
+  30 ps, half a period after the drives step from code 255 to null mode,
+  when the drain overshoots to 3.25 V. In the steady null window the
+  cascode sees 2.22 V.
+
+drain_tuning reached 0.106 at fs_cold_high, where the drain swings little,
+and 0.102 at sf_hot_low with the MIM capacitors at their high corner.
+drain_minimum and the gate settling rows miss at the crossings as they do at
+the locked corners.
+
 
 4. Kit facts met
 ================
