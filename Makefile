@@ -100,3 +100,22 @@ build/extracted/pa_core_merged.spice: build/layout/pa_core.gds build/netlist/pa_
 
 layout-picture: build/layout/pa_core.gds
 	$(PYTHON_EXE) layout/pa_core_picture.py $< doc/pa_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+
+# design review runs on the whole IP with the extracted core, each in its
+# own folder under build/runs
+REVIEW        = runs/review.toml
+REVIEW_DRIVES = build/drives/long_peak.inc build/drives/branch_stress.inc
+
+.PHONY: review-runs
+
+review-runs: netlists build/decoder.vvp $(DRIVES) $(REVIEW_DRIVES) layout
+	@mkdir -p build/runs
+	signoff sim $(REVIEW) long_peak --corner ss_hot --out build/runs/long_peak
+	signoff sim $(REVIEW) branch_alone --corner tt --out build/runs/branch_alone
+	signoff sim $(REVIEW) branch_alone_swapped --corner tt --out build/runs/branch_alone_swapped
+	signoff sim $(REVIEW) branch_stress --corner ff_cold --out build/runs/branch_stress
+	signoff sim $(REVIEW) null_pair --corner tt --out build/runs/null_pair

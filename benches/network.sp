@@ -11,6 +11,8 @@
 .param omega0    = {6.283185307*f0}
 .param cdrain    = 2.03p
 .param qchoke    = 20
+.param qchoke_a  = {qchoke}
+.param qchoke_b  = {qchoke}
 .param lchoke    = {1/(omega0*omega0*cdrain)}
 .param lcomb     = 6.52n
 .param ccomb     = 0.652p
@@ -34,9 +36,9 @@ ciref_source iref 0   100f
 * ----------------------------------------------------------------------------
 
 lchoke_a vdrain choke_a {lchoke}
-rchoke_a choke_a drain_a {omega0*lchoke/qchoke}
+rchoke_a choke_a drain_a {omega0*lchoke/qchoke_a}
 lchoke_b vdrain choke_b {lchoke}
-rchoke_b choke_b drain_b {omega0*lchoke/qchoke}
+rchoke_b choke_b drain_b {omega0*lchoke/qchoke_b}
 
 cpad_drain_a drain_a 0 100f
 cpad_drain_b drain_b 0 100f

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# test_review_figures.py  known answers of the long-peak and stress runs
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import figures                                            # noqa: E402
+from measure import F0, PERIOD, MeasureError              # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+OMEGA = 2 * math.pi * F0
+
+
+def write_wave(path, wave):
+    names = list(wave)
+    data = np.column_stack([wave[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.10e")
+
+
+def steps(time, levels):
+    """Piecewise constant: levels is a list of (start time, value)."""
+    values = np.full_like(time, levels[0][1])
+    for start, value in levels[1:]:
+        values[time >= start] = value
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Long peak run
+# ----------------------------------------------------------------------------
+
+def long_wave():
+    time = np.linspace(0, 150e-9, 60001)
+    amplitude = steps(time, [(0, 1.0), (40e-9, 1.2)])
+    replica = 0.40
+    swing = 0.45 * np.sin(OMEGA * time)
+    return {
+        "time": time,
+        "v(out)": amplitude * np.sin(OMEGA * time),
+        "v(vdd)": np.full_like(time, 1.2),
+        "i(vsupply_vdd)": np.full_like(time, -0.005),
+        "v(vdrain)": np.full_like(time, 1.5),
+        "i(vsupply_vdrain)": np.full_like(time, -0.020),
+        "v(xip.gate_a)": replica + steps(time, [(0, 0.030), (40e-9, 0.008), (120e-9, 0.001)]) + swing,
+        "v(xip.gate_b)": replica - 0.002 - swing,
+        "v(xip.xbias.vbias)": np.full_like(time, replica),
+        "v(xip.vswing)": steps(time, [(0, 0.90), (40e-9, 0.95), (120e-9, 0.97)]),
+    }
+
+
+def test_long_peak_windows(tmp_path):
+    write_wave(tmp_path / "long_peak.dat", long_wave())
+    (tmp_path / "run.log").write_text("Transient analysis time = 183.0\n")
+    result = figures.long_peak(tmp_path)
+
+    for stop, amplitude in ((30, 1.0), (50, 1.2), (150, 1.2)):
+        power = amplitude**2 / 100
+        assert result[f"pout_{stop}ns_dbm"] == pytest.approx(10 * math.log10(power / 1e-3), abs=0.01)
+        assert result[f"drain_efficiency_{stop}ns_pct"] == pytest.approx(100 * power / 0.030, rel=1e-3)
+    assert result["gate_offset_30ns_mv"] == pytest.approx(30.0, abs=0.05)
+    assert result["gate_offset_50ns_mv"] == pytest.approx(8.0, abs=0.05)
+    assert result["gate_offset_150ns_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert result["vswing_30ns_v"] == pytest.approx(0.90, abs=1e-6)
+    assert result["vswing_150ns_v"] == pytest.approx(0.97, abs=1e-6)
+    assert result["cpu_s_per_period"] == pytest.approx(183.0 / (150e-9 / PERIOD))
+
+
+def test_long_peak_short_transient_fails(tmp_path):
+    wave = {name: values[:8001] for name, values in long_wave().items()}
+    write_wave(tmp_path / "long_peak.dat", wave)
+    (tmp_path / "run.log").write_text("Transient analysis time = 1.0\n")
+    with pytest.raises(MeasureError):
+        figures.long_peak(tmp_path)
+
+
+def test_long_peak_missing_or_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["figures.py", "long_peak"]) == 1
+    shutil.copy(CASES / "garbled.dat", tmp_path / "long_peak.dat")
+    assert figures.main(["figures.py", "long_peak"]) == 1
+
+# ----------------------------------------------------------------------------
+# Branch-A-alone stress
+# ----------------------------------------------------------------------------
+
+def branch_wave(early, late):
+    """Drain A swings by `early` before 60 ns and `late` after it."""
+    time = np.linspace(0, 120e-9, 48001)
+    swing = steps(time, [(0, early), (60e-9, late)])
+    drain = 1.5 + swing * np.sin(OMEGA * time)
+    wave = {"time": time, "v(out)": 0.1 * np.sin(OMEGA * time),
+            "v(drain_a)": drain, "v(drain_b)": 1.5 - 1.0 * np.sin(OMEGA * time),
+            "v(xip.vcas)": np.full_like(time, 1.5),
+            "v(xip.gate_a)": np.full_like(time, 0.4), "v(xip.gate_b)": np.full_like(time, 0.4)}
+    for branch in "ab":
+        for unit in range(16):
+            wave[f"v(xip.xcore.mid_{branch}{unit})"] = np.full_like(time, 0.2)
+        for bit in range(5):
+            wave[f"v(xip.xbank_{branch}.plate{bit})"] = np.full_like(time, 1.0)
+            wave[f"v(xip.xbank_{branch}.gate{bit})"] = np.full_like(time, 0.0)
+    return wave
+
+
+@pytest.mark.parametrize("early, late", [(1.5, 1.3), (1.3, 1.5)])
+def test_branch_stress_whole_and_alone(tmp_path, early, late):
+    write_wave(tmp_path / "branch_stress.dat", branch_wave(early, late))
+    (tmp_path / "run.log").write_text("Transient analysis time = 40.0\n")
+    result = figures.branch_stress(tmp_path)
+    assert result["hv_vdb_max_v"] == pytest.approx(1.5 + max(early, late), abs=2e-3)
+    assert result["alone_hv_vdb_max_v"] == pytest.approx(1.5 + late, abs=2e-3)
+    assert result["hv_vds_max_v"] == pytest.approx(1.3 + max(early, late), abs=2e-3)
+    assert result["alone_hv_vgd_max_v"] == pytest.approx(late, abs=2e-3)
+    assert result["drain_a_fundamental_v"] == pytest.approx(late, rel=1e-3)
+    assert result["drain_b_fundamental_v"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_since_past_the_end_fails():
+    wave = branch_wave(1.3, 1.3)
+    with pytest.raises(MeasureError):
+        figures.since(wave, 130e-9)
