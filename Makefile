@@ -119,3 +119,18 @@ crossed: netlists build/decoder.vvp $(DRIVES) layout
 	  -j $(JOBS) --out build/runs/crossed
 	signoff sim runs/crossed_core.toml core_null --corner $(CROSSED) \
 	  -j $(JOBS) --out build/runs/crossed_core
+
+# design review runs on the whole IP with the extracted core, each in its
+# own folder under build/runs
+REVIEW        = runs/review.toml
+REVIEW_DRIVES = build/drives/long_peak.inc build/drives/branch_stress.inc
+
+.PHONY: review-runs
+
+review-runs: netlists build/decoder.vvp $(DRIVES) $(REVIEW_DRIVES) layout
+	@mkdir -p build/runs
+	signoff sim $(REVIEW) long_peak --corner ss_hot --out build/runs/long_peak
+	signoff sim $(REVIEW) branch_alone --corner tt --out build/runs/branch_alone
+	signoff sim $(REVIEW) branch_alone_swapped --corner tt --out build/runs/branch_alone_swapped
+	signoff sim $(REVIEW) branch_stress --corner ff_cold --out build/runs/branch_stress
+	signoff sim $(REVIEW) null_pair --corner tt --out build/runs/null_pair
