@@ -100,3 +100,13 @@ build/extracted/pa_core_merged.spice: build/layout/pa_core.gds build/netlist/pa_
 
 layout-picture: build/layout/pa_core.gds
 	$(PYTHON_EXE) layout/pa_core_picture.py $< doc/pa_core_layout.png
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: driver-mismatch
+
+# branch delay and gain mismatch of the drivers, 30 samples at three corners
+driver-mismatch: netlists layout
+	signoff run $(if $(JOBS),-j $(JOBS)) runs/driver_mismatch.toml

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# test_driver_figures.py  known answers of the driver mismatch figures
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+CASES   = pathlib.Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(BENCHES))
+
+import driver_figures                                     # noqa: E402
+from measure import F0, MeasureError                      # noqa: E402
+
+
+def gates(delay_a, delay_b, amplitude_a, amplitude_b, harmonics=False, stop=40e-9, points=60000):
+    """Two gate waveforms on one uneven time grid, each a sine (or a
+    squared-up wave with odd harmonics) delayed by its own time."""
+    rng = np.random.default_rng(11)
+    steps = rng.uniform(0.5, 1.5, points)
+    time = np.concatenate([[0.0], np.cumsum(steps) / np.sum(steps) * stop])
+
+    def gate(delay, amplitude):
+        phase = 2 * math.pi * F0 * (time - delay)
+        wave = np.sin(phase)
+        if harmonics:
+            wave += np.sin(3 * phase) / 3 + np.sin(5 * phase) / 5
+        return 0.45 + amplitude * wave
+
+    return {"time": time, "v(gate_a)": gate(delay_a, amplitude_a), "v(gate_b)": gate(delay_b, amplitude_b)}
+
+
+def write_wave(folder, wave):
+    lines = [" time v(gate_a) v(gate_b)"]
+    lines += [f" {t:.12e} {a:.10e} {b:.10e}" for t, a, b in zip(wave["time"], wave["v(gate_a)"], wave["v(gate_b)"])]
+    (folder / "driver_mismatch.dat").write_text("\n".join(lines) + "\n")
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, str(BENCHES / "driver_figures.py")],
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_later_and_larger_gate_a():
+    figures = driver_figures.mismatch(gates(1.7e-12, 0.9e-12, 0.404, 0.400))
+    assert figures["delay_mismatch_ps"] == pytest.approx(0.8, abs=0.005)
+    assert figures["gain_mismatch_pct"] == pytest.approx(1.0, abs=0.005)
+    assert figures["gate_a_fundamental_v"] == pytest.approx(0.404, rel=1e-3)
+
+
+def test_swapped_gates_swap_both_signs():
+    figures = driver_figures.mismatch(gates(0.9e-12, 1.7e-12, 0.400, 0.404))
+    assert figures["delay_mismatch_ps"] == pytest.approx(-0.8, abs=0.005)
+    assert figures["gain_mismatch_pct"] == pytest.approx(100 * (0.400 / 0.404 - 1), abs=0.005)
+
+
+def test_harmonics_do_not_move_the_fundamental():
+    figures = driver_figures.mismatch(gates(3.0e-12, 0.0, 0.300, 0.306, harmonics=True))
+    assert figures["delay_mismatch_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["gain_mismatch_pct"] == pytest.approx(100 * (0.300 / 0.306 - 1), abs=0.01)
+
+
+def test_long_delay_is_not_folded():
+    figures = driver_figures.mismatch(gates(150e-12, 0.0, 0.4, 0.4))
+    assert figures["delay_mismatch_ps"] == pytest.approx(150.0, abs=0.05)
+
+
+def test_printed_figures(tmp_path):
+    write_wave(tmp_path, gates(1.2e-12, 0.0, 0.41, 0.40, points=20000))
+    (tmp_path / "run.log").write_text("Transient analysis time = 14.64\n")
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(printed["delay_mismatch_ps"]) == pytest.approx(1.2, abs=0.01)
+    assert float(printed["gain_mismatch_pct"]) == pytest.approx(2.5, abs=0.01)
+    assert float(printed["cpu_s"]) == pytest.approx(14.64)
+    assert float(printed["cpu_s_per_period"]) == pytest.approx(14.64 / (40e-9 * F0))
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_dead_gate_fails():
+    with pytest.raises(MeasureError):
+        driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.0))
+
+
+def test_short_transient_fails():
+    with pytest.raises(MeasureError):
+        driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4, stop=5e-9))
+
+
+@pytest.mark.parametrize("content", [None, (CASES / "garbled.dat").read_text()])
+def test_missing_or_garbled_file_fails(tmp_path, content):
+    if content is not None:
+        (tmp_path / "driver_mismatch.dat").write_text(content)
+    (tmp_path / "run.log").write_text("Transient analysis time = 14.64\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_cpu_time_fails(tmp_path):
+    write_wave(tmp_path, gates(0.0, 0.0, 0.4, 0.4, points=20000))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
