@@ -134,3 +134,9 @@ review-runs: netlists build/decoder.vvp $(DRIVES) $(REVIEW_DRIVES) layout
 	signoff sim $(REVIEW) branch_alone_swapped --corner tt --out build/runs/branch_alone_swapped
 	signoff sim $(REVIEW) branch_stress --corner ff_cold --out build/runs/branch_stress
 	signoff sim $(REVIEW) null_pair --corner tt --out build/runs/null_pair
+
+.PHONY: driver-mismatch
+
+# branch delay and gain mismatch of the drivers, 30 samples at three corners
+driver-mismatch: netlists layout
+	signoff run -j $(JOBS) runs/driver_mismatch.toml
