@@ -7,8 +7,6 @@ import argparse
 import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -17,8 +15,8 @@ sys.path.insert(0, str(HERE))
 import drives                                                # noqa: E402
 import testpin                                               # noqa: E402
 from measure import (PERIOD, MeasureError, phasor,           # noqa: E402
-                     power_dbm, print_figures, ratio_db, read_wrdata, window)
-from testpin import TrialError, cpu_seconds, pin_reading    # noqa: E402
+                     power_dbm, print_figures, ratio_db, window)
+from testpin import TrialError, pin_reading                 # noqa: E402
 
 ROOT = HERE.parent
 
@@ -47,54 +45,9 @@ OFFSET_DEG       = 2.5
 # One transient
 # ----------------------------------------------------------------------------
 
-def network_text(params):
-    """benches/network.sp with some of its .param lines replaced."""
-    text = (ROOT / "benches" / "network.sp").read_text()
-    for name, value in params.items():
-        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value:.6g}",
-                              text, flags=re.M)
-        if count != 1:
-            raise TrialError(f"network.sp has no single .param {name}")
-    return text
-
-
-def deck_text(name, stop, params, steps):
-    option, limit = testpin.STEPS[steps]
-    fixture = (ROOT / "benches" / "fixture.sp").read_text()
-    fixture = fixture.replace(".include $ROOT/benches/network.sp", network_text(params))
-    fixture = fixture.replace("$ROOT", str(ROOT))
-    vectors = " ".join(VECTORS)
-    return f"""* review reading {name}
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-{fixture}
-.include {name}.inc
-.save {vectors}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-{option}
-tran 5p {stop:.6e} {limit}
-rusage trantime
-wrdata {name}.dat {vectors}
-.endc
-.end
-"""
-
-
 def simulate(folder, name, segment, stop, params, steps="tight", vdrive=drives.VDRIVE):
     """One transient that holds `segment` until GUARD past `stop`."""
-    drives.write("review", [segment], folder / f"{name}.inc", vdrive=vdrive, segment=stop + GUARD)
-    (folder / f"{name}.sp").write_text(deck_text(name, stop + GUARD, params, steps))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.I | re.M):
-        raise TrialError(f"ngspice failed in {name}, see {name}.log")
-    return read_wrdata(folder / f"{name}.dat", VECTORS), cpu_seconds(log)
+    return testpin.simulate(folder, name, segment, stop + GUARD, steps, params, vdrive, VECTORS)
 
 
 # ----------------------------------------------------------------------------

@@ -134,21 +134,29 @@ def solve_scale(points, target_dbc):
 # One transient
 # ----------------------------------------------------------------------------
 
-def deck_text(name, stop, shunt, steps):
+def network_text(params):
+    """benches/network.sp with some of its .param lines replaced."""
+    text = (ROOT / "benches" / "network.sp").read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name:<9} = {value:.6g}",
+                              text, flags=re.M)
+        if count != 1:
+            raise TrialError(f"network.sp has no single .param {name}")
+    return text
+
+
+def deck_text(name, stop, steps, params=None, vectors=VECTORS):
     option, limit = STEPS[steps]
-    network = (ROOT / "benches" / "network.sp").read_text()
-    network = re.sub(r"^\.param rshunt_b\s*=.*$", f".param rshunt_b  = {shunt:.6g}",
-                     network, flags=re.M)
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
-    fixture = fixture.replace(".include $ROOT/benches/network.sp", network)
+    fixture = fixture.replace(".include $ROOT/benches/network.sp", network_text(params or {}))
     fixture = fixture.replace("$ROOT", str(ROOT))
-    vectors = " ".join(VECTORS)
+    saved = " ".join(vectors)
     return f"""* testpin trial {name}
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 {fixture}
 .include {name}.inc
-.save {vectors}
+.save {saved}
 .control
 set num_threads=1
 set wr_singlescale
@@ -157,7 +165,7 @@ option numdgt=8
 {option}
 tran 5p {stop:.6e} {limit}
 rusage trantime
-wrdata {name}.dat {vectors}
+wrdata {name}.dat {saved}
 .endc
 .end
 """
@@ -170,16 +178,17 @@ def cpu_seconds(log):
         raise TrialError(f"trial log: {error}") from error
 
 
-def simulate(folder, name, segment, stop, steps, shunt=1e12, vdrive=drives.VDRIVE):
+def simulate(folder, name, segment, stop, steps, params=None, vdrive=drives.VDRIVE,
+             vectors=VECTORS):
     drives.write("testpin", [segment], folder / f"{name}.inc", vdrive=vdrive, segment=stop)
-    (folder / f"{name}.sp").write_text(deck_text(name, stop, shunt, steps))
+    (folder / f"{name}.sp").write_text(deck_text(name, stop, steps, params, vectors))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.I | re.M):
         raise TrialError(f"ngspice failed in {name}, see {name}.log")
-    wave = read_wrdata(folder / f"{name}.dat", VECTORS)
+    wave = read_wrdata(folder / f"{name}.dat", vectors)
     return wave, cpu_seconds(log)
 
 
@@ -251,7 +260,7 @@ def trim(folder, kind, target, full, calibration, scale, steps, points):
         skew, conductance = cause(kind, scale, calibration)
         name = f"{label_of(kind)}_{int(-target)}_{attempt}"
         wave, cpu = simulate(folder, name, (0, 1, 0.0, skew), TRIAL, steps,
-                             shunt=shunt_ohms(conductance))
+                             {"rshunt_b": shunt_ohms(conductance)})
         residual = residual_phasor(wave, TRIAL, full)
         pin, slope = pin_reading(wave, TRIAL)
         tries.append({"residual": ratio_db(abs(residual), 1.0), "pin": pin, "slope": slope,

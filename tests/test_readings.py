@@ -13,6 +13,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import readings                                           # noqa: E402
+import testpin                                            # noqa: E402
 from measure import F0, MeasureError                      # noqa: E402
 from testpin import TrialError                            # noqa: E402
 
@@ -140,15 +141,15 @@ def test_null_pair_scaled_recovery_survives_another_scale(monkeypatch, tmp_path)
 # ----------------------------------------------------------------------------
 
 def test_network_parameters_are_replaced_alone():
-    text = readings.network_text({"qchoke_a": 18, "rshunt_b": 2000})
-    assert ".param qchoke_a = 18\n" in text
+    text = testpin.network_text({"qchoke_a": 18, "rshunt_b": 2000})
+    assert ".param qchoke_a  = 18\n" in text
     assert ".param qchoke    = 20\n" in text
-    assert ".param rshunt_b = 2000\n" in text
+    assert ".param rshunt_b  = 2000\n" in text
 
 
 def test_unknown_network_parameter_fails():
     with pytest.raises(TrialError):
-        readings.network_text({"qchoke_c": 18})
+        testpin.network_text({"qchoke_c": 18})
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -178,7 +179,7 @@ def test_garbled_waveform_from_ngspice_fails(monkeypatch, tmp_path):
         (pathlib.Path(cwd) / "reference.dat").write_text((cases / "garbled.dat").read_text())
         return Result()
 
-    monkeypatch.setattr(readings.subprocess, "run", run)
+    monkeypatch.setattr(testpin.subprocess, "run", run)
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     with pytest.raises(MeasureError):
@@ -188,7 +189,7 @@ def test_garbled_waveform_from_ngspice_fails(monkeypatch, tmp_path):
 def test_transient_runs_past_its_reading_time(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setattr(readings.subprocess, "run", lambda *args, **kwargs: (_ for _ in ()).throw(
+    monkeypatch.setattr(testpin.subprocess, "run", lambda *args, **kwargs: (_ for _ in ()).throw(
         TrialError("stopped before ngspice")))
     with pytest.raises(TrialError):
         readings.simulate(tmp_path, "reference", (255, 0, None, 0.0), 30e-9, {})

@@ -141,11 +141,11 @@ def test_smallest_of_nothing_or_nan_fails():
 def test_step_settings_in_the_deck(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    relaxed = testpin.deck_text("trial", STOP, 1e12, "relaxed")
-    tight = testpin.deck_text("trial", STOP, 1e12, "tight")
+    relaxed = testpin.deck_text("trial", STOP, "relaxed")
+    tight = testpin.deck_text("trial", STOP, "tight")
     assert "set xtrtol=7" in relaxed and "0 20p" in relaxed
     assert "xtrtol" not in tight and "0 20p" not in tight
-    assert ".param rshunt_b  = 500" in testpin.deck_text("trial", STOP, 500, "tight")
+    assert ".param rshunt_b  = 500" in testpin.deck_text("trial", STOP, "tight", {"rshunt_b": 500})
 
 
 def test_cpu_seconds_from_the_log():
