@@ -596,7 +596,13 @@ signoff/pending.
   whose strength the regulator sets against a replica of that PMOS (a
   current-starved last stage, or a reference that adds the PMOS's
   threshold to vswing). It changes the drive at every corner and is not
-  built.
+  built. The same probe at the locked corners shows what it would need:
+  the driver's output peaks at 0.75, 0.84, 0.85 and 0.59 V at tt, ss_cold,
+  ss_hot and ff_cold (0.79 to 0.88 of vswing). Held by a PMOS replica, those
+  peaks would have to follow the hv replica's gate voltage at about 2.5 V/V
+  less 0.34 vdd and a 1.15 V offset, where the present divider gives
+  1.5 V/V less 0.44 vdd. The divider has no reference but vdd for such an
+  offset, so the mend also needs a reference voltage in bias_replica.
 - ff_hot_low misses function (1.48 dB) with an R_S of 25 ohm. The
   regulator's offset from vdd gives a fast part on a low vdd the swing of
   a slow one (0.86 V), so the stage is driven harder than the table's
@@ -611,6 +617,199 @@ drain_tuning reached 0.106 at fs_cold_high, where the drain swings little,
 and 0.102 at sf_hot_low with the MIM capacitors at their high corner.
 drain_minimum and the gate settling rows miss at the crossings as they do at
 the locked corners.
+
+3.6 Design review runs outside CI
+---------------------------------
+
+The runs below come from ``runs/review.toml`` (``make review-runs``), on the
+whole IP with the extracted core and the other leaves as schematics. None
+of them is run by CI.
+
+**Gate settling over a long peak run.** Code 255 was held for 150 ns at
+ss_hot (``signoff sim runs/review.toml long_peak --corner ss_hot``). The
+table gives the figures over 10 periods ending at each time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Window end
+     - Output, dBm
+     - Drain efficiency, %
+     - Gate offset, mV
+     - vswing, V
+   * - 30 ns
+     - 10.31
+     - 39.44
+     - 14.02
+     - 0.968
+   * - 50 ns
+     - 10.13
+     - 38.99
+     - 4.60
+     - 0.983
+   * - 150 ns
+     - 9.92
+     - 38.29
+     - 0.08
+     - 0.989
+
+The gate mean settles fully, so the gate_settling rows miss because their
+windows end while the swing regulator is still settling, not because of a
+standing offset. Output power and efficiency in the 30 ns window read
+0.38 dB and 1.15 points above their settled values at ss_hot, which the
+peak rows' margins (2.3 dB and 9.4 points at ss_hot) cover.
+
+**Branch-alone readings.** Test words 10 and 11 were run at tt with one
+choke at Q 18 and the other at Q 20, then with the two swapped
+(``signoff sim runs/review.toml branch_alone --corner tt`` and
+``branch_alone_swapped``). The pin reading is RF on less RF off, read as
+the test-pin bench reads it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 17 17 17 17
+
+   * - Chokes
+     - Test word
+     - Drain A, V
+     - Drain B, V
+     - Output, V
+     - Pin, mV
+   * - A Q 18, B Q 20
+     - 10
+     - 1.4705
+     - 1.0583
+     - 0.2481
+     - -309.75
+   * - A Q 18, B Q 20
+     - 11
+     - 1.0489
+     - 1.4841
+     - 0.2526
+     - -309.76
+   * - A Q 20, B Q 18
+     - 10
+     - 1.4825
+     - 1.0472
+     - 0.2536
+     - -309.76
+   * - A Q 20, B Q 18
+     - 11
+     - 1.0600
+     - 1.4722
+     - 0.2470
+     - -309.74
+
+The output of B alone over that of A alone is +1.80 % with choke A at
+Q 18 and -2.61 % with choke B at Q 18, although the branches are the same,
+so a branch-alone reading follows the chokes. The pin sits at its floor
+(0.171 V) in every branch-alone state, so it shows only that a branch is
+alive.
+
+**Branch A alone, stress.** Code 255 was held for 60 ns and test word 10 for
+60 ns at ff_cold (``signoff sim runs/review.toml branch_stress --corner
+ff_cold``). The peaks were 2.26 V hv drain to source, 1.80 V hv gate to
+drain, 1.19 V on thin pairs, and 2.44 V and 2.16 V drain to source and gate
+to drain on the bank switches, all within the kit's limits. They fall in
+the 10 ns after the mode change. The same bench with 40 ns segments peaked
+at 2.51, 2.10, 1.21, 2.61 and 2.29 V, so the peak depends on when the mode
+changes.
+
+**Null pair on a known sample.** The sample has a 2000 ohm shunt on drain B
+and a drive B skew of 1.5 deg. It was run at tt in null test mode with
+modulator skews of +2.5 and -2.5 deg, with none, and with the shunt alone
+(``signoff sim runs/review.toml null_pair --corner tt``, 80 ns transients).
+The residuals were -27.82, -35.78, -31.04 and -33.63 dBc, and the pin
+readings -11.32, 18.47, 7.40 and 14.98 mV. At the nominal scale,
+(2 r)^2 = eps^2 + (delta +- D)^2, the pair gives 1.82 deg and a 3.03 % gain
+error. The reading with no added skew measures the scale as 0.30 per
+radian against the nominal 0.5, and then gives 5.08 deg and 3.04 %. Less
+the planted skew, that leaves 3.58 deg of phase from the shunt itself, and
+3.04 % of gain with that phase predicts -33.62 dBc for the shunt alone,
+against -33.63 dBc from its own run. The gain error therefore comes out of
+the pair, but the skew only once a third reading with no added skew fixes
+the scale. The pin orders the four residuals as the load does, so it gives
+the sign of the skew but not its size without its own calibration.
+
+3.7 Branch mismatch of the drivers
+----------------------------------
+
+The drivers' branch mismatch is measured by ``make driver-mismatch``, which
+runs ``signoff run runs/driver_mismatch.toml`` outside CI. Its bench holds
+both drivers, bias_replica and pa_core on the chokes and combiner of the
+core-alone bench, and feeds both drivers in phase from one 2.44 GHz square
+drive through 50 ohm. The figure script takes each gate's fundamental over
+the last 20 periods of a 40 ns transient and prints the delay of gate A less
+that of gate B and the gain of A over B less one. Each corner ran 30
+fixed-seed samples, with the drivers and bias_replica as schematics and
+pa_core as its extracted netlist. The table gives the figures of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Figure (30 samples)
+     - Budget
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Delay mismatch sigma, ps
+     - 1.0
+     - 1.94
+     - 2.29
+     - 1.33
+   * - Delay mismatch mean, ps
+     -
+     - 0.08
+     - 0.19
+     - 0.00
+   * - Delay mismatch, worst sample, ps
+     -
+     - 3.72
+     - 4.88
+     - 2.51
+   * - Gain mismatch sigma, %
+     - 1.4
+     - 1.64
+     - 1.15
+     - 2.57
+   * - Gain mismatch mean, %
+     -
+     - 0.16
+     - 0.04
+     - 0.32
+   * - Gain mismatch, worst sample, %
+     -
+     - 3.48
+     - 2.54
+     - 5.60
+
+With no mismatch the bench reads exactly zero on the schematic core, and
+0.04 to 0.12 ps and -0.22 to -0.29 % on the extracted core, whose gate
+wiring is not quite symmetric. A run at tt with the schematic core
+(``signoff sim runs/driver_mismatch.toml driver_mismatch --corner tt
+--schematic``) gave 1.99 ps and 1.94 %. The deck's maximum step is 5 ps,
+because a 20 ps step moved one sample's delay by 0.22 ps against a 2 ps
+step. The whole-IP decks keep 20 ps, whose null residuals were compared
+against the tight settings in section 3.1.
+
+The delay budget is missed at every corner, by 0.94 ps at tt and 1.29 ps at
+ss_hot, and the gain budget by 0.24 points at tt and 1.17 points at
+ff_cold. The null residual row, which the budget serves, is still met at
+every corner over 8 samples (-33.8 dBc worst). The kit draws the length of
+every MOS instance with a sigma of 2 nm whatever its width, 1.5 % of the
+chain's 0.13 um, and that does not average out in wider devices. One-sigma
+steps of each device of driver A, run with ngspice on copies of the tt
+netlist outside the repository, put 1.62 ps and 1.86 % on the pair. The
+delay comes mostly from the lengths of the chain's PMOS devices (MP1
+0.67 ps, MP2 0.59 ps, the NAND's MPNA 0.44 ps and MP_LAST 0.34 ps a driver).
+The gain spread is the length of MP_LAST (1.2 % a driver), because the last
+stage's pull-up does not reach vswing within a half period (0.81 V against
+0.87 V at tt), so its strength sets the gate amplitude. This is the same
+device that fails the crossed fs corner (section 3.5). Longer channels in
+the chain and a last stage that reaches vswing would both shrink the
+spread, and neither is built.
 
 
 4. Kit facts met

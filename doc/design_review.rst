@@ -52,8 +52,8 @@ belongs to later work.
        7 time constants after the enables.
      - ``peak`` and ``function`` print gate_offset_mv (rows
        gate_settling_peak and gate_settling_function, within 10 mV). The
-       150 ns peak run at ss_hot with windows at 30, 50 and 150 ns: not run
-       yet.
+       150 ns peak run at ss_hot (``make review-runs``, long_peak): 14.0,
+       4.6 and 0.08 mV in the windows ending at 30, 50 and 150 ns.
    * - 4
      - At 1.4 ps and 2 % mismatch sigma the worst of 8 samples has a median
        of -32.7 dBc, and about one fixed seed in three fails at the worst
@@ -61,7 +61,9 @@ belongs to later work.
      - high
      - Branch mismatch budget of 1.0 ps and 1.4 %.
      - ``null`` bench, 8 fixed-seed samples at every corner, each printing
-       residual_dbc (row null_residual).
+       residual_dbc (row null_residual). The drivers' block mismatch run
+       (``make driver-mismatch``, 30 samples): 1.94 ps and 1.64 % sigma at
+       tt, over the budget (design notes, section 3.7).
    * - 5
      - The detector budget used A^2/(4 n U_T), the drains' second harmonics
        add at the tap in null mode, and the tap swings 2.2 Vpp in normal
@@ -100,15 +102,17 @@ belongs to later work.
        peak VDS and VGD of every cascode and bank switch (rows
        cascode_stress_null, cascode_gate_stress_null, bank_stress_null,
        bank_gate_stress_null, thin_stress_null). The branch-A-alone run at
-       ff_cold: not run yet.
+       ff_cold (``make review-runs``, branch_stress): 2.26 V hv and 2.44 V
+       bank drain to source.
    * - 9
      - In a branch-alone state the active drain clips into about 400 ohm, so
        the tap follows the idle choke's loss and hardly the branch gain.
      - medium
      - Branch-alone states only show that a branch is alive. Gain and phase
        mismatch come from null readings with skews of +D and -D.
-     - Later work: branch-alone runs with one choke at Q 18, and a null
-       pair on a sample of known mismatch.
+     - Branch-alone runs with one choke at Q 18 and a null pair on a
+       sample of known mismatch (``make review-runs``, branch_alone and
+       null_pair; design notes, section 3.6).
    * - 10
      - A bank bus wired in reverse keeps both banks symmetric in the model's
        null and peak runs, so EVM would not move.

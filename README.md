@@ -132,6 +132,19 @@ dummy, A B B A repeated, dummy, with both drain rails on Metal5 and both gate
 rails on Metal4 crossing every column, and a guard ring on vss. Magic's
 netlist of 748 devices is merged into 66, keeping its 1787.6 fF.
 
+### Runs outside CI
+
+Three make targets run what is too long or too wide for CI. Their figures
+are recorded in the design notes (`doc/design_notes.rst`, sections 3.5 to
+3.7), each with the command that made it, on the extracted core with the
+other leaves as schematics.
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make crossed` | Every block bench, and the peak, null, function and core-alone benches, at eight corners that cross process, temperature, the two supplies and the passives inside the specified ranges | Blocks hold their rows. fs_cold_high misses peak power (6.9 dBm), peak efficiency (24.6 %) and function (2.93 dB), because the driver's last PMOS is too weak there; ff_hot_low misses function (1.48 dB); ss_cold_high puts 3.09 V on a cascode for about 30 ps as the mode steps into null |
+| `make review-runs` | A 150 ns peak run at ss_hot, branch-alone runs with one choke at Q 18, branch A alone at ff_cold, and a null pair on a sample of known mismatch | The gate mean settles from 14 mV at 30 ns to 0.08 mV at 150 ns; branch-alone readings follow the chokes and the pin sits at its floor; stress within the kit's limits; the pair gives the gain error, and the skew once a third reading fixes the scale |
+| `make driver-mismatch` | 30 mismatch samples of the two drivers at tt, ss_hot and ff_cold | 1.94 ps and 1.64 % sigma at tt, over the 1.0 ps and 1.4 % budget; the null residual row is still met |
+
 ## 3. Set-up
 
 The project needs the sign-off command `signoff`, which judges every figure
@@ -183,5 +196,6 @@ The folders hold the following.
 | `model/` | Encoding of the code into phi and the bank step (generates the decoder table) |
 | `benches/` | ngspice decks, the bench fixture, the drive generator and the figure scripts |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `runs/` | Configurations of the runs outside CI (crossed corners, design review runs, driver mismatch) |
 | `tests/` | Tests of the measurement code, the encoding and the finger merge, and the planted faults |
 | `doc/` | Design review, design notes and the layout picture |
