@@ -603,6 +603,22 @@ signoff/pending.
   less 0.34 vdd and a 1.15 V offset, where the present divider gives
   1.5 V/V less 0.44 vdd. The divider has no reference but vdd for such an
   offset, so the mend also needs a reference voltage in bias_replica.
+
+  A copy of the driver with a level-shifted pull-up was run to test the
+  first half of that mend (peak deck probed at 30 ns, not kept). A 1 pF
+  MIM capacitor from s2 to MP_LAST's gate, restored to vswing by a 2 um
+  PMOS while s1 is low, gives MP_LAST about 0.85 vdd of gate drive. The
+  driver's output then reached 0.98 to 1.03 of vswing at tt, ff_cold,
+  fs_cold_high and ff_hot_low and 0.89 to 0.91 at ss_cold and ss_hot, and
+  fs_cold_high gave the same drive as ff_cold (0.431 and 0.426 V of
+  fundamental). With the PMOS no longer weak when cold, the regulator alone
+  must give ff_cold 2.8 dB less drive than tt, which the hv replica's gate
+  voltage (51 mV apart at the two corners) can only do with a vdd
+  coefficient near 1 V/V, so a typical part at 1.08 V would be driven about
+  1.3 dB too hard. The level shift therefore waits for a sensor of the thin
+  stage's strength, for example the difference between two thin replicas'
+  gate voltages at low and high current density, which goes as the inverse
+  square root of the stage's transconductance factor.
 - ff_hot_low misses function (1.48 dB) with an R_S of 25 ohm. The
   regulator's offset from vdd gives a fast part on a low vdd the swing of
   a slow one (0.86 V), so the stage is driven harder than the table's
