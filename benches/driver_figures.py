@@ -7,12 +7,12 @@ import cmath
 import math
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import F0, PERIOD, MeasureError, phasor, print_figures, read_wrdata, window  # noqa: E402
+from measure import (F0, PERIOD, MeasureError, phasor, print_figures,  # noqa: E402
+                     read_wrdata, transient_cpu_seconds, window)
 
 PERIODS     = 20
 STOP        = 40e-9
@@ -45,11 +45,7 @@ def mismatch(wave, t_stop=STOP, periods=PERIODS):
 def cpu_seconds(folder):
     """CPU time of the transient, from `rusage trantime` in run.log."""
     log = folder / "run.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
-    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
-    if not match:
-        raise MeasureError("run.log has no transient analysis time")
-    return float(match.group(1))
+    return transient_cpu_seconds(log.read_text(errors="replace") if log.exists() else "")
 
 
 def main(folder):
