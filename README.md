@@ -165,24 +165,30 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 4. Simulation cost
 
-The whole-IP transient costs 0.36 s of CPU per RF period at tt on the
-extracted core and 0.38 s on the schematic (peak bench, `signoff sim
-signoff/outphaser.toml peak --corner tt` with and without `--schematic`, on
-a machine with one other run going), against a budget of 0.35 s and a
-ceiling of 0.5 s. In the CI run, with eight runs sharing eight cores, the
-same bench measured 0.57 s, the function bench 0.59 s and the null bench
-0.42 s. About 179 PSP devices are evaluated at every time point (66 of them
-in the merged core and 50 in the two banks). The peak, function and null
-decks run with `set xtrtol=7` and a 20 ps maximum step, checked against the
-tight settings (design notes, section 3.1).
+The whole-IP transient costs 0.22 s of CPU per RF period at tt on the
+extracted core and 0.21 s on the schematic (peak bench, `signoff sim
+signoff/outphaser.toml peak --corner tt` with and without `--schematic`, run
+side by side on an otherwise idle machine after the CI run below), against a
+budget of 0.35 s and a ceiling of 0.5 s. In that CI run the peak bench
+measured 0.18 to 0.25 s per period over the four corners, the function bench
+0.17 to 0.23 s and the null bench 0.14 to 0.18 s. About 179 PSP devices are
+evaluated at every time point (66 of them in the merged core and 50 in the
+two banks). The peak, function and null decks run with `set xtrtol=7` and a
+20 ps maximum step, checked against the tight settings (design notes,
+section 3.1).
 
-The CI run of `.ci/run` on a fresh clone with an empty HOME took 49 minutes
-(2932 s) on eight cores, over the aim of 30 minutes, and the spec check of
-`signoff/outphaser.toml` took 44 minutes of that. The test-pin bench is the
-long pole: it keeps the tight step settings, because the relaxed ones moved
-its pin shift by 11 mV, and its trim search takes 13 to 23 transients of
-40 ns a corner, 1290 to 2600 s of CPU, one ngspice at a time. The planted
-faults took 4 minutes and the drawn core's configuration about a minute.
+The CI run of `.ci/run` for this landing, on a fresh clone with an empty
+HOME, took 20 minutes (1219 s) on eight cores, within the aim of 30
+minutes; the spec check of `signoff/outphaser.toml` took 18 minutes of that,
+the planted faults 2 minutes and the drawn core's configuration under a
+minute. The same circuits and benches took 47 to 49 minutes (2842 to
+2932 s) in the CI runs of the previous landing on an earlier machine, about
+2.6 times slower a period, with the same figures, so the wall time follows
+the machine. The
+test-pin bench is the long pole: it keeps the tight step settings, because
+the relaxed ones moved its pin shift by 11 mV, and its trim search takes 13
+to 23 transients of 40 ns a corner, 406 to 926 s of CPU in this run, one
+ngspice at a time.
 
 ## 5. Layout of the repository
 
