@@ -177,11 +177,11 @@ two banks). The peak, function and null decks run with `set xtrtol=7` and a
 20 ps maximum step, checked against the tight settings (design notes,
 section 3.1).
 
-The CI run of `.ci/run` for this landing, on a fresh clone with an empty
-HOME, took 20 minutes (1219 s) on eight cores, within the aim of 30
-minutes; the spec check of `signoff/outphaser.toml` took 18 minutes of that,
-the planted faults 2 minutes and the drawn core's configuration under a
-minute. The same circuits and benches took 47 to 49 minutes (2842 to
+The CI runs of `.ci/run` for this landing, each on a fresh clone with an
+empty HOME, took 20 and 23 minutes (1219 and 1378 s) on eight cores, within
+the aim of 30 minutes, with identical figures. In the longer run the spec
+check of `signoff/outphaser.toml` took 20 minutes, the planted faults
+2 minutes and the drawn core's configuration under a minute. The same circuits and benches took 47 to 49 minutes (2842 to
 2932 s) in the CI runs of the previous landing on an earlier machine, about
 2.6 times slower a period, with the same figures, so the wall time follows
 the machine. The
