@@ -122,12 +122,11 @@ crossed: netlists build/decoder.vvp $(DRIVES) layout
 
 # design review runs on the whole IP with the extracted core, each in its
 # own folder under build/runs
-REVIEW        = runs/review.toml
-REVIEW_DRIVES = build/drives/long_peak.inc build/drives/branch_stress.inc
+REVIEW   = runs/review.toml
 
 .PHONY: review-runs
 
-review-runs: netlists build/decoder.vvp $(DRIVES) $(REVIEW_DRIVES) layout
+review-runs: netlists build/decoder.vvp layout
 	@mkdir -p build/runs
 	signoff sim $(REVIEW) long_peak --corner ss_hot --out build/runs/long_peak
 	signoff sim $(REVIEW) branch_alone --corner tt --out build/runs/branch_alone

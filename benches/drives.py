@@ -5,9 +5,8 @@
 """Writes the drive, code and test-word sources of one whole-IP transient.
 
 The transient is a row of segments, each holding one code and test word for
-SEGMENT seconds, or as long as SEGMENTS gives for the bench. The code and
-test word change at the start of a segment and are registered by the
-decoder on the clock edge 1 ns later, when both drives
+SEGMENT seconds. The code and test word change at the start of a segment and
+are registered by the decoder on the clock edge 1 ns later, when both drives
 take the segment's outphasing angle, so words and phases move together.
 Drive A leads by 90 - phi and drive B lags by 90 - phi less the skew. Each
 drive is a 0 to VDRIVE square wave with linear 0-100 % edges of EDGE."""
@@ -34,12 +33,7 @@ SEQUENCES = {
     "peak":     [(255, 0, None, 0.0), (128, 0, None, 0.0)],
     "function": [(code, 0, None, 0.0) for code in (64, 96, 128, 160, 192, 224, 255)],
     "null":     [(255, 0, None, 0.0), (0, 1, 0.0, 0.0)],
-    "long_peak":     [(255, 0, None, 0.0)],
-    "branch_stress": [(255, 0, None, 0.0), (0, 2, 0.0, 0.0)],
 }
-
-# benches whose segments are not SEGMENT long
-SEGMENTS = {"long_peak": 150e-9, "branch_stress": 60e-9}
 
 
 def lead_angles(code, phi, skew):
@@ -59,9 +53,12 @@ def square_wave(segments, branch, vdrive=VDRIVE, segment=SEGMENT, start_cycles=2
         end = stop if index == len(segments) - 1 else (index + 1) * segment + LATCH
         first = math.ceil(begin / PERIOD + lead / 360) + (start_cycles if index == 0 else 0)
         cycle = first
+        last = index == len(segments) - 1
         while True:
             rise = (cycle - lead / 360) * PERIOD
-            if rise + PERIOD > end:
+            # the last segment drives up to the stop, so its final window
+            # never holds an undriven period
+            if rise >= end if last else rise + PERIOD > end:
                 break
             fall = rise + PERIOD / 2
             for time, level in ((rise, 0.0), (rise + EDGE, vdrive),
@@ -127,8 +124,7 @@ def main():
     parser.add_argument("bench", choices=sorted(SEQUENCES))
     parser.add_argument("output")
     args = parser.parse_args()
-    write(args.bench, SEQUENCES[args.bench], args.output,
-          segment=SEGMENTS.get(args.bench, SEGMENT))
+    write(args.bench, SEQUENCES[args.bench], args.output)
 
 
 if __name__ == "__main__":

@@ -25,8 +25,6 @@ SEGMENT    = 30e-9
 PERIODS    = 10
 OMEGA0     = 2 * math.pi * F0
 FUNCTION_CODES = [64, 96, 128, 160, 192, 224, 255]
-LONG_STOPS_NS  = (30, 50, 150)
-BRANCH_SEGMENT = 60e-9
 
 MIDS   = [f"v(xip.xcore.mid_{branch}{unit})" for branch in "ab" for unit in range(16)]
 BANKS  = [f"v(xip.xbank_{branch}.{node}{bit})"
@@ -193,44 +191,6 @@ def null(folder):
     return figures
 
 # ----------------------------------------------------------------------------
-# Review runs outside CI
-# ----------------------------------------------------------------------------
-
-def since(wave, t_start):
-    """The waveform from t_start on."""
-    inside = wave["time"] >= t_start
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("the transient ends before the segment")
-    return {name: values[inside] for name, values in wave.items()}
-
-
-def long_peak(folder):
-    wave = read_wrdata(folder / "long_peak.dat", ["v(out)", *SUPPLY, *GATES, "v(xip.vswing)"])
-    figures = {}
-    for stop_ns in LONG_STOPS_NS:
-        t_start, t_stop = window(wave["time"], stop_ns * 1e-9, PERIODS)
-        output = abs(phasor(wave["time"], wave["v(out)"], t_start, t_stop))
-        p_drain = supply_power(wave, t_start, t_stop, "vdrain")
-        figures[f"pout_{stop_ns}ns_dbm"] = power_dbm(output)
-        figures[f"drain_efficiency_{stop_ns}ns_pct"] = 100 * output**2 / (2 * R_OUT) / p_drain
-        figures[f"gate_offset_{stop_ns}ns_mv"] = 1e3 * gate_offset(wave, t_start, t_stop)
-        figures[f"vswing_{stop_ns}ns_v"] = mean(wave["time"], wave["v(xip.vswing)"], t_start, t_stop)
-    figures["cpu_s_per_period"] = cpu_per_period(folder, LONG_STOPS_NS[-1] * 1e-9)
-    return figures
-
-
-def branch_stress(folder):
-    wave = read_wrdata(folder / "branch_stress.dat", ["v(out)", *STRESS])
-    figures = stress(wave)
-    figures.update({f"alone_{name}": value for name, value in stress(since(wave, BRANCH_SEGMENT)).items()})
-    t_start, t_stop = window(wave["time"], 2 * BRANCH_SEGMENT, PERIODS)
-    for branch in "ab":
-        figures[f"drain_{branch}_fundamental_v"] = abs(
-            phasor(wave["time"], wave[f"v(drain_{branch})"], t_start, t_stop))
-    figures["cpu_s_per_period"] = cpu_per_period(folder, 2 * BRANCH_SEGMENT)
-    return figures
-
-# ----------------------------------------------------------------------------
 # CPU time
 # ----------------------------------------------------------------------------
 
@@ -264,8 +224,7 @@ def tuning(folder):
     return figures
 
 
-BENCHES = {"peak": peak, "function": function, "null": null, "tuning": tuning,
-           "long_peak": long_peak, "branch_stress": branch_stress}
+BENCHES = {"peak": peak, "function": function, "null": null, "tuning": tuning}
 
 
 def main(argv):

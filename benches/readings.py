@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# readings.py  branch-alone and null-pair test-pin readings
+# readings.py  review runs: long peak, branch alone, null pair
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -12,10 +12,13 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import numpy as np                                           # noqa: E402
+
 import drives                                                # noqa: E402
+import figures as whole_ip                                   # noqa: E402
 import testpin                                               # noqa: E402
-from measure import (PERIOD, MeasureError, phasor,           # noqa: E402
-                     power_dbm, print_figures, ratio_db, window)
+from measure import (PERIOD, R_OUT, MeasureError, mean,      # noqa: E402
+                     phasor, power_dbm, print_figures, ratio_db, window)
 from testpin import TrialError, pin_reading                 # noqa: E402
 
 ROOT = HERE.parent
@@ -30,10 +33,11 @@ PERIODS     = testpin.PERIODS
 VECTORS     = ["v(out)", "v(test_pin)", "v(drain_a)", "v(drain_b)"]
 BRANCHES    = {"a": 2, "b": 3}
 
-# The drives stop up to 1.5 periods before the end of a transient, which
-# disturbs the last drain periods, so every transient runs GUARD past its
-# reading time.
-GUARD       = 2e-9
+# long peak windows and the branch-A-alone stress run
+LONG_STOPS_NS  = (30, 50, 150)
+LONG_VECTORS   = ["v(out)", *whole_ip.SUPPLY, *whole_ip.GATES, "v(xip.vswing)"]
+BRANCH_SEGMENT = 60e-9
+STRESS_VECTORS = ["v(out)", *whole_ip.STRESS]
 
 # known mismatch of the null-pair sample
 PLANTED_SKEW_DEG = 1.5
@@ -46,8 +50,7 @@ OFFSET_DEG       = 2.5
 # ----------------------------------------------------------------------------
 
 def simulate(folder, name, segment, stop, params, steps="tight", vdrive=drives.VDRIVE):
-    """One transient that holds `segment` until GUARD past `stop`."""
-    return testpin.simulate(folder, name, segment, stop + GUARD, steps, params, vdrive, VECTORS)
+    return testpin.simulate(folder, name, segment, stop, steps, params, vdrive, VECTORS)
 
 
 # ----------------------------------------------------------------------------
@@ -102,9 +105,65 @@ def recover_scaled(residual_plus, residual_minus, residual_zero, offset_deg):
     return math.sqrt(scale_squared), math.degrees(delta), math.sqrt(squared)
 
 
+def since(wave, t_start):
+    """The waveform from t_start on."""
+    inside = wave["time"] >= t_start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the transient ends before the segment")
+    return {name: values[inside] for name, values in wave.items()}
+
+
+def long_peak_figures(wave):
+    """Output, drain efficiency, gate offset and vswing over the windows
+    ending at LONG_STOPS_NS."""
+    figures = {}
+    for stop_ns in LONG_STOPS_NS:
+        start, stop = window(wave["time"], stop_ns * 1e-9, PERIODS)
+        output = abs(phasor(wave["time"], wave["v(out)"], start, stop))
+        p_drain = whole_ip.supply_power(wave, start, stop, "vdrain")
+        figures[f"pout_{stop_ns}ns_dbm"] = power_dbm(output)
+        figures[f"drain_efficiency_{stop_ns}ns_pct"] = 100 * output**2 / (2 * R_OUT) / p_drain
+        figures[f"gate_offset_{stop_ns}ns_mv"] = 1e3 * whole_ip.gate_offset(wave, start, stop)
+        figures[f"vswing_{stop_ns}ns_v"] = mean(wave["time"], wave["v(xip.vswing)"], start, stop)
+    return figures
+
+
+def branch_stress_figures(wave):
+    """Stress over the whole run and over branch A alone, and both drains'
+    fundamentals at its end."""
+    figures = whole_ip.stress(wave)
+    alone = whole_ip.stress(since(wave, BRANCH_SEGMENT))
+    figures.update({f"alone_{name}": value for name, value in alone.items()})
+    start, stop = window(wave["time"], 2 * BRANCH_SEGMENT, PERIODS)
+    for branch in "ab":
+        figures[f"drain_{branch}_fundamental_v"] = abs(
+            phasor(wave["time"], wave[f"v(drain_{branch})"], start, stop))
+    return figures
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+
+def long_peak(folder, steps="relaxed"):
+    """Code 255 held to the last window's end."""
+    stop = LONG_STOPS_NS[-1] * 1e-9
+    wave, cpu = testpin.simulate(folder, "long_peak", (255, 0, None, 0.0), stop, steps,
+                                 vectors=LONG_VECTORS)
+    figures = long_peak_figures(wave)
+    figures["cpu_s_per_period"] = cpu / (stop / PERIOD)
+    return figures
+
+
+def branch_stress(folder, steps="relaxed"):
+    """Code 255, then branch A alone (test word 10), BRANCH_SEGMENT each."""
+    stop = 2 * BRANCH_SEGMENT
+    wave, cpu = testpin.simulate(folder, "branch_stress", [(255, 0, None, 0.0), (0, 2, 0.0, 0.0)],
+                                 stop, steps, vectors=STRESS_VECTORS)
+    figures = branch_stress_figures(wave)
+    figures["cpu_s_per_period"] = cpu / (stop / PERIOD)
+    return figures
+
 
 def branch_alone(folder, qchoke_a, qchoke_b, steps="tight"):
     """Each branch alone (test words 10 and 11), RF on and off."""
@@ -130,7 +189,7 @@ def branch_alone(folder, qchoke_a, qchoke_b, steps="tight"):
 
     figures["pin_b_over_a_pct"] = 100 * (figures["b_alone_pin_mv"] / figures["a_alone_pin_mv"] - 1)
     figures["out_b_over_a_pct"] = 100 * (figures["b_alone_out_v"] / figures["a_alone_out_v"] - 1)
-    figures["cpu_s_per_period"] = cpu / (2 * len(BRANCHES) * (TRIAL + GUARD) / PERIOD)
+    figures["cpu_s_per_period"] = cpu / (2 * len(BRANCHES) * TRIAL / PERIOD)
     return figures
 
 
@@ -178,14 +237,14 @@ def null_pair(folder, skew_deg=PLANTED_SKEW_DEG, shunt=PLANTED_SHUNT, offset_deg
         "scale_per_rad":            scale,
         "skew_scaled_deg":          scaled_delta,
         "gain_error_scaled_pct":    100 * scaled_gain,
-        "cpu_s_per_period":         cpu / (len(trials) * (NULL_TRIAL + GUARD) / PERIOD),
+        "cpu_s_per_period":         cpu / (len(trials) * NULL_TRIAL / PERIOD),
     })
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="branch-alone and null-pair readings")
-    parser.add_argument("run", choices=("branch", "null_pair"))
+    parser.add_argument("run", choices=("long_peak", "branch_stress", "branch", "null_pair"))
     parser.add_argument("--qchoke-a", type=float, default=20.0)
     parser.add_argument("--qchoke-b", type=float, default=20.0)
     parser.add_argument("--steps", choices=sorted(testpin.STEPS), default="tight")
@@ -198,7 +257,11 @@ def main(argv=None):
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if args.run == "branch":
+        if args.run == "long_peak":
+            figures = long_peak(folder)
+        elif args.run == "branch_stress":
+            figures = branch_stress(folder)
+        elif args.run == "branch":
             figures = branch_alone(folder, args.qchoke_a, args.qchoke_b, args.steps)
         else:
             figures = null_pair(folder, steps=args.steps)

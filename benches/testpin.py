@@ -180,7 +180,10 @@ def cpu_seconds(log):
 
 def simulate(folder, name, segment, stop, steps, params=None, vdrive=drives.VDRIVE,
              vectors=VECTORS):
-    drives.write("testpin", [segment], folder / f"{name}.inc", vdrive=vdrive, segment=stop)
+    """One transient of `segment`, or of a list of equal segments, to `stop`."""
+    segments = segment if isinstance(segment, list) else [segment]
+    drives.write("testpin", segments, folder / f"{name}.inc", vdrive=vdrive,
+                 segment=stop / len(segments))
     (folder / f"{name}.sp").write_text(deck_text(name, stop, steps, params, vectors))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)

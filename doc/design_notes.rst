@@ -353,6 +353,16 @@ showed them.
      - The nominal core's own residual adds to the trimmed one.
      - The residual phasor is fitted as a line in its cause over the
        trials within 6 dB of the target.
+   * - The drives stopped up to one pulse before the end of a transient, so
+       the last window of a run's last segment held an undriven period (a
+       null-pair trial's drain phasors).
+     - The drive generator dropped every cycle that did not fit before the
+       end of its segment, the last segment's included.
+     - The last segment drives up to the stop. Against the previous CI run
+       (tt, ss_cold, ss_hot, ff_cold, no mismatch) this moved function by
+       under 0.001 dB, the back-off ratio by under 0.1 points and the
+       nominal null residual by up to 0.6 dB. The review runs of
+       section 3.6 read the same as with their earlier 2 ns guard.
 
 
 3.3 Closing function at the corners

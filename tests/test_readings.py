@@ -184,14 +184,3 @@ def test_garbled_waveform_from_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     with pytest.raises(MeasureError):
         readings.simulate(tmp_path, "reference", (255, 0, None, 0.0), 30e-9, {})
-
-
-def test_transient_runs_past_its_reading_time(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setattr(testpin.subprocess, "run", lambda *args, **kwargs: (_ for _ in ()).throw(
-        TrialError("stopped before ngspice")))
-    with pytest.raises(TrialError):
-        readings.simulate(tmp_path, "reference", (255, 0, None, 0.0), 30e-9, {})
-    assert "tran 5p 3.200000e-08" in (tmp_path / "reference.sp").read_text()
-    assert ".param t_stop = 3.200000e-08" in (tmp_path / "reference.inc").read_text()

@@ -4,7 +4,6 @@
 
 import math
 import pathlib
-import shutil
 import sys
 
 import numpy as np
@@ -12,19 +11,11 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
-import figures                                            # noqa: E402
+import readings                                           # noqa: E402
+import testpin                                            # noqa: E402
 from measure import F0, PERIOD, MeasureError              # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 OMEGA = 2 * math.pi * F0
-
-
-def write_wave(path, wave):
-    names = list(wave)
-    data = np.column_stack([wave[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.10e")
 
 
 def steps(time, levels):
@@ -58,11 +49,8 @@ def long_wave():
     }
 
 
-def test_long_peak_windows(tmp_path):
-    write_wave(tmp_path / "long_peak.dat", long_wave())
-    (tmp_path / "run.log").write_text("Transient analysis time = 183.0\n")
-    result = figures.long_peak(tmp_path)
-
+def test_long_peak_windows():
+    result = readings.long_peak_figures(long_wave())
     for stop, amplitude in ((30, 1.0), (50, 1.2), (150, 1.2)):
         power = amplitude**2 / 100
         assert result[f"pout_{stop}ns_dbm"] == pytest.approx(10 * math.log10(power / 1e-3), abs=0.01)
@@ -72,22 +60,27 @@ def test_long_peak_windows(tmp_path):
     assert result["gate_offset_150ns_mv"] == pytest.approx(-2.0, abs=0.05)
     assert result["vswing_30ns_v"] == pytest.approx(0.90, abs=1e-6)
     assert result["vswing_150ns_v"] == pytest.approx(0.97, abs=1e-6)
+
+
+def test_long_peak_run_prints_cpu_per_period(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(folder, name, segment, stop, steps, params=None, vdrive=1.2, vectors=None):
+        calls.append((segment, stop, steps, vectors))
+        return long_wave(), 183.0
+
+    monkeypatch.setattr(testpin, "simulate", simulate)
+    result = readings.long_peak(tmp_path)
+    [(segment, stop, steps, vectors)] = calls
+    assert (segment, steps, vectors) == ((255, 0, None, 0.0), "relaxed", readings.LONG_VECTORS)
+    assert stop == pytest.approx(150e-9)
     assert result["cpu_s_per_period"] == pytest.approx(183.0 / (150e-9 / PERIOD))
 
 
-def test_long_peak_short_transient_fails(tmp_path):
+def test_long_peak_short_transient_fails():
     wave = {name: values[:8001] for name, values in long_wave().items()}
-    write_wave(tmp_path / "long_peak.dat", wave)
-    (tmp_path / "run.log").write_text("Transient analysis time = 1.0\n")
     with pytest.raises(MeasureError):
-        figures.long_peak(tmp_path)
-
-
-def test_long_peak_missing_or_garbled_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert figures.main(["figures.py", "long_peak"]) == 1
-    shutil.copy(CASES / "garbled.dat", tmp_path / "long_peak.dat")
-    assert figures.main(["figures.py", "long_peak"]) == 1
+        readings.long_peak_figures(wave)
 
 # ----------------------------------------------------------------------------
 # Branch-A-alone stress
@@ -112,10 +105,8 @@ def branch_wave(early, late):
 
 
 @pytest.mark.parametrize("early, late", [(1.5, 1.3), (1.3, 1.5)])
-def test_branch_stress_whole_and_alone(tmp_path, early, late):
-    write_wave(tmp_path / "branch_stress.dat", branch_wave(early, late))
-    (tmp_path / "run.log").write_text("Transient analysis time = 40.0\n")
-    result = figures.branch_stress(tmp_path)
+def test_branch_stress_whole_and_alone(early, late):
+    result = readings.branch_stress_figures(branch_wave(early, late))
     assert result["hv_vdb_max_v"] == pytest.approx(1.5 + max(early, late), abs=2e-3)
     assert result["alone_hv_vdb_max_v"] == pytest.approx(1.5 + late, abs=2e-3)
     assert result["hv_vds_max_v"] == pytest.approx(1.3 + max(early, late), abs=2e-3)
@@ -127,4 +118,20 @@ def test_branch_stress_whole_and_alone(tmp_path, early, late):
 def test_since_past_the_end_fails():
     wave = branch_wave(1.3, 1.3)
     with pytest.raises(MeasureError):
-        figures.since(wave, 130e-9)
+        readings.since(wave, 130e-9)
+
+
+def test_branch_stress_run_steps_the_mode_at_the_segment(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(folder, name, segment, stop, steps, params=None, vdrive=1.2, vectors=None):
+        calls.append((segment, stop))
+        return branch_wave(1.3, 1.5), 40.0
+
+    monkeypatch.setattr(testpin, "simulate", simulate)
+    result = readings.branch_stress(tmp_path)
+    [(segment, stop)] = calls
+    assert segment == [(255, 0, None, 0.0), (0, 2, 0.0, 0.0)]
+    assert stop == pytest.approx(120e-9)
+    assert result["alone_hv_vdb_max_v"] == pytest.approx(3.0, abs=2e-3)
+    assert result["cpu_s_per_period"] == pytest.approx(40.0 / (120e-9 / PERIOD))

@@ -227,3 +227,15 @@ def test_solver_fits_every_point_of_the_case():
     points = [(scale, model(scale)) for scale in scales]
     scale = testpin.solve_scale(points, -40.0)
     assert 20 * math.log10(abs(model(scale))) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_simulate_splits_a_list_into_equal_segments(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(testpin.subprocess, "run", lambda *args, **kwargs: (_ for _ in ()).throw(
+        testpin.TrialError("stopped before ngspice")))
+    with pytest.raises(testpin.TrialError):
+        testpin.simulate(tmp_path, "two", [(255, 0, None, 0.0), (0, 2, 0.0, 0.0)], 120e-9, "relaxed")
+    drive = (tmp_path / "two.inc").read_text()
+    assert ".param t_stop = 1.200000e-07" in drive
+    assert "Segments of 60 ns: code 255 test 0, code 0 test 2" in drive
