@@ -510,7 +510,9 @@ swing_startup bank detector tuning --corner CROSSED``, the same with
 ``peak null function --samples 0``, and ``signoff sim
 runs/crossed_core.toml core_null --corner CROSSED`` (CROSSED is the list
 of eight in the Makefile; ``make crossed`` runs all three). The core is the
-extracted one, the other leaves are schematics.
+extracted one, the other leaves are schematics. These runs came before the
+drives were made to run to the stop (section 3.2), which moved the locked
+corners' figures by under 0.1 dB and 0.1 points.
 
 Every block bench held its row at every crossing: the buffer's phase margin
 59.2 deg worst (ss_cold_high), the swing regulator's 50.1 deg (fs_cold_high)
