@@ -358,11 +358,13 @@ showed them.
        null-pair trial's drain phasors).
      - The drive generator dropped every cycle that did not fit before the
        end of its segment, the last segment's included.
-     - The last segment drives up to the stop. Against the previous CI run
-       (tt, ss_cold, ss_hot, ff_cold, no mismatch) this moved function by
-       under 0.001 dB, the back-off ratio by under 0.1 points and the
-       nominal null residual by up to 0.6 dB. The review runs of
-       section 3.6 read the same as with their earlier 2 ns guard.
+     - The last segment drives up to the stop. Against the previous CI
+       run this moved function by under 0.001 dB, the back-off ratio by
+       under 0.1 points, the nominal null residual by up to 0.6 dB, the
+       mismatch samples' null residuals by up to 2.5 dB (ff_cold, the worst
+       sample unchanged at -33.8 dBc) and the test-pin separation at
+       ff_cold from 4.12 to 15.4 mV. The review runs of section 3.6 read the
+       same as with their earlier 2 ns guard.
 
 
 3.3 Closing function at the corners
@@ -442,7 +444,7 @@ function needed at the slow corners adds a class-AB quiescent current. The
 remaining lever is to scale the active units with sin^2(phi) (The
 Outphasing RF Power Amplifier, Section V-A), which needs unit groups with
 their own coupling capacitors and a second decoder table, and is not
-built. The final design gives 26.3 % at tt, 27.8 % at ff_cold, 32.2 % at
+built. The final design gives 26.3 % at tt, 27.9 % at ff_cold, 32.2 % at
 ss_cold and 34.0 % at ss_hot (extracted core, CI run before landing),
 because the table for 46 ohm and the gate bias that function needed both
 cost back-off efficiency.
@@ -459,6 +461,12 @@ smallest separation of the skew+, skew-, gain and mixed cases.
    smaller swing in the test modes (extracted core, tap 2f0 of 143 to
    153 mV at the slow corners): 20.6 mV at tt, 5.22 mV at ss_cold,
    4.88 mV at ss_hot (skew+) and 4.12 mV at ff_cold (gain).
+
+The ff_cold figure of attempt 3 was read while the drive had stopped (the
+drive generator's failure in section 3.2). With the drives running to the
+stop, the CI run before landing gives 20.5 mV at tt, 5.27 mV at ss_cold,
+4.85 mV at ss_hot (skew+) and 15.4 mV at ff_cold (gain), so ss_hot alone
+misses.
 
 The chain after the followers has an open-loop gain that runs from about
 26 at ss_hot to 112 at ff_cold, because its tails are biased by
@@ -512,7 +520,8 @@ runs/crossed_core.toml core_null --corner CROSSED`` (CROSSED is the list
 of eight in the Makefile; ``make crossed`` runs all three). The core is the
 extracted one, the other leaves are schematics. These runs came before the
 drives were made to run to the stop (section 3.2), which moved the locked
-corners' figures by under 0.1 dB and 0.1 points.
+corners' peak, function and back-off figures by under 0.1 dB and 0.1
+points and the nominal null residual by up to 0.6 dB.
 
 Every block bench held its row at every crossing: the buffer's phase margin
 59.2 deg worst (ss_cold_high), the swing regulator's 50.1 deg (fs_cold_high)

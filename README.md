@@ -70,9 +70,9 @@ project's own. Rows not met stand in `signoff/pending` with their reasons.
 | backoff_efficiency_ratio | at least 50 % | 40.4 | 40.4 (tt) | 26.3 | 26.3 (tt) |
 | supply_power | at most 60 mW | 44 | 44 (tt) | 43.5 | 43.5 (tt) |
 | null_residual | at most -30 dBc | not run | not run | -35.1 (sample 2) | -33.8 (ss_hot sample 2) |
-| test_pin_separation | at least 5 mV | not run | not run | 20.6 | 4.12 (ff_cold) |
-| function_typical | at most 1 dB | 0.956 | 0.956 (tt) | 0.849 | 0.849 (tt) |
-| function | at most 1 dB | 0.956 | 2.02 (ff_cold) | 0.849 | 0.868 (ss_hot) |
+| test_pin_separation | at least 5 mV | not run | not run | 20.5 | 4.85 (ss_hot) |
+| function_typical | at most 1 dB | 0.956 | 0.956 (tt) | 0.850 | 0.850 (tt) |
+| function | at most 1 dB | 0.956 | 2.02 (ff_cold) | 0.850 | 0.867 (ss_hot) |
 | buffer_phase_margin | at least 45 deg | as extracted | as extracted | 60.4 | 60.4 (tt) |
 | buffer_startup | at most 100 ns | as extracted | as extracted | 0 | 0 (tt) |
 | evm | at most 4 % |  |  |  | not built |
@@ -86,7 +86,7 @@ project's own. Rows not met stand in `signoff/pending` with their reasons.
 | decoder_clock_period | at most 10 ns |  |  |  | not built |
 | drain_tuning | at most 0.1 | not run | not run | 0.00137 | 0.0752 (ss_hot) |
 | drain_minimum | at most 0.35 V | 0.416 | 0.794 (ff_cold) | 0.252 | 0.513 (ff_cold) |
-| null_nominal | at most -45 dBc | not run | not run | -60.4 | -50.6 (ff_cold) |
+| null_nominal | at most -45 dBc | not run | not run | -60.4 | -51.2 (ff_cold) |
 | swing_phase_margin | at least 45 deg | as extracted | as extracted | 60.5 | 52.1 (ff_cold) |
 | swing_startup | at most 100 ns | as extracted | as extracted | 0 | 22.8 (ss_hot) |
 | gate_settling_peak | -10 to 10 mV | 6.7 | 14.6 (ss_hot) | 6.4 | 15 (ss_cold) |
@@ -168,26 +168,27 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 The whole-IP transient costs 0.22 s of CPU per RF period at tt on the
 extracted core and 0.21 s on the schematic (peak bench, `signoff sim
 signoff/outphaser.toml peak --corner tt` with and without `--schematic`, run
-side by side on an otherwise idle machine after the CI run below), against a
-budget of 0.35 s and a ceiling of 0.5 s. In that CI run the peak bench
-measured 0.18 to 0.25 s per period over the four corners, the function bench
-0.17 to 0.23 s and the null bench 0.14 to 0.18 s. About 179 PSP devices are
+side by side on an otherwise idle machine after an earlier CI run of this
+landing), against a budget of 0.35 s and a ceiling of 0.5 s. In the CI run
+below the peak bench measured 0.20 to 0.24 s per period over the four
+corners, the function bench 0.20 to 0.27 s and the null bench 0.17 to
+0.21 s. About 179 PSP devices are
 evaluated at every time point (66 of them in the merged core and 50 in the
 two banks). The peak, function and null decks run with `set xtrtol=7` and a
 20 ps maximum step, checked against the tight settings (design notes,
 section 3.1).
 
-The CI runs of `.ci/run` for this landing, each on a fresh clone with an
-empty HOME, took 20 and 23 minutes (1219 and 1378 s) on eight cores, within
-the aim of 30 minutes, with identical figures. In the longer run the spec
-check of `signoff/outphaser.toml` took 20 minutes, the planted faults
-2 minutes and the drawn core's configuration under a minute. The same circuits and benches took 47 to 49 minutes (2842 to
+The CI run of `.ci/run` for this landing, on a fresh clone with an empty
+HOME, took 20 minutes (1200 s) on eight cores, within the aim of 30
+minutes; the spec check of `signoff/outphaser.toml` took 17 minutes of
+that, the planted faults 2 minutes and the drawn core's configuration under
+a minute. Earlier runs on this machine took 20 to 23 minutes. The same circuits and benches took 47 to 49 minutes (2842 to
 2932 s) in the CI runs of the previous landing on an earlier machine, about
 2.6 times slower a period, with the same figures, so the wall time follows
 the machine. The
 test-pin bench is the long pole: it keeps the tight step settings, because
 the relaxed ones moved its pin shift by 11 mV, and its trim search takes 13
-to 23 transients of 40 ns a corner, 406 to 926 s of CPU in this run, one
+to 23 transients of 40 ns a corner, 496 to 874 s of CPU in that run, one
 ngspice at a time.
 
 ## 5. Layout of the repository
