@@ -145,16 +145,35 @@ def network_text(params):
     return text
 
 
-def deck_text(name, stop, steps, params=None, vectors=VECTORS):
+# 0 V sources between the IP's drain pins and the drain nodes read the
+# current out of each pin
+SENSED_PINS = """
+vsense_a pin_a drain_a 0
+vsense_b pin_b drain_b 0
+"""
+
+
+def sensed_fixture(fixture):
+    """The fixture with the IP's drains on pin_a and pin_b."""
+    line = "xip rf_a rf_b drain_a drain_b"
+    if fixture.count(line) != 1:
+        raise TrialError("fixture.sp has no single IP instance to sense")
+    return fixture.replace(line, "xip rf_a rf_b pin_a pin_b") + SENSED_PINS
+
+
+def deck_text(name, stop, steps, params=None, vectors=VECTORS, extra="", sensed=False):
     option, limit = STEPS[steps]
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
     fixture = fixture.replace(".include $ROOT/benches/network.sp", network_text(params or {}))
     fixture = fixture.replace("$ROOT", str(ROOT))
+    if sensed:
+        fixture = sensed_fixture(fixture)
     saved = " ".join(vectors)
     return f"""* testpin trial {name}
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 {fixture}
+{extra}
 .include {name}.inc
 .save {saved}
 .control
@@ -179,12 +198,16 @@ def cpu_seconds(log):
 
 
 def simulate(folder, name, segment, stop, steps, params=None, vdrive=drives.VDRIVE,
-             vectors=VECTORS):
-    """One transient of `segment`, or of a list of equal segments, to `stop`."""
+             vectors=VECTORS, lengths=None, extra="", sensed=False):
+    """One transient of `segment`, or of a list of segments, to `stop`.
+    The segments are equal unless their `lengths` are given."""
     segments = segment if isinstance(segment, list) else [segment]
+    if lengths is not None and abs(sum(lengths) - stop) > 1e-15:
+        raise TrialError(f"segment lengths add up to {sum(lengths):g} s, not {stop:g} s")
     drives.write("testpin", segments, folder / f"{name}.inc", vdrive=vdrive,
-                 segment=stop / len(segments))
-    (folder / f"{name}.sp").write_text(deck_text(name, stop, steps, params, vectors))
+                 segment=lengths if lengths is not None else stop / len(segments))
+    (folder / f"{name}.sp").write_text(deck_text(name, stop, steps, params, vectors,
+                                                 extra, sensed))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -238,4 +238,4 @@ def test_simulate_splits_a_list_into_equal_segments(monkeypatch, tmp_path):
         testpin.simulate(tmp_path, "two", [(255, 0, None, 0.0), (0, 2, 0.0, 0.0)], 120e-9, "relaxed")
     drive = (tmp_path / "two.inc").read_text()
     assert ".param t_stop = 1.200000e-07" in drive
-    assert "Segments of 60 ns: code 255 test 0, code 0 test 2" in drive
+    assert "Segments: code 255 test 0 to 60 ns, code 0 test 2 to 120 ns" in drive
