@@ -102,14 +102,23 @@ def write_verilog(rows, path, r_source):
     pathlib.Path(path).write_text("\n".join(lines))
 
 
+def write_steps(rows, path):
+    """One hex step a line, code 0 first, for $readmemh."""
+    pathlib.Path(path).write_text("".join(f"{d:x}\n" for _, _, d in rows))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--r-source", type=float, default=R_SOURCE)
-    parser.add_argument("--verilog", default="rtl/decoder_table.svh")
+    parser.add_argument("--verilog", help="default rtl/decoder_table.svh unless --steps is given")
+    parser.add_argument("--steps", help="steps file for a testbench's $readmemh")
     args = parser.parse_args()
 
     rows = table(args.r_source)
-    write_verilog(rows, args.verilog, args.r_source)
+    if args.steps:
+        write_steps(rows, args.steps)
+    if args.verilog or not args.steps:
+        write_verilog(rows, args.verilog or "rtl/decoder_table.svh", args.r_source)
 
 
 if __name__ == "__main__":

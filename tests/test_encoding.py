@@ -48,3 +48,12 @@ def test_committed_table_matches_its_generator(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "model" / "encoding.py"), "--verilog", str(target)],
                    check=True, cwd=ROOT)
     assert target.read_text() == (ROOT / "rtl" / "decoder_table.svh").read_text()
+
+
+def test_steps_file_holds_the_table(tmp_path):
+    target = tmp_path / "steps.hex"
+    subprocess.run([sys.executable, str(ROOT / "model" / "encoding.py"), "--steps", str(target)],
+                   check=True, cwd=tmp_path)
+    steps = [int(line, 16) for line in target.read_text().splitlines()]
+    assert steps == [d for _, _, d in encoding.table()]
+    assert not (tmp_path / "rtl").exists()
