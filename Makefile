@@ -39,6 +39,21 @@ build/decoder.vvp: rtl/decoder_cosim.sv rtl/decoder.sv rtl/decoder_table.svh
 	iverilog -g2012 -I rtl -o $@ rtl/decoder_cosim.sv rtl/decoder.sv
 
 # ----------------------------------------------------------------------------
+# Decoder bench, reset test and flow
+# ----------------------------------------------------------------------------
+
+.PHONY: decoder-bench decoder-flow
+
+# each compiles its own copy of the RTL under build/
+decoder-bench:
+	python3 benches/decoder_sim.py bench
+	python3 benches/decoder_sim.py reset
+
+# stock ORFS flow on ihp-sg13g2, about two minutes on three cores
+decoder-flow:
+	python3 flow/decoder_flow.py
+
+# ----------------------------------------------------------------------------
 # Bench drives
 # ----------------------------------------------------------------------------
 
