@@ -139,3 +139,18 @@ review-runs: netlists build/decoder.vvp layout
 # branch delay and gain mismatch of the drivers, 30 samples at three corners
 driver-mismatch: netlists layout
 	signoff run -j $(JOBS) runs/driver_mismatch.toml
+
+# ----------------------------------------------------------------------------
+# Datasheet figures
+# ----------------------------------------------------------------------------
+
+RUN      ?= build/signoff/outphaser
+PLOTS    ?=
+RUN_NAME ?=
+
+.PHONY: plots
+
+# the PNGs of doc/datasheet.rst from a run folder, for example
+# make plots RUN=/path/build/signoff/outphaser PLOTS="null testpin peak" RUN_NAME="CI run of commit X"
+plots:
+	python3 doc/plots.py $(RUN) $(if $(PLOTS),--only $(PLOTS)) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
