@@ -40,10 +40,12 @@ SEQUENCES = {
 
 
 def lead_angles(code, phi, skew):
-    """Phase leads of drives A and B in degrees."""
+    """Phase leads of drives A and B in degrees, with the common AM-PM
+    correction of the code."""
     if phi is None:
         phi = math.degrees(encoding.angle(code))
-    return 90.0 - phi, -(90.0 - phi) + skew
+    common = math.degrees(encoding.am_pm_correction(code))
+    return 90.0 - phi + common, -(90.0 - phi) + skew + common
 
 
 def boundaries(segments, segment):

@@ -80,7 +80,7 @@ def plan(bench):
     else:
         steps = sorted({0, *(encoding.step(encoding.angle(int(code)))
                              for code in set(outphasing.symbol_codes(outphasing.qam16())))})
-    segments = [(0, 0, drives.OFF, 0.0), (0, 0, drives.OFF, 0.0)]
+    segments = [(0, 0, drives.OFF, 0.0)] * 2
     labels = [("probe", 0), "antiphase"]
     for d in steps[1:]:
         segments.append((code_of_step(d), 0, drives.OFF, 0.0))
@@ -150,7 +150,8 @@ def fit(readings):
     coupling = (idle[0, 1] + idle[1, 0]) / 2
 
     peak, null = readings["peak"], readings["null"]
-    leads = {"peak": (0.0, 0.0), "null": (math.pi / 2, -math.pi / 2)}
+    leads = {name: tuple(math.radians(lead) for lead in drives.lead_angles(code, None, 0.0))
+             for name, code in (("peak", encoding.FULL_SCALE), ("null", 0))}
     branches, turns = {}, []
     for index, branch in enumerate("ab"):
         segments = [(reading[f"v_{branch}"], (reading[f"i_{branch}"] / reading[f"v_{branch}"]).real,
@@ -167,19 +168,19 @@ def fit(readings):
                 steps[sign * label[1]] = (-current[index] - idle[index] @ voltage) / voltage[index]
         branches[branch] = outphasing.Branch(source, resistance, steps)
 
-    loads = tuple(float(np.mean([(reading[f"i_{b}"] / reading[f"v_{b}"]).real for b in "ab"]))
-                  for reading in (peak, null))
     offset, efficiency = outphasing.fit_supply((peak["supply"], rf_power(peak)),
                                                (null["supply"], rf_power(null)))
-    model = outphasing.Model(branches["a"], branches["b"], offset, efficiency, coupling, loads)
+    model = outphasing.Model(branches["a"], branches["b"], offset, efficiency, coupling)
 
-    # the AM-PM angle is what the null's drains turn beyond the model's own
+    # each AM-PM angle is what its drain turns at the null beyond the model's own
     drains = model.solve(*leads["null"], 0)[0]
-    own = [math.remainder(cmath.phase(drains[index]) - leads["null"][index]
-                          - cmath.phase(branches[branch].source), 2 * math.pi)
-           for index, branch in enumerate("ab")]
-    model.turn = float(np.mean(turns) - np.mean(own))
-    return model
+    for index, branch in enumerate("ab"):
+        own = math.remainder(cmath.phase(drains[index]) - leads["null"][index]
+                             - cmath.phase(branches[branch].source), 2 * math.pi)
+        branches[branch].turn = turns[index] - own
+    return outphasing.refine(model, [(*leads[name], share, vectors(reading)[0])
+                                     for name, reading, share in (("peak", peak, 0.0),
+                                                                  ("null", null, 1.0))])
 
 
 def source_figures(model, readings):
@@ -191,7 +192,7 @@ def source_figures(model, readings):
     ratio = model.a.source / model.b.source
     figures["gain_error_pct"] = 100 * (abs(ratio) - 1)
     figures["skew_deg"] = math.degrees(cmath.phase(ratio))
-    figures["am_pm_deg"] = math.degrees(model.turn)
+    figures["am_pm_deg"] = math.degrees((model.a.turn + model.b.turn) / 2)
     figures["coupling_ms"] = 1e3 * abs(model.coupling)
     figures["supply_offset_mw"] = 1e3 * model.supply_offset
     figures["supply_efficiency_pct"] = 100 * model.supply_efficiency

@@ -41,6 +41,11 @@ MID_WORD    = 16
 # sits in the middle of that spread.
 R_SOURCE    = 46.0
 
+# Both drives lead by AM_PM_DEG (1 - (code / 255)^2) more, against the drains'
+# AM-PM. 60 deg is the model bench's AM-PM angle at tt (61 deg on the
+# extracted core); the corners run from 51 to 70 deg.
+AM_PM_DEG   = 60.0
+
 
 def amplitude(phi, r_source, r_load=R_LOAD):
     """Load voltage of the compensated relation, up to a constant."""
@@ -61,6 +66,11 @@ def angle(code, r_source=R_SOURCE):
     target = code / FULL_SCALE
     return brentq(lambda phi: amplitude(phi, r_source) / full - target,
                   0.0, math.pi / 2, xtol=1e-12)
+
+
+def am_pm_correction(code):
+    """Common lead of both drives at a code, in radians."""
+    return math.radians(AM_PM_DEG) * (1 - (code / FULL_SCALE) ** 2)
 
 
 def step(phi):

@@ -10,10 +10,11 @@ by a transadmittance (the detector's tap chiefly), and the bench's chokes,
 pads and lumped quarter-wave combiner close the circuit. The drive leads
 follow the code through the encoding of eq. (10), so the model carries
 encoding distortion, bank quantisation and branch mismatch (Section III-D,
-eq. (16)) together. Both sources turn by a common AM-PM angle that grows
-as the load conductance at the pins falls, because the drain's large-signal
-capacitance, left over by the choke, turns the drain voltage more where the
-load is light (Section VI-A). Drain power is fitted as P_dc = P_0 + P_rf / eta_1, which
+eq. (16)) together. Each source turns by its own AM-PM angle in
+proportion to 1 - (code / 255)^2, the fall of the compensated load
+conductance 2 sin^2(phi) / R from its peak (Section V-A, eq. (19)), because
+the drain's large-signal capacitance grows with the swing that a light load
+allows (Section VI-A). Drain power is fitted as P_dc = P_0 + P_rf / eta_1, which
 with P_0 = 0 is the constant-eta_0 shunt-loss efficiency of Section VI-B,
 eq. (25)."""
 
@@ -23,6 +24,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import least_squares
 
 import encoding
 
@@ -181,6 +183,7 @@ class Branch:
     source: complex               # E at zero drive lead and the peak's swing, V
     resistance: float             # R_S, ohm
     steps: dict = field(default_factory=dict)     # word - 16 -> admittance step, S
+    turn: float = 0.0             # AM-PM angle at code 0, rad
 
     def step(self, offset):
         if offset not in self.steps:
@@ -195,8 +198,6 @@ class Model:
     supply_offset: float          # P_0, W
     supply_efficiency: float      # eta_1
     coupling: complex = 0j        # transadmittance between the pins, S
-    loads: tuple = (1.0, 0.0)     # mean pin load conductance at the peak and the null, S
-    turn: float = 0.0             # AM-PM angle at the null's load, rad
     network: Network = field(default_factory=Network)
     r_table: float = encoding.R_SOURCE
 
@@ -204,42 +205,32 @@ class Model:
         """Leads of drives A and B in rad, and the bank step, of a code."""
         phi = encoding.angle(code, self.r_table)
         lead = math.pi / 2 - phi
-        return lead, -lead, encoding.step(phi)
+        common = encoding.am_pm_correction(code)
+        return lead + common, -lead + common, encoding.step(phi)
 
-    def am_pm(self, load):
-        peak, null = self.loads
-        if peak <= null:
-            return 0.0
-        return self.turn * (peak - load) / (peak - null)
+    @staticmethod
+    def am_pm(code):
+        """Share of each source's AM-PM angle at a code."""
+        return 1 - (code / FULL_SCALE) ** 2
 
-    def solve(self, lead_a, lead_b, d, iterations=200):
-        """Drain voltages, pin currents and the output phasor. The AM-PM angle
-        depends on the load that it helps to set, so the solve iterates."""
+    def solve(self, lead_a, lead_b, d, share=0.0):
+        """Drain voltages, pin currents and the output phasor, each source
+        turned by `share` of its AM-PM angle."""
         admittance, transfer = self.network.matrices()
         own = np.array([[1 / self.a.resistance + self.a.step(d), self.coupling],
                         [self.coupling, 1 / self.b.resistance + self.b.step(-d)]])
         # the choke resonates the drain's own capacitance at words 16
         own += np.diag(-1j * (admittance.diagonal().imag + self.coupling.imag))
-        matrix = admittance + own
-        load = self.loads[0]
-        for _ in range(iterations):
-            turn = cmath.exp(1j * self.am_pm(load))
-            norton = turn * np.array([self.a.source * cmath.exp(1j * lead_a) / self.a.resistance,
-                                      self.b.source * cmath.exp(1j * lead_b) / self.b.resistance])
-            drains = np.linalg.solve(matrix, norton)
-            currents = admittance @ drains
-            new = float(np.mean(np.real(currents / drains)))
-            if abs(new - load) < 1e-9:
-                break
-            load = 0.5 * (load + new)
-        else:
-            raise ModelError("the AM-PM iteration did not settle")
+        norton = np.array([branch.source * cmath.exp(1j * (lead + share * branch.turn)) / branch.resistance
+                           for branch, lead in ((self.a, lead_a), (self.b, lead_b))])
+        drains = np.linalg.solve(admittance + own, norton)
+        currents = admittance @ drains
         return drains, currents, complex(transfer @ drains)
 
     def point(self, code):
         """Output phasor, output power, drain supply power and efficiency."""
         lead_a, lead_b, d = self.drive(code)
-        drains, currents, output = self.solve(lead_a, lead_b, d)
+        drains, currents, output = self.solve(lead_a, lead_b, d, self.am_pm(code))
         p_out = abs(output) ** 2 / (2 * self.network.rload)
         p_rf = float(np.sum(np.real(drains * np.conj(currents)))) / 2
         p_dc = self.supply_offset + p_rf / self.supply_efficiency
@@ -262,6 +253,38 @@ class Model:
         return average_efficiency(lambda code: self.point(int(code))["efficiency"],
                                   levels, counts)
 
+def refine(model, segments):
+    """Sets both sources, R_S and AM-PM angles so that the model's drains
+    equal the measured ones in every segment, each (lead A, lead B, AM-PM
+    share, [v_a, v_b]) at words 16. The closed forms of fit_source start it."""
+    branches = (model.a, model.b)
+
+    def apply(x):
+        for index, branch in enumerate(branches):
+            magnitude, resistance, phase, turn = x[4 * index:4 * index + 4]
+            branch.source = magnitude * cmath.exp(1j * phase)
+            branch.resistance = resistance
+            branch.turn = turn
+
+    def residuals(x):
+        apply(x)
+        errors = []
+        for lead_a, lead_b, share, measured in segments:
+            drains = model.solve(lead_a, lead_b, 0, share)[0]
+            errors += list(((drains - measured) / np.abs(measured)).view(float))
+        return errors
+
+    start = []
+    for branch in branches:
+        start += [abs(branch.source), branch.resistance, cmath.phase(branch.source), branch.turn]
+    result = least_squares(residuals, start, x_scale=[1.0, 10.0, 0.1, 0.1] * 2, xtol=1e-12, ftol=1e-12)
+    if not result.success or max(abs(r) for r in residuals(result.x)) > 1e-4:
+        raise ModelError("the model can't reproduce the peak and null drains")
+    if min(result.x[1], result.x[5]) <= 0:
+        raise ModelError("the refined source resistance is not positive")
+    apply(result.x)
+    return model
+
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------
@@ -281,10 +304,9 @@ def save(model, path):
         "supply_offset_w": model.supply_offset,
         "supply_efficiency": model.supply_efficiency,
         "coupling_s": pair(model.coupling),
-        "loads_s": list(model.loads),
-        "turn_rad": model.turn,
         "branches": {name: {"source_v": pair(branch.source),
                             "resistance_ohm": branch.resistance,
+                            "turn_rad": branch.turn,
                             "steps_s": {str(d): pair(y) for d, y in sorted(branch.steps.items())}}
                      for name, branch in (("a", model.a), ("b", model.b))},
     }
@@ -314,17 +336,15 @@ def load(path):
                      for d, y in entry["steps_s"].items()}
             branches[name] = Branch(_complex(entry["source_v"], f"source of branch {name}"),
                                     _number(entry["resistance_ohm"], f"R_S of branch {name}"),
-                                    steps)
+                                    steps, _number(entry["turn_rad"], f"AM-PM angle of branch {name}"))
         offset = _number(data["supply_offset_w"], "supply offset")
         efficiency = _number(data["supply_efficiency"], "supply efficiency")
         r_table = _number(data["r_table_ohm"], "table resistance")
         coupling = _complex(data["coupling_s"], "coupling")
-        loads = tuple(_number(x, "load") for x in data["loads_s"])
-        turn = _number(data["turn_rad"], "AM-PM angle")
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ModelError(f"{path} lacks or garbles a parameter: {error}") from error
-    if efficiency <= 0 or r_table < 0 or len(loads) != 2 \
+    if efficiency <= 0 or r_table < 0 \
             or min(branch.resistance for branch in branches.values()) <= 0:
         raise ModelError(f"{path} holds a parameter out of range")
-    return Model(branches["a"], branches["b"], offset, efficiency, coupling, loads, turn,
+    return Model(branches["a"], branches["b"], offset, efficiency, coupling,
                  r_table=r_table)

@@ -50,3 +50,32 @@ def test_square_wave_levels_and_edges():
     highs = [later - earlier for (earlier, previous), (later, level)
              in zip(points, points[1:]) if level == previous == drives.VDRIVE]
     assert all(high == pytest.approx(PERIOD / 2 - drives.EDGE) for high in highs)
+
+
+def test_segments_with_the_drives_off_hold_them_low():
+    segments = [(0, 0, drives.OFF, 0.0), (255, 0, None, 0.0), (128, 0, drives.OFF, 0.0)]
+    lengths = [20e-9, 30e-9, 20e-9]
+    points = drives.square_wave(segments, "a", segment=lengths)
+    rises = [time for (time, level), (_, previous) in zip(points[1:], points) if level > previous]
+    assert rises and min(rises) >= 20e-9 and max(rises) < 50e-9 + drives.LATCH
+    assert points[-1][1] == 0.0
+
+
+def test_segment_lengths_set_the_word_changes():
+    segments = [(0, 0, drives.OFF, 0.0), (255, 0, None, 0.0)]
+    text = drives.logic_level(segments, lambda s: s[0] & 1, segment=[20e-9, 30e-9])
+    assert text.startswith("0 {0*vdd} 2.000000e-08 {0*vdd} 2.010000e-08 {1*vdd}")
+    with pytest.raises(ValueError):
+        drives.boundaries(segments, [20e-9])
+    with pytest.raises(ValueError):
+        drives.boundaries(segments, [20e-9, 0.0])
+
+
+def test_am_pm_correction_leads_both_drives_alike():
+    full_a, full_b = drives.lead_angles(255, None, 0.0)
+    null_a, null_b = drives.lead_angles(0, 0.0, 0.0)
+    assert (full_a, full_b) == pytest.approx((0.0, 0.0), abs=1e-9)
+    correction = drives.encoding.AM_PM_DEG
+    assert (null_a, null_b) == pytest.approx((90.0 + correction, -90.0 + correction))
+    skewed_a, skewed_b = drives.lead_angles(0, 0.0, 2.0)
+    assert skewed_b - null_b == pytest.approx(2.0) and skewed_a == pytest.approx(null_a)
