@@ -856,3 +856,176 @@ The kit's model cards give hv devices 1.6 V on VDB and VSB. Every hv drain
 on a drain node exceeds that by design (a 1.5 V supply with a swing of 1.2
 to 2.4 V), so the benches print the peak drain to bulk voltage and hold only
 VDS, VGS and VGD to 3.0 V.
+
+
+5. Third cut: model, decoder and datasheet
+==========================================
+
+5.1 The model and its parameter transient
+-----------------------------------------
+
+The model (``model/outphasing.py``) is the circuit of The Outphasing RF
+Power Amplifier, Section III-B: each branch a source E behind a resistance
+R_S with the drain's own capacitance tuned out by its choke at words 16. The
+bank adds its measured admittance step at each word, the two pins are
+coupled by a measured transadmittance (about 2 mS, chiefly the detector's
+tap), and the bench's chokes, pads and lumped combiner are solved at f0.
+Each source turns by its own AM-PM angle times 1 - (code/255)^2, and drain
+power is fitted as P_0 + P_rf / eta_1 from the same two segments.
+
+``benches/model_bench.py`` gets every parameter from one transient of the
+whole IP at the corner and sample, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, with 0 V sources between the IP's drain pins and the drain
+nodes. The segments are 20 ns long except the peak's 30 ns:
+
+1. From the operating point, drives held low, a 1 mA f0 probe current into
+   both drains in phase at code 0 (words 16), then in antiphase. The two
+   patterns give the idle pins' 2 x 2 admittance.
+2. Drives held low, the probe in phase, one segment for each bank step d
+   that the benches need (d of codes 85 and 190 in the model bench, every d
+   from 1 to 15 in the agreement bench), each set by a code through the
+   decoder and the bus. The step of each pin is what its admittance gains
+   over words 16, so a bus wired wrongly shows in the model.
+3. Code 255 (peak), then in the agreement bench codes 224, 192, 160, 128,
+   96, 64, 48 and 32, then code 0 in normal mode (null). R_S, |E| and the
+   AM-PM angle come from the drains at the peak and the null, refined so
+   that the model's drains equal the measured ones in both.
+
+The model bench's transient is 130 ns long, 0.10 s of CPU an RF period at
+tt in the CI run of commit 5a7962c (about 32 s a sample), and it prints
+evm_pct and average_efficiency_pct. The agreement bench's is 550 ns, run
+once a corner (0.13 to 0.15 s a period), and it prints max_error_db over its
+nine codes, the phase error of each, and both views' output power and drain
+efficiency.
+
+5.2 Failures met
+----------------
+
+Each failure below was met while the model was built, on the extracted core
+at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each pin's own admittance step came out unequal on the two banks
+       (5.3 mS on bank A and none on bank B at d = 7) and with a negative
+       conductance on drain B.
+     - The pins are coupled inside the IP, chiefly through the detector's
+       two 123 fF taps, so one probe pattern can't separate them.
+     - Two probe patterns, in phase and in antiphase, give the full 2 x 2
+       admittance, and each step is taken with the coupling removed.
+   * - With the probes after the drives, every step on bank A read about
+       46 fF low.
+     - A drain that has been driven leaves the off bits' bottom plates
+       pumped, and they relax over tens of ns.
+     - The probe segments come first, from the operating point.
+   * - The transistors' null came out at -22 dBc and the branches 11 % apart
+       in a run with probes that were meant to cancel.
+     - A delayed SIN source in ngspice starts at its own phase, so the
+       sources that turn drain B into antiphase and cancel both probes were
+       out of phase with the first ones.
+     - Each delayed source's phase is advanced by 360 f0 t_delay (a test
+       sums the sources by the same rule).
+   * - The model's null residual came out 5 to 15 dB worse than the
+       transistors' on mismatch samples.
+     - R_S and |E| were taken from closed forms that leave out the coupling
+       and the combiner, and a small misfit at the null shows in full in
+       the difference of the two branches.
+     - The sources are refined by least squares until the model's drains
+       equal the measured ones at the peak and the null, so the null
+       residual matches within 0.5 dB on every sample of the model runs.
+
+5.3 Missed limits and their attempts
+------------------------------------
+
+**model_agreement.** Each attempt is the agreement bench's transient at the
+corners named, with the model refitted to it.
+
+1. Linear Thevenin source, complex E and Z from the peak and null segments:
+   1.70 dB at code 192 at tt, with a negative R_S, because the drain phase
+   moves 66 deg against the drive from peak to null.
+2. Class-B current source with the voltage limiter of the same paper,
+   Section III-C, eq. (15), and a constant large-signal drain admittance:
+   3.43 dB at code 32 at tt (p = 1), 4.08 dB (p = 2).
+3. Source behind a real R_S with the drain tuned, measured bank steps and
+   coupling, AM-PM per branch, refined at peak and null (the model as
+   built): 0.28 dB at tt and 0.48 dB at ff_cold, but 1.34 dB at ss_cold and
+   1.24 dB at ss_hot, both at code 32, with the output 0.3 to 0.8 dB low from
+   code 224 down. Its phase agrees within 1.7 deg at tt and 4 deg at
+   ff_cold. In the CI run of commit 5a7962c, whose drives carry the AM-PM
+   correction below, it gives 0.28, 1.41, 1.28 and 0.49 dB at tt, ss_cold,
+   ss_hot and ff_cold.
+
+A fourth run took the bank steps with a 12 mA probe, so that the banks swing
+about as far as at the peak: 1.27 dB at tt and 2.52 dB at ss_cold, so it was
+not kept. At the slow corners the model's drains turn further apart than the
+transistors' in back-off (78 against 68 deg at code 224 at ss_cold), which
+neither the banks' steps at large swing nor an AM-PM that follows each
+drain's own swing (tried at tt, up to 3.4 dB) explains. The row stays open.
+
+**evm.** The figures are the model bench's, from the model runs at the four
+corners with 8 samples each (build/runs/model_all, refitted), evaluated with
+the drives' correction applied in the model.
+
+1. Encoding as first built, no AM-PM correction: 34.5 % at ss_cold
+   sample 1 and 27.5 % at tt without mismatch. The drains turn 51 to 70 deg
+   from code 255 to code 0, so the middle ring of the constellation sits
+   about 28 deg off the outer one.
+2. Both drives lead by 58 deg times 1 - (code/255)^2: 9.87 % at ss_cold
+   sample 1, 4.01 % at tt without mismatch.
+3. The same correction at 62 deg: 8.96 % at ss_cold sample 4, the smallest
+   worst case of the angles tried (50 to 65 deg). At 60 deg it is 9.11 % at
+   ss_cold sample 1 and 3.75 % at tt without mismatch.
+
+The angle is spread by the corners (51 to 70 deg) and by mismatch (ss_cold
+sample 1 turns 70 deg where its nominal corner turns 49 deg), and one fixed
+correction can't follow both. The drives carry 60 deg (``AM_PM_DEG`` in
+``model/encoding.py``), the model bench's angle at tt. The CI run of commit
+5a7962c, with that correction in the drives, gives 9.11 % at ss_cold
+sample 1, 6.69 % at ff_cold, 5.68 % at tt and 4.68 % at ss_hot (worst of 8
+samples), and 3.74 % at tt without mismatch. With the bank bus reversed (the
+planted fault) the same run reads 6.2 to 22.2 % over the 32 samples, so the
+model sees the bus as wired. With the AM-PM of
+each sample taken out in the model, the same samples give 1.7 to 7.1 %
+(ss_hot sample 7), the amplitude errors of encoding, bank quantisation and
+mismatch. The AM-PM comes from the drain's large-signal
+capacitance, which grows with the swing that a light load allows (1.33 V at
+code 255 against 1.72 V at code 0 at tt), and a stage that holds its drain
+swing in back-off, with an R_S well below today's 25 to 45 ohm, is the lever
+that is not built. The row stays open, and so does the bank-bus fault that
+is aimed at it, because the clean run has no evm to turn from met to failed.
+
+**average_efficiency** (stretch). 24.9 % at tt, 26.4 % at ss_cold,
+22.9 % at ss_hot and 22.5 % at ff_cold in the CI run of commit 5a7962c,
+against 25 %. The back-off efficiency of the stage (section 3.4) holds it
+down.
+
+5.4 Decoder bench and flow
+--------------------------
+
+The decoder's bench (``benches/decoder_tb.sv``) checks every code in every
+test state and then a fixed-seed random sequence with asynchronous resets,
+against expected steps that ``model/encoding.py --steps`` writes from the
+encoding at run time, so the committed table is checked against the model.
+It checks both words, both enables and det_en one clock after their inputs
+and that nothing moves between clock edges (6059 checks, 0 failures). The
+reset test holds rst_n low with unknown inputs and counts unknown outputs
+(0). With word_b registered one clock late (the planted fault) the bench
+counts 1719 failures.
+
+``flow/decoder_flow.py`` runs the kit's stock ORFS flow on three cores in
+about 110 s. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with 5 % early and late derates on cells and nets and a
+hold margin of 0.1 ns, builds the clock tree with clusters of 8 and a
+buffer distance of 100 um, repairs timing after the tree from a hook that
+sources the SDC again, and writes the cells' track grid (0.48 and 0.42 um on
+Metal1 to Metal5) and a layer adjustment of 0.3 at run time. Synthesis ties
+word_a[4] high (16 + d never clears it) and merges word_b[0] with
+word_a[0], which are always equal, so 11 flip-flops remain. Two traps were
+met: this OpenROAD's report_worst_slack has no -corner, so the hook uses
+find_timing_paths per scene, and a path's slack read -4.5 ns where its end
+reads +5.38 ns, so the figures are read at the path ends.

@@ -232,7 +232,7 @@ schematic unless they say extracted.
      - The detector reads like a peak detector under the drains' in-phase
        2f0, so a gain residual separates by 0.06 mV at the slow corners.
      - high
-     - New detector (section 2 of the design notes) and a smaller gate
+     - New detector (sections 1.2 and 3.4 of the design notes) and a smaller gate
        swing in the test modes (RNULL in the swing regulator).
      - ``testpin``: smallest of skew+, skew-, gain and mixed separations at
        every corner; nominal ``null`` run at every corner (project row

@@ -37,13 +37,14 @@ FULL_SCALE  = 255
 MID_WORD    = 16
 
 # Effective R_S from the function bench at the four corners, extracted core:
-# 36 ohm at tt, 44 at ss_cold, 60 at ss_hot and 41 at ff_cold. The table
+# 36 ohm at tt, 44 at ss_cold, 61 at ss_hot and 43 at ff_cold. The table
 # sits in the middle of that spread.
 R_SOURCE    = 46.0
 
 # Both drives lead by AM_PM_DEG (1 - (code / 255)^2) more, against the drains'
-# AM-PM. 60 deg is the model bench's AM-PM angle at tt (61 deg on the
-# extracted core); the corners run from 51 to 70 deg.
+# AM-PM. 60 deg is the AM-PM angle that the model fits at tt (59.8 deg in
+# the model bench, 60.8 in the agreement bench); the corners run from 51 to
+# 70 deg.
 AM_PM_DEG   = 60.0
 
 

@@ -49,7 +49,10 @@ about 1.5 times that gate voltage less 0.43 vdd (0.88 V at tt, 0.96 V at
 ss_cold, 0.97 V at ss_hot, 0.75 V at ff_cold). In the test modes det_en
 opens the divider's lower leg and vswing falls by about 8 %. The encoding
 table is built for R_S = 46 ohm, the middle of the source resistances that
-the function bench fits at the four corners (36 to 61 ohm).
+the function bench fits at the four corners (36 to 61 ohm). The drains'
+phase turns by 51 to 70 degrees from code 255 to code 0 (AM-PM), so the
+encoding also leads both drives by 60 degrees times 1 - (code/255)^2, the
+angle that the model fits at tt.
 
 ## 2. Results
 
@@ -61,7 +64,11 @@ its extracted netlist and the other leaves as schematics. The schematic
 columns are from `signoff sim signoff/outphaser.toml peak function
 --schematic` at the four corners, run on the same circuits and benches.
 The first nineteen rows are the specification's and the rest are the
-project's own. Rows not met stand in `signoff/pending` with their reasons.
+project's own. The model's rows (evm, average_efficiency and the model side
+of model_agreement) are the Python model's figures, with its parameters
+from the extracted core's transients at the same corner and sample, and the
+decoder's rows come from Icarus and the stock OpenROAD flow. Rows not met
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
 |---|---|---|---|---|---|
@@ -72,33 +79,33 @@ project's own. Rows not met stand in `signoff/pending` with their reasons.
 | null_residual | at most -30 dBc | not run | not run | -35.1 (sample 2) | -33.8 (ss_hot sample 2) |
 | test_pin_separation | at least 5 mV | not run | not run | 20.5 | 4.85 (ss_hot) |
 | function_typical | at most 1 dB | 0.956 | 0.956 (tt) | 0.850 | 0.850 (tt) |
-| function | at most 1 dB | 0.956 | 2.02 (ff_cold) | 0.850 | 0.867 (ss_hot) |
+| function | at most 1 dB | 0.956 | 2.02 (ff_cold) | 0.850 | 0.861 (ss_hot) |
 | buffer_phase_margin | at least 45 deg | as extracted | as extracted | 60.4 | 60.4 (tt) |
 | buffer_startup | at most 100 ns | as extracted | as extracted | 0 | 0 (tt) |
-| evm | at most 4 % |  |  |  | not built |
-| average_efficiency | at least 25 % |  |  |  | not built |
-| model_agreement | at most 0.5 dB |  |  |  | not built |
-| decoder_bench | at most 0 |  |  |  | not built |
-| decoder_reset | at most 0 |  |  |  | not built |
-| decoder_route | at most 0 |  |  |  | not built |
-| decoder_setup_slack | at least 0 ns |  |  |  | not built |
-| decoder_hold_slack | at least 0 ns |  |  |  | not built |
-| decoder_clock_period | at most 10 ns |  |  |  | not built |
+| evm | at most 4 % | not run | not run | 5.68 (sample 4; 3.74 without mismatch), model | 9.11 (ss_cold sample 1), model |
+| average_efficiency (stretch) | at least 25 % | not run | not run | 24.9, model | 22.5 (ff_cold), model |
+| model_agreement | at most 0.5 dB | not run | not run | 0.279 | 1.41 (ss_cold) |
+| decoder_bench | at most 0 | | | 0 (Icarus) | 0 |
+| decoder_reset | at most 0 | | | 0 (Icarus) | 0 |
+| decoder_route | at most 0 | | | 0 (flow) | 0 |
+| decoder_setup_slack | at least 0 ns | | | 5.38 (slow corner, flow) | 5.38 |
+| decoder_hold_slack | at least 0 ns | | | 0.106 (fast corner, flow) | 0.106 |
+| decoder_clock_period | at most 10 ns | | | 10 | 10 |
 | drain_tuning | at most 0.1 | not run | not run | 0.00137 | 0.0752 (ss_hot) |
 | drain_minimum | at most 0.35 V | 0.416 | 0.794 (ff_cold) | 0.252 | 0.513 (ff_cold) |
-| null_nominal | at most -45 dBc | not run | not run | -60.4 | -51.2 (ff_cold) |
+| null_nominal | at most -45 dBc | not run | not run | -56.0 | -56.0 (tt) |
 | swing_phase_margin | at least 45 deg | as extracted | as extracted | 60.5 | 52.1 (ff_cold) |
 | swing_startup | at most 100 ns | as extracted | as extracted | 0 | 22.8 (ss_hot) |
 | gate_settling_peak | -10 to 10 mV | 6.7 | 14.6 (ss_hot) | 6.4 | 15 (ss_cold) |
-| gate_settling_function | -10 to 10 mV | 6.81 | 15.1 (ss_cold) | 6.48 | 14.4 (ss_hot) |
+| gate_settling_function | -10 to 10 mV | 6.81 | 15.1 (ss_cold) | 6.49 | 14.3 (ss_hot) |
 | detector_settling | at most 30 ns | as extracted | as extracted | 20.9 | 29.9 (ss_hot) |
-| cascode_stress_null | at most 3 V | not run | not run | 2.45 | 2.47 (ff_cold) |
-| cascode_gate_stress_null | at most 3 V | not run | not run | 1.98 | 2.04 (ff_cold) |
-| thin_stress_null | at most 1.6 V | not run | not run | 1.02 | 1.2 (ff_cold) |
-| cascode_stress_peak | at most 3 V | 2.81 | 2.81 (tt) | 2.47 | 2.47 (tt) |
+| cascode_stress_null | at most 3 V | not run | not run | 2.42 | 2.42 (tt) |
+| cascode_gate_stress_null | at most 3 V | not run | not run | 1.94 | 1.96 (ff_cold) |
+| thin_stress_null | at most 1.6 V | not run | not run | 1.02 | 1.19 (ff_cold) |
+| cascode_stress_peak | at most 3 V | 2.81 | 2.81 (tt) | 2.48 | 2.49 (ff_cold) |
 | thin_stress_peak | at most 1.6 V | 0.892 | 1.01 (ss_cold) | 1.01 | 1.2 (ff_cold) |
-| bank_stress_null | at most 3 V | not run | not run | 2.45 | 2.58 (ff_cold) |
-| bank_gate_stress_null | at most 3 V | not run | not run | 2.15 | 2.27 (ff_cold) |
+| bank_stress_null | at most 3 V | not run | not run | 2.43 | 2.53 (ff_cold) |
+| bank_gate_stress_null | at most 3 V | not run | not run | 2.13 | 2.23 (ff_cold) |
 | bank_switch_stress | at most 3 V | as extracted | as extracted | 2.73 | 2.84 (ff_cold) |
 | bank_switch_gate_stress | at most 3 V | as extracted | as extracted | 2.35 | 2.44 (ff_cold) |
 
@@ -127,7 +134,7 @@ every missed row.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The drawn core is 510 x 38 um: 34 columns at an 8 um pitch in the order
+The drawn core is 510 x 38 um: 34 columns at a 14.7 um pitch in the order
 dummy, A B B A repeated, dummy, with both drain rails on Metal5 and both gate
 rails on Metal4 crossing every column, and a guard ring on vss. Magic's
 netlist of 748 devices is merged into 66, keeping its 1787.6 fF.
@@ -150,8 +157,11 @@ other leaves as schematics.
 The project needs the sign-off command `signoff`, which judges every figure
 against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. The project also uses ngspice with Icarus
-co-simulation, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit
-under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest from PyPI.
+co-simulation, xschem, Magic, KLayout, Icarus Verilog, OpenROAD and Yosys
+with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`
+when unset), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy,
+scipy, pytest and matplotlib from PyPI (matplotlib draws the datasheet's
+figures only).
 
 Two commands do all the set-up on a fresh machine:
 
@@ -161,7 +171,11 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | Builds everything, runs the project's tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
-`make layout-picture` redraws `doc/pa_core_layout.png` from the built GDS.
+`make layout-picture` redraws `doc/pa_core_layout.png` from the built GDS,
+and `make plots RUN=<run folder>` redraws the datasheet's other figures from
+a sign-off run folder (`build/signoff/outphaser` after `make test`).
+`make decoder-bench` and `make decoder-flow` run the decoder's bench, reset
+test and flow on their own.
 
 ## 4. Simulation cost
 
@@ -178,18 +192,38 @@ two banks). The peak, function and null decks run with `set xtrtol=7` and a
 20 ps maximum step, checked against the tight settings (design notes,
 section 3.1).
 
-The CI run of `.ci/run` for this landing, on a fresh clone with an empty
-HOME, took 20 minutes (1200 s) on eight cores, within the aim of 30
-minutes; the spec check of `signoff/outphaser.toml` took 17 minutes of
-that, the planted faults 2 minutes and the drawn core's configuration under
-a minute. Earlier runs on this machine took 20 to 23 minutes. The same circuits and benches took 47 to 49 minutes (2842 to
-2932 s) in the CI runs of the previous landing on an earlier machine, about
-2.6 times slower a period, with the same figures, so the wall time follows
-the machine. The
-test-pin bench is the long pole: it keeps the tight step settings, because
-the relaxed ones moved its pin shift by 11 mV, and its trim search takes 13
-to 23 transients of 40 ns a corner, 496 to 874 s of CPU in that run, one
-ngspice at a time.
+The CI run of `.ci/run` for this landing (commit 5a7962c), on a fresh
+clone with an empty HOME, took 28 minutes (1658 s) on eight cores, within
+the aim of 30 minutes. The spec check of `signoff/outphaser.toml` took
+932 s of that, the planted faults 683 s and the drawn core's configuration
+under a minute. In that run the peak bench measured 0.18 to 0.24 s of CPU
+per RF period over the four corners, the function bench 0.19 to 0.25 s and
+the null bench 0.14 to 0.24 s. The runs of the previous landing took 20 to
+23 minutes on this machine; the same circuits and benches took 47 to 49
+minutes on an earlier machine, about 2.6 times slower a period, so the wall
+time follows the machine.
+
+The parts that this landing adds cost the following in that run.
+
+| Part | Cost in the CI run |
+|---|---|
+| model bench | 36 transients of 130 ns (4 corners, nominal and 8 samples), 28 to 40 s of CPU each, 0.09 to 0.12 s per RF period |
+| agreement bench | 4 transients of 550 ns, 171 to 206 s of CPU each, 0.13 to 0.15 s per RF period |
+| decoder_tb, decoder_reset | about 2 s each (Icarus) |
+| decoder_flow | 132 s wall on 3 cores |
+| faults | 683 s in all, run side by side: word_b_late 2 s, driver_b_half_width and bank_bus_reversed_function about 150 s each, bank_bus_reversed 681 s, because it reruns evm's 32 samples before it finds that the clean run misses evm too |
+
+The test-pin bench is the long pole of the spec check: it keeps the tight
+step settings, because the relaxed ones moved its pin shift by 11 mV, and
+its trim search takes 13 to 23 transients of 40 ns a corner, one ngspice at
+a time (425 to 788 s of CPU a corner in that run). The transients of that
+run add up to 7270 s of CPU, so a machine with two cores needs a little over
+an hour for them, within CI's 120 minutes.
+
+The decoder's own power, from the flow's final report at the fast corner
+(1.32 V, -40 C) with the flow's default switching activities, is 0.121 mW
+(0.080 mW at the slow corner). It is listed apart from the IP's supply
+power, which the peak bench measures from vdd and vdrain.
 
 ## 5. Layout of the repository
 
@@ -200,9 +234,10 @@ The folders hold the following.
 | `cells/` | xschem leaf cells, the top cell and the wire-load estimate |
 | `layout/` | Magic script of pa_core, the finger merge of its extracted netlist, and the picture script |
 | `rtl/` | Decoder, its d_cosim wrapper and the generated table |
-| `model/` | Encoding of the code into phi and the bank step (generates the decoder table) |
-| `benches/` | ngspice decks, the bench fixture, the drive generator and the figure scripts |
+| `flow/` | Stock ORFS flow settings of the decoder and the script that runs it and reads its reports |
+| `model/` | Encoding of the code into phi, the bank step and the drives' AM-PM correction (generates the decoder table), and the behavioural model |
+| `benches/` | ngspice decks, the bench fixture, the drive generator, the figure scripts, the model's parameter bench and the decoder's testbenches |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `runs/` | Configurations of the runs outside CI (crossed corners, design review runs, driver mismatch) |
-| `tests/` | Tests of the measurement code, the encoding and the finger merge, and the planted faults |
-| `doc/` | Design review, design notes and the layout picture |
+| `tests/` | Tests of the measurement code, the model, the encoding, the finger merge, the flow's report readers and the plots, and the planted faults |
+| `doc/` | Datasheet and its figures with their script, design review, design notes and the layout picture |
