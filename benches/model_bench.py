@@ -3,12 +3,12 @@
 # model_bench.py  model parameters from the transistors, and its figures
 # ----------------------------------------------------------------------------
 """Usage: model_bench.py {model|agreement}. One transient of the whole IP
-gives the model its parameters: a peak segment (code 255) and a null
-segment (code 0, normal mode) fit each branch's source and impedance and
-the drain supply, and segments with the drives held low and a small f0
-probe current on both drains read each pin's admittance at the words that
-the decoder sets for each bank step d. The agreement bench also sweeps the
-code on the transistors in the same transient."""
+gives the model its parameters. Segments with the drives held low and a
+small f0 probe current on both drains read the pins' admittance at the
+words that the decoder sets for each bank step d, and a peak segment
+(code 255) and a null segment (code 0, normal mode) fit each branch's
+source, R_S and AM-PM angle and the drain supply. The agreement bench also
+sweeps the code on the transistors in the same transient."""
 
 import argparse
 import cmath
@@ -27,7 +27,7 @@ import drives                                                # noqa: E402
 import encoding                                              # noqa: E402
 import outphasing                                            # noqa: E402
 import testpin                                               # noqa: E402
-from measure import (MeasureError, mean, phasor, power_dbm,  # noqa: E402
+from measure import (R_OUT, MeasureError, mean, phasor, power_dbm,  # noqa: E402
                      print_figures, ratio_db, window)
 
 # ----------------------------------------------------------------------------
@@ -121,14 +121,6 @@ def rf_power(reading):
     return sum((reading[f"v_{b}"] * reading[f"i_{b}"].conjugate()).real for b in "ab") / 2
 
 
-def pin_admittance(reading, branch):
-    """Admittance into the idle IP at one pin, from the current out of it."""
-    voltage = reading[f"v_{branch}"]
-    if abs(voltage) == 0:
-        raise MeasureError(f"drain {branch} did not move under the probe")
-    return -reading[f"i_{branch}"] / voltage
-
-
 def vectors(reading):
     return (np.array([reading["v_a"], reading["v_b"]]),
             np.array([reading["i_a"], reading["i_b"]]))
@@ -216,7 +208,7 @@ def agreement_figures(model, readings):
         errors.append(error)
         figures[f"pout_{code}_dbm"] = power_dbm(measured)
         figures[f"model_pout_{code}_dbm"] = power_dbm(abs(point["output"]))
-        figures[f"drain_efficiency_{code}_pct"] = 100 * measured**2 / (2 * 50.0) / reading["supply"]
+        figures[f"drain_efficiency_{code}_pct"] = 100 * measured**2 / (2 * R_OUT) / reading["supply"]
         figures[f"model_drain_efficiency_{code}_pct"] = 100 * point["efficiency"]
         figures[f"error_{code}_db"] = error
         figures[f"phase_error_{code}_deg"] = math.degrees(cmath.phase(point["output"] / reading["out"]))

@@ -8,9 +8,9 @@ capacitance tuned out by its choke at words 16. The bank adds its measured
 admittance step dY(d) across the pin, the two pins are coupled inside the IP
 by a transadmittance (the detector's tap chiefly), and the bench's chokes,
 pads and lumped quarter-wave combiner close the circuit. The drive leads
-follow the code through the encoding of eq. (10), so the model carries
-encoding distortion, bank quantisation and branch mismatch (Section III-D,
-eq. (16)) together. Each source turns by its own AM-PM angle in
+follow the code through the encoding of eq. (10) and the drives' AM-PM
+correction, so the model carries encoding distortion, bank quantisation and
+branch mismatch (Section III-D, eq. (16)) together. Each source turns by its own AM-PM angle in
 proportion to 1 - (code / 255)^2, the fall of the compensated load
 conductance 2 sin^2(phi) / R from its peak (Section V-A, eq. (19)), because
 the drain's large-signal capacitance grows with the swing that a light load
@@ -57,7 +57,7 @@ def mismatch_output(phi, gain_error, skew):
 
 def compensation_error(phi):
     """Susceptance left on branch A after the bank's quantised step, in S:
-    sin(2 phi) / R less d omega0 C_lsb (Section V-A, eq. (21))."""
+    sin(2 phi) / R less d omega0 C_lsb (Section V-B, eq. (21))."""
     return math.sin(2 * phi) / R_LOAD - encoding.step(phi) * OMEGA0 * encoding.C_LSB
 
 
