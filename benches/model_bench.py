@@ -13,7 +13,6 @@ sweeps the code on the transistors in the same transient."""
 import argparse
 import cmath
 import math
-import os
 import pathlib
 import sys
 
@@ -27,8 +26,9 @@ import drives                                                # noqa: E402
 import encoding                                              # noqa: E402
 import outphasing                                            # noqa: E402
 import testpin                                               # noqa: E402
-from measure import (R_OUT, MeasureError, mean, phasor, power_dbm,  # noqa: E402
-                     print_figures, ratio_db, window)
+from figures import supply_power                             # noqa: E402
+from measure import (R_OUT, MeasureError, phasor, power_dbm,  # noqa: E402
+                     ratio_db, window)
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -110,7 +110,7 @@ def read_segment(wave, stop):
     start, stop = window(wave["time"], stop, PERIODS)
     time = wave["time"]
     reading = {"out": phasor(time, wave["v(out)"], start, stop),
-               "supply": -mean(time, wave["v(vdrain)"] * wave["i(vsupply_vdrain)"], start, stop)}
+               "supply": supply_power(wave, start, stop, "vdrain")}
     for branch in "ab":
         reading[f"v_{branch}"] = phasor(time, wave[f"v(drain_{branch})"], start, stop)
         reading[f"i_{branch}"] = phasor(time, wave[f"i(vsense_{branch})"], start, stop)
@@ -144,12 +144,11 @@ def fit(readings):
     peak, null = readings["peak"], readings["null"]
     leads = {name: tuple(math.radians(lead) for lead in drives.lead_angles(code, None, 0.0))
              for name, code in (("peak", encoding.FULL_SCALE), ("null", 0))}
-    branches, turns = {}, []
+    branches = {}
     for index, branch in enumerate("ab"):
         segments = [(reading[f"v_{branch}"], (reading[f"i_{branch}"] / reading[f"v_{branch}"]).real,
                      leads[name][index]) for name, reading in (("peak", peak), ("null", null))]
         source, resistance, turn = outphasing.fit_source(*segments)
-        turns.append(turn)
 
         # the bank's step is what the idle pin admittance gains over words 16
         sign = 1 if branch == "a" else -1
@@ -158,18 +157,11 @@ def fit(readings):
             if isinstance(label, tuple) and label[0] == "probe":
                 voltage, current = vectors(reading)
                 steps[sign * label[1]] = (-current[index] - idle[index] @ voltage) / voltage[index]
-        branches[branch] = outphasing.Branch(source, resistance, steps)
+        branches[branch] = outphasing.Branch(source, resistance, steps, turn)
 
     offset, efficiency = outphasing.fit_supply((peak["supply"], rf_power(peak)),
                                                (null["supply"], rf_power(null)))
     model = outphasing.Model(branches["a"], branches["b"], offset, efficiency, coupling)
-
-    # each AM-PM angle is what its drain turns at the null beyond the model's own
-    drains = model.solve(*leads["null"], 0)[0]
-    for index, branch in enumerate("ab"):
-        own = math.remainder(cmath.phase(drains[index]) - leads["null"][index]
-                             - cmath.phase(branches[branch].source), 2 * math.pi)
-        branches[branch].turn = turns[index] - own
     return outphasing.refine(model, [(*leads[name], share, vectors(reading)[0])
                                      for name, reading, share in (("peak", peak, 0.0),
                                                                   ("null", null, 1.0))])
@@ -257,18 +249,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters and figures of one corner")
     parser.add_argument("bench", choices=("model", "agreement"))
     args = parser.parse_args(argv)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if key not in os.environ:
-            print(f"model_bench.py: {key} is not set", file=sys.stderr)
-            return 2
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = run(folder, args.bench)
-    except (testpin.TrialError, MeasureError, outphasing.ModelError) as error:
-        print(f"model_bench.py: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return testpin.run_command("model_bench.py", lambda folder: run(folder, args.bench),
+                               (outphasing.ModelError,))
 
 
 if __name__ == "__main__":

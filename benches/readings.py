@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import pathlib
 import sys
 
@@ -18,8 +17,8 @@ import drives                                                # noqa: E402
 import figures as whole_ip                                   # noqa: E402
 import testpin                                               # noqa: E402
 from measure import (PERIOD, R_OUT, MeasureError, mean,      # noqa: E402
-                     phasor, power_dbm, print_figures, ratio_db, window)
-from testpin import TrialError, pin_reading                 # noqa: E402
+                     phasor, power_dbm, ratio_db, window)
+from testpin import pin_reading                              # noqa: E402
 
 ROOT = HERE.parent
 
@@ -250,26 +249,16 @@ def main(argv=None):
     parser.add_argument("--steps", choices=sorted(testpin.STEPS), default="tight")
     args = parser.parse_args(argv)
 
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if key not in os.environ:
-            print(f"readings.py: {key} is not set", file=sys.stderr)
-            return 2
-
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    def measure(folder):
         if args.run == "long_peak":
-            figures = long_peak(folder)
-        elif args.run == "branch_stress":
-            figures = branch_stress(folder)
-        elif args.run == "branch":
-            figures = branch_alone(folder, args.qchoke_a, args.qchoke_b, args.steps)
-        else:
-            figures = null_pair(folder, steps=args.steps)
-    except (TrialError, MeasureError) as error:
-        print(f"readings.py: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+            return long_peak(folder)
+        if args.run == "branch_stress":
+            return branch_stress(folder)
+        if args.run == "branch":
+            return branch_alone(folder, args.qchoke_a, args.qchoke_b, args.steps)
+        return null_pair(folder, steps=args.steps)
+
+    return testpin.run_command("readings.py", measure)
 
 
 if __name__ == "__main__":

@@ -354,28 +354,35 @@ def measure_corner(folder, kinds=CASES, steps="tight"):
     return figures
 
 
+def run_command(program, measure, errors=()):
+    """Runs `measure(folder)` in $SIGNOFF_DIR as a command bench: the exit
+    code is 2 without the netlist, 1 on a failed trial or reading, else 0
+    after the figures are printed."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if key not in os.environ:
+            print(f"{program}: {key} is not set", file=sys.stderr)
+            return 2
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(folder)
+    except (TrialError, MeasureError, *errors) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="test-pin separation of one corner")
     parser.add_argument("--steps", choices=sorted(STEPS), default="tight")
     parser.add_argument("--cases", nargs="+", choices=CASES, default=list(CASES))
     args = parser.parse_args(argv)
 
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if key not in os.environ:
-            print(f"testpin.py: {key} is not set", file=sys.stderr)
-            return 2
     if "mixed" in args.cases and not {"skew+", "gain"} <= set(args.cases):
         print("testpin.py: the mixed case needs skew+ and gain", file=sys.stderr)
         return 2
-
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure_corner(folder, tuple(args.cases), args.steps)
-    except (TrialError, MeasureError) as error:
-        print(f"testpin.py: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return run_command("testpin.py",
+                       lambda folder: measure_corner(folder, tuple(args.cases), args.steps))
 
 
 if __name__ == "__main__":

@@ -239,3 +239,21 @@ def test_simulate_splits_a_list_into_equal_segments(monkeypatch, tmp_path):
     drive = (tmp_path / "two.inc").read_text()
     assert ".param t_stop = 1.200000e-07" in drive
     assert "Segments: code 255 test 0 to 60 ns, code 0 test 2 to 120 ns" in drive
+
+
+def test_run_command_prints_figures_or_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert testpin.run_command("x.py", lambda folder: {"width_um": 2.5}) == 0
+    assert "width_um = 2.5" in capsys.readouterr().out
+
+    def broken(folder):
+        raise testpin.MeasureError("no window")
+    assert testpin.run_command("x.py", broken) == 1
+
+    def odd(folder):
+        raise KeyError("own error")
+    assert testpin.run_command("x.py", odd, (KeyError,)) == 1
+    with pytest.raises(KeyError):
+        testpin.run_command("x.py", odd)
