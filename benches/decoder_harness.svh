@@ -11,6 +11,7 @@ logic       rst_n;
 logic [7:0] code;
 logic [1:0] test;
 logic [4:0] word_a, word_b;
+logic [3:0] units;
 logic       en_a, en_b, det_en;
 
 decoder dut (.*);

@@ -10,12 +10,12 @@ module decoder_reset;
 
   localparam int HELD_EDGES = 3;
 
-  logic [12:0] outputs;
+  logic [16:0] outputs;
 
   int unknown = 0;
   int samples = 0;
 
-  assign outputs = {word_a, word_b, en_a, en_b, det_en};
+  assign outputs = {word_a, word_b, units, en_a, en_b, det_en};
 
   // --------------------------------------------------------------------------
   // Unknown bits

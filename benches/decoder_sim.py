@@ -21,6 +21,7 @@ BENCHES = {
     "reset": {"source": "benches/decoder_reset.sv", "figure": "unknown_outputs"},
 }
 DESIGN  = ["rtl/decoder.sv"]
+TABLES  = ("steps", "units", "common", "mid")
 TIMEOUT = 300
 
 
@@ -70,15 +71,17 @@ def run(command, cwd, what):
 def simulate(bench, work):
     setting = BENCHES[bench]
     work.mkdir(parents=True, exist_ok=True)
-    steps = work / "steps.hex"
+    tables = {name: work / f"{name}.hex" for name in TABLES}
     program = work / f"decoder_{bench}.vvp"
 
-    # expected steps straight from the model, never from the committed table
-    run([sys.executable, "model/encoding.py", "--steps", str(steps)], ROOT, "model/encoding.py")
+    # expected tables straight from the model, never from the committed table
+    options = [item for name, path in tables.items() for item in (f"--{name}", str(path))]
+    run([sys.executable, "model/encoding.py", *options], ROOT, "model/encoding.py")
 
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "rtl", "-I", "benches",
          "-o", str(program), setting["source"], *DESIGN], ROOT, "iverilog")
-    transcript = run(["vvp", "-n", str(program), f"+steps={steps}"], work, "vvp")
+    transcript = run(["vvp", "-n", str(program),
+                      *(f"+{name}={path}" for name, path in tables.items())], work, "vvp")
 
     value = read_figure(transcript, setting["figure"])
     return setting["figure"], value, messages(transcript, setting["figure"])

@@ -15,21 +15,24 @@ module decoder_tb;
   localparam int      RESET_EVERY   = 500;
   localparam int      SHOWN         = 20;
 
-  localparam logic [4:0] MID_WORD = 5'd16;
+  localparam logic [3:0] ALL_UNITS = 4'd15;
 
   typedef struct packed {
     logic [4:0] word_a;
     logic [4:0] word_b;
+    logic [3:0] units;
     logic       en_a;
     logic       en_b;
     logic       det_en;
   } outputs_t;
 
-  localparam outputs_t RESET_STATE = '{MID_WORD, MID_WORD, 1'b0, 1'b0, 1'b0};
-
   outputs_t   actual;
-  outputs_t   expected = RESET_STATE;
-  logic [3:0] steps [0:255];
+  outputs_t   expected;
+  logic [4:0] steps      [0:255];
+  logic [3:0] unit_words [0:255];
+  logic [4:0] common     [0:15];
+  logic [4:0] mid        [0:0];
+  bit         covered    [0:3][0:255];
   int         failures = 0;
   int         checks   = 0;
   integer     seed     = 1;
@@ -37,18 +40,25 @@ module decoder_tb;
   realtime    last_rise  = -1.0;
   realtime    last_reset = 0.0;
 
-  assign actual = {word_a, word_b, en_a, en_b, det_en};
+  assign actual = {word_a, word_b, units, en_a, en_b, det_en};
 
   // --------------------------------------------------------------------------
   // Reference model
   // --------------------------------------------------------------------------
 
+  function automatic outputs_t reset_state();
+    return '{mid[0], mid[0], ALL_UNITS, 1'b0, 1'b0, 1'b0};
+  endfunction
+
+  // 5-bit sums, as the table stores a negative c(k) modulo 32
   function automatic outputs_t model(input logic [7:0] c, input logic [1:0] t);
-    outputs_t next = '{MID_WORD, MID_WORD, 1'b1, 1'b1, 1'b1};
+    logic [3:0] u    = unit_words[c];
+    logic [4:0] base = mid[0] + common[u];
+    outputs_t   next = '{base, base, u, 1'b1, 1'b1, 1'b1};
     case (t)
       2'b00: begin
-        next.word_a = MID_WORD + steps[c];
-        next.word_b = MID_WORD - steps[c];
+        next.word_a = base + steps[c];
+        next.word_b = base - steps[c];
         next.det_en = 1'b0;
       end
       2'b10: next.en_b = 1'b0;
@@ -62,12 +72,16 @@ module decoder_tb;
   // after that edge is an output that came a clock early or late.
   always @(posedge clk) begin
     last_rise = $realtime;
-    if (rst_n === 1'b1) expected = model(code, test);
+    if (rst_n === 1'b1) begin
+      expected = model(code, test);
+      // Icarus misreads $isunknown of a concatenation, so each input is tested alone
+      if (!$isunknown(test) && !$isunknown(code)) covered[test][code] = 1'b1;
+    end
   end
 
   always @(negedge rst_n) begin
     last_reset = $realtime;
-    expected   = RESET_STATE;
+    expected   = reset_state();
   end
 
   // --------------------------------------------------------------------------
@@ -85,6 +99,8 @@ module decoder_tb;
       fail($sformatf("%s word_a %0d, expected %0d", when, actual.word_a, expected.word_a));
     if (actual.word_b !== expected.word_b)
       fail($sformatf("%s word_b %0d, expected %0d", when, actual.word_b, expected.word_b));
+    if (actual.units !== expected.units)
+      fail($sformatf("%s units %0d, expected %0d", when, actual.units, expected.units));
     if (actual.en_a !== expected.en_a)
       fail($sformatf("%s en_a %b, expected %b", when, actual.en_a, expected.en_a));
     if (actual.en_b !== expected.en_b)
@@ -119,14 +135,33 @@ module decoder_tb;
   endtask
 
   initial begin
-    string steps_file;
+    string steps_file, units_file, common_file, mid_file;
     int    release_cycle;
+    int    missed = 0;
 
-    if (!$value$plusargs("steps=%s", steps_file)) $fatal(1, "no +steps=FILE given");
-    for (int c = 0; c < 256; c++) steps[c] = 4'bx;
+    // tables from the model, each entry required
+    if (!$value$plusargs("steps=%s", steps_file))   $fatal(1, "no +steps=FILE given");
+    if (!$value$plusargs("units=%s", units_file))   $fatal(1, "no +units=FILE given");
+    if (!$value$plusargs("common=%s", common_file)) $fatal(1, "no +common=FILE given");
+    if (!$value$plusargs("mid=%s", mid_file))       $fatal(1, "no +mid=FILE given");
+    for (int c = 0; c < 256; c++) begin
+      steps[c]      = 'x;
+      unit_words[c] = 'x;
+    end
+    for (int u = 0; u < 16; u++) common[u] = 'x;
+    mid[0] = 'x;
     $readmemh(steps_file, steps);
-    for (int c = 0; c < 256; c++)
-      if ($isunknown(steps[c])) $fatal(1, "%s holds no step for code %0d", steps_file, c);
+    $readmemh(units_file, unit_words);
+    $readmemh(common_file, common);
+    $readmemh(mid_file, mid);
+    for (int c = 0; c < 256; c++) begin
+      if ($isunknown(steps[c]))      $fatal(1, "%s holds no step for code %0d", steps_file, c);
+      if ($isunknown(unit_words[c])) $fatal(1, "%s holds no unit word for code %0d", units_file, c);
+    end
+    for (int u = 0; u < 16; u++)
+      if ($isunknown(common[u])) $fatal(1, "%s holds no word for k = %0d", common_file, u + 1);
+    if ($isunknown(mid[0])) $fatal(1, "%s holds no mid-scale word", mid_file);
+    expected = reset_state();
 
     rst_n = 1'b0;
     code  = 8'd0;
@@ -155,6 +190,10 @@ module decoder_tb;
     repeat (2) @(posedge clk);
     #(AFTER + 0.1);
     if (checks < 2 * (4 * 256 + RANDOM_CYCLES)) $fatal(1, "only %0d checks ran", checks);
+    for (int t = 0; t < 4; t++)
+      for (int c = 0; c < 256; c++)
+        if (!covered[t][c]) missed++;
+    if (missed > 0) $fatal(1, "%0d code and test pairs were never registered", missed);
     $display("%0d checks ran", checks);
     $display("failures = %0d", failures);
     $finish;

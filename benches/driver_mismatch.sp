@@ -23,12 +23,27 @@ cpad_rf_b rf_b  0    100f
 crf_b     rf_b  0    8f
 
 * ----------------------------------------------------------------------------
-* Enables and test mode
+* Enables, test mode and unit word
 * ----------------------------------------------------------------------------
 
 ven_a     en_a   0 {vdd}
 ven_b     en_b   0 {vdd}
 vdet_en   det_en 0 0
+
+* all 16 units on, each bit from a logic level through 50 ohm and its
+* estimated route
+vunit3    unit3_src 0 {vdd}
+runit3    unit3_src unit3 50
+cunit3    unit3     0 20f
+vunit2    unit2_src 0 {vdd}
+runit2    unit2_src unit2 50
+cunit2    unit2     0 20f
+vunit1    unit1_src 0 {vdd}
+runit1    unit1_src unit1 50
+cunit1    unit1     0 20f
+vunit0    unit0_src 0 {vdd}
+runit0    unit0_src unit0 50
+cunit0    unit0     0 20f
 
 * ----------------------------------------------------------------------------
 * Drivers, core and bias as in the top cell
@@ -37,14 +52,21 @@ vdet_en   det_en 0 0
 * The banks and detector are left out, as in the core-alone bench, so the
 * drains are not tuned as in the whole IP.
 
-xdriver_a rf_a en_a gate_a vdd 0 vswing driver
-xdriver_b rf_b en_b gate_b vdd 0 vswing driver
+xdriver_a rf_a en_a unit0_n unit1_n unit2_n unit3_n gate_a0 gate_a1 gate_a2 gate_a3 gate_a4
++         vbias gbias1 gbias2 gbias3 gbias4 vdd 0 vswing driver
+xdriver_b rf_b en_b unit0_n unit1_n unit2_n unit3_n gate_b0 gate_b1 gate_b2 gate_b3 gate_b4
++         vbias gbias1 gbias2 gbias3 gbias4 vdd 0 vswing driver
 
-xcore     drain_a drain_b gate_a gate_b vcas 0 pa_core
+xcore     drain_a drain_b gate_a0 gate_a1 gate_a2 gate_a3 gate_a4
++         gate_b0 gate_b1 gate_b2 gate_b3 gate_b4 vcas 0 pa_core
 
-xbias     iref gate_a gate_b vcas vdd vdrain 0 det_en vswing bias_replica
+xbias     iref vbias vcas vdd vdrain 0 det_en vswing unit0 unit1 unit2 unit3
++         gbias1 gbias2 gbias3 gbias4 unit0_n unit1_n unit2_n unit3_n bias_replica
 
-.save v(gate_a) v(gate_b) v(vswing)
+* Every group's gate is kept, because each group has its own last stage
+* and the figures weigh the groups by their units.
+.save v(gate_a0) v(gate_a1) v(gate_a2) v(gate_a3) v(gate_a4)
++     v(gate_b0) v(gate_b1) v(gate_b2) v(gate_b3) v(gate_b4) v(vswing)
 
 .control
 set wr_singlescale
@@ -56,7 +78,7 @@ option numdgt=8
 * step, while 5 ps agreed within 0.01 ps.
 tran 5p 40n 0 5p
 rusage trantime
-wrdata driver_mismatch.dat v(gate_a) v(gate_b) v(vswing)
+wrdata driver_mismatch.dat v(gate_a0) v(gate_a1) v(gate_a2) v(gate_a3) v(gate_a4) v(gate_b0) v(gate_b1) v(gate_b2) v(gate_b3) v(gate_b4) v(vswing)
 .endc
 
 .end

@@ -36,13 +36,13 @@ adecoder_in [clk rst_n test1 test0 code7 code6 code5 code4 code3 code2 code1 cod
 
 adecoder [d_clk d_rst_n d_test1 d_test0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + [d_en_a d_en_b d_det_en d_word_a4 d_word_a3 d_word_a2 d_word_a1 d_word_a0
-+ d_word_b4 d_word_b3 d_word_b2 d_word_b1 d_word_b0] decoder_logic
++ d_word_b4 d_word_b3 d_word_b2 d_word_b1 d_word_b0 d_unit3 d_unit2 d_unit1 d_unit0] decoder_logic
 .model decoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/decoder.vvp"]
 
 adecoder_out [d_en_a d_en_b d_det_en d_word_a4 d_word_a3 d_word_a2 d_word_a1 d_word_a0
-+ d_word_b4 d_word_b3 d_word_b2 d_word_b1 d_word_b0]
++ d_word_b4 d_word_b3 d_word_b2 d_word_b1 d_word_b0 d_unit3 d_unit2 d_unit1 d_unit0]
 + [en_a en_b det_en word_a4 word_a3 word_a2 word_a1 word_a0
-+ word_b4 word_b3 word_b2 word_b1 word_b0] decoder_output
++ word_b4 word_b3 word_b2 word_b1 word_b0 unit3 unit2 unit1 unit0] decoder_output
 .model decoder_output dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 
 * ----------------------------------------------------------------------------
@@ -52,4 +52,5 @@ adecoder_out [d_en_a d_en_b d_det_en d_word_a4 d_word_a3 d_word_a2 d_word_a1 d_w
 xip rf_a rf_b drain_a drain_b
 + word_a4 word_a3 word_a2 word_a1 word_a0
 + word_b4 word_b3 word_b2 word_b1 word_b0
++ unit3 unit2 unit1 unit0
 + en_a en_b det_en iref test_pin vdd vdrain 0 outphaser

@@ -20,6 +20,13 @@ F0     = 2.44e9
 PERIOD = 1 / F0
 R_OUT  = 50.0
 
+# levels of a settled logic net, as fractions of its supply
+LOGIC_LOW  = 0.2
+LOGIC_HIGH = 0.8
+
+# smallest fundamental, in V, that has a phase
+MIN_FUNDAMENTAL = 1e-3
+
 
 class MeasureError(Exception):
     """A waveform file or a window that can't give a figure."""
@@ -96,6 +103,35 @@ def phasor(time, values, t_start, t_stop, harmonic=1):
     grid, samples = _clip(time, values, t_start, t_stop)
     kernel = np.exp(-1j * 2 * math.pi * harmonic * F0 * grid)
     return 2 * np.trapezoid(samples * kernel, grid) / (t_stop - t_start)
+
+
+def phase_against(time, values, reference, t_start, t_stop):
+    """Phase in degrees of the fundamental of `values` against that of
+    `reference` over the window, wrapped to (-180, 180]."""
+    signal = phasor(time, values, t_start, t_stop)
+    base = phasor(time, reference, t_start, t_stop)
+    if abs(signal) < MIN_FUNDAMENTAL or abs(base) < MIN_FUNDAMENTAL:
+        raise MeasureError("a phase needs a fundamental on both signals")
+    return wrap_degrees(math.degrees(np.angle(signal / base)))
+
+
+def wrap_degrees(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    return 180.0 - (180.0 - angle) % 360.0
+
+
+def logic_bit(time, values, supply, t_start, t_stop):
+    """0 or 1 from the mean of a logic net over the window. A mean between
+    LOGIC_LOW and LOGIC_HIGH of the supply is neither, because the net
+    moved or sat at mid-rail in the window."""
+    if not supply > 0:
+        raise MeasureError("a logic level needs a positive supply")
+    level = mean(time, values, t_start, t_stop) / supply
+    if level >= LOGIC_HIGH:
+        return 1
+    if level <= LOGIC_LOW:
+        return 0
+    raise MeasureError(f"a logic net sits at {level:.2f} of the supply over the window")
 
 
 def power_dbm(amplitude, resistance=R_OUT):

@@ -26,7 +26,7 @@ import drives                                                # noqa: E402
 import encoding                                              # noqa: E402
 import outphasing                                            # noqa: E402
 import testpin                                               # noqa: E402
-from figures import supply_power                             # noqa: E402
+from figures import UNIT_BITS, supply_power, units_on        # noqa: E402
 from measure import (R_OUT, MeasureError, phasor, power_dbm,  # noqa: E402
                      ratio_db, window)
 
@@ -40,7 +40,7 @@ STEP        = 20e-9        # every later segment: the drains ring with Q near 16
 PROBE_AMPS  = 1e-3
 SWEEP_CODES = (224, 192, 160, 128, 96, 64, 48, 32)
 VECTORS     = ["v(out)", "v(drain_a)", "v(drain_b)", "i(vsense_a)", "i(vsense_b)",
-               "v(vdrain)", "i(vsupply_vdrain)"]
+               "v(vdrain)", "i(vsupply_vdrain)", "v(vdd)", *UNIT_BITS]
 
 
 def code_of_step(d):
@@ -105,12 +105,13 @@ def segment_stops(lengths):
 # ----------------------------------------------------------------------------
 
 def read_segment(wave, stop):
-    """Drain and pin-current phasors, output phasor and drain supply power
-    over the last PERIODS periods before `stop`."""
+    """Drain and pin-current phasors, output phasor, drain supply power and
+    units on over the last PERIODS periods before `stop`."""
     start, stop = window(wave["time"], stop, PERIODS)
     time = wave["time"]
     reading = {"out": phasor(time, wave["v(out)"], start, stop),
-               "supply": supply_power(wave, start, stop, "vdrain")}
+               "supply": supply_power(wave, start, stop, "vdrain"),
+               "units": units_on(wave, start, stop)[0]}
     for branch in "ab":
         reading[f"v_{branch}"] = phasor(time, wave[f"v(drain_{branch})"], start, stop)
         reading[f"i_{branch}"] = phasor(time, wave[f"i(vsense_{branch})"], start, stop)
@@ -136,8 +137,42 @@ def idle_admittance(common, antiphase):
     return -currents @ np.linalg.inv(voltages)
 
 
+def label_text(label):
+    return f"{label[0]} {label[1]}" if isinstance(label, tuple) else str(label)
+
+
+def fitted_units(readings):
+    """Units on in every segment that the fit reads. The model holds one
+    source and one idle admittance a branch, so these must agree."""
+    segments = {}
+    for label, reading in readings.items():
+        if not isinstance(label, int):
+            segments.setdefault(reading["units"], []).append(label_text(label))
+    if len(segments) != 1:
+        listing = "; ".join(f"{units} units in {', '.join(labels)}"
+                            for units, labels in sorted(segments.items()))
+        raise MeasureError(f"the fit needs one unit count over its segments, and they ran {listing}")
+    return next(iter(segments))
+
+
+def planned_units(segments, labels):
+    """Units that the decoder will put on in each segment that the fit
+    reads, from the unit table, so a plan the model can't fit fails before
+    its transient is spent."""
+    planned = {}
+    for (code, *_), label in zip(segments, labels):
+        if not isinstance(label, int):
+            planned.setdefault(encoding.unit_count(code), []).append(label_text(label))
+    if len(planned) != 1:
+        listing = "; ".join(f"{units} units in {', '.join(names)}"
+                            for units, names in sorted(planned.items()))
+        raise MeasureError(f"the fit needs one unit count over its segments, and the plan runs {listing}")
+    return next(iter(planned))
+
+
 def fit(readings):
     """Model from the labelled segment readings."""
+    fitted_units(readings)
     idle = idle_admittance(readings[("probe", 0)], readings["antiphase"])
     coupling = (idle[0, 1] + idle[1, 0]) / 2
 
@@ -225,6 +260,7 @@ def agreement_figures(model, readings):
 
 def run(folder, bench, steps="relaxed"):
     segments, lengths, labels = plan(bench)
+    planned_units(segments, labels)
     stops = segment_stops(lengths)
     antiphase = labels.index("antiphase")
     extra = probe_text(stops[antiphase - 1], stops[antiphase], stops[labels.index("peak") - 1])

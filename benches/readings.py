@@ -34,9 +34,9 @@ BRANCHES    = {"a": 2, "b": 3}
 
 # long peak windows and the branch-A-alone stress run
 LONG_STOPS_NS  = (30, 50, 150)
-LONG_VECTORS   = ["v(out)", *whole_ip.SUPPLY, *whole_ip.GATES, "v(xip.vswing)"]
+LONG_VECTORS   = whole_ip.vectors(["v(out)"], whole_ip.SUPPLY, whole_ip.GATES, ["v(xip.vswing)"])
 BRANCH_SEGMENT = 60e-9
-STRESS_VECTORS = ["v(out)", *whole_ip.STRESS]
+STRESS_VECTORS = whole_ip.vectors(["v(out)"], whole_ip.STRESS)
 
 # known mismatch of the null-pair sample
 PLANTED_SKEW_DEG = 1.5
@@ -199,11 +199,11 @@ def null_pair(folder, skew_deg=PLANTED_SKEW_DEG, shunt=PLANTED_SHUNT, offset_deg
     as 2 r."""
     params = {"rshunt_b": shunt}
     trials = {"reference": ((255, 0, None, 0.0), drives.VDRIVE),
-              "rf_off":    ((0, 1, 0.0, 0.0), 0.0),
-              "shunt":     ((0, 1, 0.0, 0.0), drives.VDRIVE),
-              "sample":    ((0, 1, 0.0, skew_deg), drives.VDRIVE),
-              "plus":      ((0, 1, 0.0, skew_deg + offset_deg), drives.VDRIVE),
-              "minus":     ((0, 1, 0.0, skew_deg - offset_deg), drives.VDRIVE)}
+              "rf_off":    ((255, 1, 0.0, 0.0), 0.0),
+              "shunt":     ((255, 1, 0.0, 0.0), drives.VDRIVE),
+              "sample":    ((255, 1, 0.0, skew_deg), drives.VDRIVE),
+              "plus":      ((255, 1, 0.0, skew_deg + offset_deg), drives.VDRIVE),
+              "minus":     ((255, 1, 0.0, skew_deg - offset_deg), drives.VDRIVE)}
     waves, cpu = {}, 0.0
     for label, (segment, vdrive) in trials.items():
         waves[label], seconds = simulate(folder, f"null_{label}", segment, NULL_TRIAL, params,

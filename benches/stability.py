@@ -18,7 +18,13 @@ OUTPUT_NODE = "buffer_out"
 DECK        = "stability.sp"
 DATA        = "loop.dat"
 LOG         = "stability.log"
-CHAIN_LOAD_OHM = 330
+GROUP_UNITS = [1, 1, 2, 4, 8]
+UNIT_GATE_F = 50e-15
+
+# Mean vswing current of both drivers' chains, as a resistor: 2.71 mA at
+# 0.864 V with all 16 units on and 0.619 mA at 0.883 V with 3 on (units
+# word 2), from 30 ns of both real drivers on the drawn core at tt.
+CHAIN_LOAD_OHM = {16: 318, 3: 1428}
 
 
 class BenchError(Exception):
@@ -114,6 +120,10 @@ wrdata {DATA} v({output}) v({BREAK_NODE})
 
 
 def buffer_deck(header_path, loop_cell, load, output):
+    """Driver with every group on, each gate fed through its own resistor
+    from vbias as the top cell does and loaded by its units' gates."""
+    gates = "\n".join(f"cgate{g}   gate{g}    0         {units * UNIT_GATE_F:g}"
+                       for g, units in enumerate(GROUP_UNITS))
     return f"""\
 * ----------------------------------------------------------------------------
 * stability.sp  loop gain of the driver input buffer
@@ -131,21 +141,30 @@ rsrc     source   rf        50
 cpad     rf       0         100f
 vswing   vswing   0         {{vdd}}
 
-* gate load and feed
-rfeed    gate     bias      650
-vbias    bias     0         0.45
-cgate    gate     0         0.4p
+* group enables low, so every group is on
+vunits   units_n  0         0
+
+* group gate feeds, each on vbias as the bias replica's closed switches
+* leave them, and the gates of the units
+vbias    vbias    0         0.45
+{gates}
 
 * loop break, closed for DC and open for AC
-xdut     rf en gate vdd 0 vswing {BREAK_NODE} {output} driver_loop
+xdut     rf en units_n units_n units_n units_n gate0 gate1 gate2 gate3 gate4
++        vbias vbias vbias vbias vbias vdd 0 vswing {BREAK_NODE} {output} driver_loop
 {loop_break(output)}"""
 
 
 def swing_deck(header_path, loop_cell, load, output):
-    """Swing regulator with the last chain stages as their mean current,
-    a resistor to ground (None: chains held low), and det_en at 0 or vdd."""
-    resistance, test_mode = load
-    chains = f"rchains  {output} 0 {resistance:g}" if resistance else "* chains held low"
+    """Swing regulator with the chains as their mean current at k units
+    (a resistor to ground, or none with the chains held low), det_en at
+    0 or vdd, and the unit word that gives k (all 16 when held low)."""
+    units, test_mode = load
+    if units is None:
+        chains, word = "* chains held low", 15
+    else:
+        chains, word = f"rchains  {output} 0 {CHAIN_LOAD_OHM[units]:g}", units - 1
+    bits = "\n".join(f"vunit{i}   unit{i}    0         {{{(word >> i) & 1}*vdd}}" for i in range(4))
     return f"""\
 * ----------------------------------------------------------------------------
 * stability.sp  loop gain of the swing regulator
@@ -155,29 +174,32 @@ def swing_deck(header_path, loop_cell, load, output):
 
 {loop_cell}
 
-* supplies, reference and test mode
+* supplies, reference, test mode and unit word
 vsup     vdd      0         {{vdd}}
 vdrain   vdrain   0         {{vdrain}}
 iiref    0        iref      10u
 riref    iref     0         1meg
 ciref    iref     0         100f
 vdet_en  det_en   0         {{{test_mode}*vdd}}
+{bits}
 
-* gate nodes and chains
-cgate_a  gate_a   0         0.4p
-cgate_b  gate_b   0         0.4p
+* chains
 {chains}
 
 * loop break, closed for DC and open for AC
-xdut     iref gate_a gate_b vcas vdd vdrain 0 det_en {output} {BREAK_NODE} bias_replica_loop
+xdut     iref vbias vcas vdd vdrain 0 det_en {output} unit0 unit1 unit2 unit3
++        gbias1 gbias2 gbias3 gbias4 unit0_n unit1_n unit2_n unit3_n
++        {BREAK_NODE} bias_replica_loop
 {loop_break(output)}"""
 
 
-# loop: cell, feedback resistor, node the deck names its output, deck, loads
+# loop: cell, feedback resistor, node the deck names its output, deck,
+# and its loads, each with the name that its own margin is printed under
 LOOPS = {
-    "buffer": ("driver", "XRFB", "buffer_out", buffer_deck, [None]),
+    "buffer": ("driver", "XRFB", "buffer_out", buffer_deck, [(None, None)]),
     "swing":  ("bias_replica", "XRTOP", "swing_out", swing_deck,
-               [(CHAIN_LOAD_OHM, 0), (CHAIN_LOAD_OHM, 1), (None, 0)]),
+               [("k16", (16, 0)), ("k16", (16, 1)), ("k3", (3, 0)), ("k3", (3, 1)),
+                ("idle", (None, 0))]),
 }
 
 
@@ -253,12 +275,13 @@ def phase_margin(freq, loop):
 # ----------------------------------------------------------------------------
 
 def run(work, header_path, netlist_path, loop="buffer"):
-    """Worst unity-gain crossing and margin of one loop over its loads."""
+    """Crossing and margin of one loop at each of its loads, with the
+    load's name; None where the loop is open."""
     cell, resistor, output, make_deck, loads = LOOPS[loop]
     work = Path(work)
     loop_cell = break_loop(Path(netlist_path).read_text(), cell, resistor)
     results = []
-    for load in loads:
+    for name, load in loads:
         (work / DECK).write_text(make_deck(header_path, loop_cell, load, output))
         data = work / DATA
         if data.exists():
@@ -270,10 +293,10 @@ def run(work, header_path, netlist_path, loop="buffer"):
         if result.returncode != 0 or errors:
             raise BenchError(f"ngspice failed (exit {result.returncode}): {errors[:3]}")
         try:
-            results.append(phase_margin(*read_loop(data, output)))
+            results.append((name, phase_margin(*read_loop(data, output))))
         except LoopOpen:
-            results.append(None)
-    return worst(results)
+            results.append((name, None))
+    return results
 
 
 def worst(results):
@@ -284,6 +307,17 @@ def worst(results):
         raise BenchError("the loop is open at every load")
     crossing, margin = min(closed, key=lambda pair: pair[1])
     return crossing, margin, len(results) - len(closed)
+
+
+def margins_by_load(named):
+    """Smallest closed-loop margin under each load name. An unnamed load
+    counts only in the worst; a name whose every load is open is left out."""
+    margins = {}
+    for name, pair in named:
+        if name is None or pair is None:
+            continue
+        margins[name] = min(margins.get(name, pair[1]), pair[1])
+    return margins
 
 
 def main():
@@ -297,12 +331,15 @@ def main():
     except KeyError as missing:
         sys.exit(f"stability: {missing.args[0]} is not set")
     try:
-        crossing, margin, open_loads = run(work, header_path, netlist_path, loop)
+        named = run(work, header_path, netlist_path, loop)
+        crossing, margin, open_loads = worst([pair for _, pair in named])
     except BenchError as error:
         sys.exit(f"stability: {error}")
     print(f"unity_gain_ghz = {crossing / 1e9:.4g}")
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"open_loads = {open_loads}")
+    for name, value in margins_by_load(named).items():
+        print(f"phase_margin_{name}_deg = {value:.2f}")
 
 
 if __name__ == "__main__":

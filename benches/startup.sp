@@ -13,14 +13,27 @@ vsrc     source   0        0
 rsrc     source   rf       50
 cpad     rf       0        100f
 
-xdut     rf en gate vdd 0 vdd driver
+* every group on, each group's gate fed from vbias
+vunits   units_n  0        0
+vbias    vbias    0        0.45
+xdut     rf en units_n units_n units_n units_n gate0 gate1 gate2 gate3 gate4
++        vbias vbias vbias vbias vbias vdd 0 vdd driver
 
-* stand-in gate load and 1.2 kohm feed
-xload    drain gate 0 0 sg13_lv_nmos w=320u l=0.13u ng=64 m=1
-+        as=62.3p ad=60.8p ps=354.92u pd=344.32u
+* Each group's gate carries a stand-in of its own units' input devices in
+* place of the drawn core, because the buffer sees the gates only through
+* the last stages on the same supply, and one branch then needs no
+* partner driver for the core's other gates.
 vdrain   drain    0        1.0
-xfeed    gate bias 0 rppd w=1e-6 l=4.4e-6 m=1 b=0
-vbias    bias     0        0.45
+xload0   drain gate0 0 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=1
++        as=5.7p ad=7.2p ps=32.28u pd=42.88u
+xload1   drain gate1 0 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=1
++        as=5.7p ad=7.2p ps=32.28u pd=42.88u
+xload2   drain gate2 0 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=2
++        as=5.7p ad=7.2p ps=32.28u pd=42.88u
+xload3   drain gate3 0 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=4
++        as=5.7p ad=7.2p ps=32.28u pd=42.88u
+xload4   drain gate4 0 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=8
++        as=5.7p ad=7.2p ps=32.28u pd=42.88u
 
 .ic v(xdut.bin)={start*vdd}
 .save v(xdut.bin) v(xdut.buf)

@@ -3,9 +3,10 @@ start-up of the swing regulator
 * swing_startup.sp  swing regulator settling after the supply ramp
 * ----------------------------------------------------------------------------
 
-.param start=0
+.param start=0 mode=0 rchains=318
+.param bit0=1 bit1=1 bit2=1 bit3=1
 
-* supply ramps, reference on, normal mode
+* supply ramps, reference on
 vramp     supply    0        pwl(0 0 1u {vdd})
 rsupply   supply    vdd      1
 vramp_d   supply_d  0        pwl(0 0 1u {vdrain})
@@ -13,45 +14,83 @@ rsupply_d supply_d  vdrain   1
 iiref     0         iref     pwl(0 0 1u 10u)
 riref     iref      0        1meg
 ciref     iref      0        100f
-vdet_en   det_en    0        0
 
-* gate nodes, and the chains as their mean current
-cgate_a   gate_a    0        0.4p
-cgate_b   gate_b    0        0.4p
-rchains   vswing    0        330
+* test mode and unit word
+vdet_en   det_en    0        {mode*vdd}
+vunit0    unit0     0        {bit0*vdd}
+vunit1    unit1     0        {bit1*vdd}
+vunit2    unit2     0        {bit2*vdd}
+vunit3    unit3     0        {bit3*vdd}
 
-xdut      iref gate_a gate_b vcas vdd vdrain 0 det_en vswing bias_replica
+* Both drivers' chains as their mean current, a resistor of 318 ohm with
+* all 16 units on and 1428 ohm with 3 (2.71 mA at 0.864 V and 0.619 mA at
+* 0.883 V from 30 ns of both real drivers on the drawn core at tt).
+rchains   vswing    0        {rchains}
+
+xdut      iref vbias vcas vdd vdrain 0 det_en vswing unit0 unit1 unit2 unit3
++         gbias1 gbias2 gbias3 gbias4 unit0_n unit1_n unit2_n unit3_n bias_replica
 
 .ic v(xdut.swing_gate)={start*vdd}
 .save v(vswing)
 
 * ----------------------------------------------------------------------------
-* Two starts of the pass device's gate
+* Both loads, both modes, two starts of the pass device's gate
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
 set worst = 0
+set worst_k16 = 0
+set worst_k3 = 0
 
-foreach start 0 1
-  alterparam start = $start
-  reset
-  tran 0.1n 1.5u 0 0.5n
+foreach k 16 3
+  if $k = 16
+    alterparam rchains = 318
+    alterparam bit0 = 1
+    alterparam bit2 = 1
+    alterparam bit3 = 1
+  else
+    alterparam rchains = 1428
+    alterparam bit0 = 0
+    alterparam bit2 = 0
+    alterparam bit3 = 0
+  end
+  foreach mode 0 1
+    foreach start 0 1
+      alterparam mode = $mode
+      alterparam start = $start
+      reset
+      tran 0.1n 1.5u 0 0.5n
 
-  meas tran swing_final find v(vswing) at=1.5u
+      meas tran swing_final find v(vswing) at=1.5u
 
-  * last time outside 10 mV after the ramp
-  let outside = abs(v(vswing) - swing_final) gt 0.01
-  let last = vecmax(outside * time)
-  let settle = 1e9 * (last gt 1u) * abs(last - 1u)
-  echo "settle_from_$start = $&settle ns, vswing $&swing_final V"
+      * last time outside 10 mV after the ramp
+      let outside = abs(v(vswing) - swing_final) gt 0.01
+      let last = vecmax(outside * time)
+      let settle = 1e9 * (last gt 1u) * abs(last - 1u)
+      echo "settle_k{$k}_mode{$mode}_from{$start} = $&settle ns, vswing $&swing_final V"
 
-  let previous = $worst
-  if settle > previous
-    set worst = "$&settle"
+      let previous = $worst
+      if settle > previous
+        set worst = "$&settle"
+      end
+      if $k = 16
+        let previous = $worst_k16
+        if settle > previous
+          set worst_k16 = "$&settle"
+        end
+      else
+        let previous = $worst_k3
+        if settle > previous
+          set worst_k3 = "$&settle"
+        end
+      end
+    end
   end
 end
 
+echo "settle_k16_ns = $worst_k16"
+echo "settle_k3_ns = $worst_k3"
 echo "settle_ns = $worst"
 .endc
 

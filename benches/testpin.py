@@ -285,7 +285,7 @@ def trim(folder, kind, target, full, calibration, scale, steps, points):
     for attempt in range(TRIES):
         skew, conductance = cause(kind, scale, calibration)
         name = f"{label_of(kind)}_{int(-target)}_{attempt}"
-        wave, cpu = simulate(folder, name, (0, 1, 0.0, skew), TRIAL, steps,
+        wave, cpu = simulate(folder, name, (255, 1, 0.0, skew), TRIAL, steps,
                              {"rshunt_b": shunt_ohms(conductance)})
         residual = residual_phasor(wave, TRIAL, full)
         pin, slope = pin_reading(wave, TRIAL)
@@ -307,7 +307,7 @@ def measure_corner(folder, kinds=CASES, steps="tight"):
     start, stop = window(reference["time"], REFERENCE, PERIODS)
     full = abs(phasor(reference["time"], reference["v(out)"], start, stop))
 
-    off_wave, cpu = simulate(folder, "rf_off", (0, 1, 0.0, 0.0), TRIAL, steps, vdrive=0.0)
+    off_wave, cpu = simulate(folder, "rf_off", (255, 1, 0.0, 0.0), TRIAL, steps, vdrive=0.0)
     cpu_total += cpu
     off, off_slope = pin_reading(off_wave, TRIAL)
 

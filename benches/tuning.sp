@@ -6,8 +6,10 @@
 .include $ROOT/cells/wire_loads.spice
 .include $ROOT/benches/network.sp
 
-* The words are held at mid-scale by bench sources, because this deck has no
-* decoder: its runs would restart one co-simulation.
+* The words are held at mid-scale and the unit word at 15 (all 16 units, as at
+* code 255) by bench sources, because this deck has no decoder: its runs would
+* restart one co-simulation. A unit word below 15 would rest the upper groups'
+* gates below threshold and drop their cascodes' channel capacitance.
 vword_high word_high 0 {vdd}
 vword_low  word_low  0 0
 venable    enable    0 0
@@ -23,6 +25,7 @@ vprobe_b drain_b 0 dc {vdrain} ac 1 sin({vdrain} {swing} {f0})
 xip rf_a rf_b drain_a drain_b
 + word_high word_low word_low word_low word_low
 + word_high word_low word_low word_low word_low
++ word_high word_high word_high word_high
 + enable enable word_low iref test_pin vdd vdrain 0 outphaser
 
 .control

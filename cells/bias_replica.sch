@@ -6,14 +6,25 @@ S {}
 E {}
 T {bias_replica  gate and cascode bias of the PA units} 0 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=iref}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=gate_a}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=gate_b}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=vbias}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdrain}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=det_en}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vswing}
+C {ipin.sym} -400 -40 0 0 {name=p20 lab=unit0}
+C {ipin.sym} -400 -20 0 0 {name=p21 lab=unit1}
+C {ipin.sym} -400 0 0 0 {name=p22 lab=unit2}
+C {ipin.sym} -400 20 0 0 {name=p23 lab=unit3}
+C {iopin.sym} -400 60 0 0 {name=p31 lab=gbias1}
+C {iopin.sym} -400 80 0 0 {name=p32 lab=gbias2}
+C {iopin.sym} -400 100 0 0 {name=p33 lab=gbias3}
+C {iopin.sym} -400 120 0 0 {name=p34 lab=gbias4}
+C {iopin.sym} -400 160 0 0 {name=p40 lab=unit0_n}
+C {iopin.sym} -400 180 0 0 {name=p41 lab=unit1_n}
+C {iopin.sym} -400 200 0 0 {name=p42 lab=unit2_n}
+C {iopin.sym} -400 220 0 0 {name=p43 lab=unit3_n}
 T {Unit replica at iref} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MRH1 l=0.45u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -56,44 +67,156 @@ C {lab_pin.sym} 380 -160 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 420 -190 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 -160 0 1 {name=l20 lab=vdd}
 T {pmos diode, long L for headroom at 1.08 V} 460 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPS l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MPS l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=vbias}
 C {lab_pin.sym} 380 -60 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 420 -90 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 -60 0 1 {name=l24 lab=vdd}
-T {matches the diode, 100 uA into the bias replica} 460 -80 0 0 0.2 0.2 {}
+T {four diodes, 400 uA into the bias replica} 460 -80 0 0 0.2 0.2 {}
 T {Low-impedance bias replica} 800 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=MBH l=0.45u w=180u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=MBH l=0.45u w=720u ng=120 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=34.56p ad=32.4p ps=203.5u pd=190.8u}
+as=138.6p ad=136.8p ps=778.2u pd=765.6u}
 C {lab_pin.sym} 820 -430 0 1 {name=l25 lab=vbias}
 C {lab_pin.sym} 780 -400 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 820 -370 0 1 {name=l27 lab=bias_mid}
 C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=vss}
-T {ten unit cascodes} 860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MBL l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+T {forty unit cascodes} 860 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MBL l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.8p ad=9p ps=64.32u pd=53.6u}
+as=39.5p ad=38p ps=225.8u pd=215.2u}
 C {lab_pin.sym} 820 -330 0 1 {name=l29 lab=bias_mid}
 C {lab_pin.sym} 780 -300 0 0 {name=l30 lab=vbias}
 C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 820 -300 0 1 {name=l32 lab=vss}
-T {ten units at unit density, 1/gm near 400 ohm so enable steps settle} 860 -320 0 0 0.2 0.2 {}
+T {forty units at unit density: 1/gm near 120 ohm, so vbias recovers within 5 ns when a group turns on} 860 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CBIAS model=cap_cmim w=40e-6 l=40e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l33 lab=vbias}
 C {lab_pin.sym} 1100 -270 0 1 {name=l34 lab=vss}
 T {29 pF: 2.2 ohm at 2.44 GHz between the gate feeds} 1130 -320 0 0 0.2 0.2 {}
-T {Gate feeds} 800 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RFA w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -130 0 1 {name=l35 lab=vbias}
-C {lab_pin.sym} 800 -70 0 1 {name=l36 lab=gate_a}
-T {1.0 kohm: 2.4 ns with 2.4 pF on the gate} 830 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=RFB w=2e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -130 0 1 {name=l37 lab=vbias}
-C {lab_pin.sym} 1000 -70 0 1 {name=l38 lab=gate_b}
-T {as RFA} 1030 -120 0 0 0.2 0.2 {}
+T {Group bias switches} 800 -200 0 0 0.3 0.3 {}
+T {Each unit group's gate feed in both drivers hangs on gbias. An off group's gbias is pulled to vss, so its gates sit below threshold and draw no quiescent current; no DC flows from vbias either way.} 800 -170 0 0 0.2 0.2 {}
+T {Group 1, 1 unit a branch} 3200 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MGON1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 3220 -430 0 0 {name=l201 lab=vbias}
+C {lab_pin.sym} 3220 -370 0 0 {name=l202 lab=gbias1}
+C {lab_pin.sym} 3180 -400 0 0 {name=l203 lab=unit0}
+C {lab_pin.sym} 3220 -400 0 0 {name=l204 lab=vss}
+T {8u a unit: near threshold at ss_cold (vdd 1.08 V, vbias 0.52 V), so it is wide enough to settle gbias within 10 ns} 3260 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -240 0 0 {name=MGOFF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 3220 -270 0 0 {name=l205 lab=gbias1}
+C {lab_pin.sym} 3220 -210 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 3180 -240 0 0 {name=l207 lab=unit0_n}
+C {lab_pin.sym} 3220 -240 0 0 {name=l208 lab=vss}
+T {as MGON, gate below threshold within 3 ns} 3260 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -80 0 0 {name=MGIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 3220 -110 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 3220 -50 0 0 {name=l210 lab=unit0_n}
+C {lab_pin.sym} 3180 -80 0 0 {name=l211 lab=unit0}
+C {lab_pin.sym} 3220 -80 0 0 {name=l212 lab=vdd}
+T {minimum inverter} 3260 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 80 0 0 {name=MGIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3220 50 0 0 {name=l213 lab=unit0_n}
+C {lab_pin.sym} 3220 110 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 3180 80 0 0 {name=l215 lab=unit0}
+C {lab_pin.sym} 3220 80 0 0 {name=l216 lab=vss}
+T {Group 2, 2 units a branch} 3700 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -400 0 0 {name=MGON2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {lab_pin.sym} 3720 -430 0 0 {name=l219 lab=vbias}
+C {lab_pin.sym} 3720 -370 0 0 {name=l220 lab=gbias2}
+C {lab_pin.sym} 3680 -400 0 0 {name=l221 lab=unit1}
+C {lab_pin.sym} 3720 -400 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -240 0 0 {name=MGOFF2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 3720 -270 0 0 {name=l223 lab=gbias2}
+C {lab_pin.sym} 3720 -210 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 3680 -240 0 0 {name=l225 lab=unit1_n}
+C {lab_pin.sym} 3720 -240 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -80 0 0 {name=MGIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 3720 -110 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 3720 -50 0 0 {name=l228 lab=unit1_n}
+C {lab_pin.sym} 3680 -80 0 0 {name=l229 lab=unit1}
+C {lab_pin.sym} 3720 -80 0 0 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 80 0 0 {name=MGIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3720 50 0 0 {name=l231 lab=unit1_n}
+C {lab_pin.sym} 3720 110 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} 3680 80 0 0 {name=l233 lab=unit1}
+C {lab_pin.sym} 3720 80 0 0 {name=l234 lab=vss}
+T {Group 3, 4 units a branch} 4200 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MGON3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.28p ad=6.08p ps=43.64u pd=35.04u}
+C {lab_pin.sym} 4220 -430 0 0 {name=l237 lab=vbias}
+C {lab_pin.sym} 4220 -370 0 0 {name=l238 lab=gbias3}
+C {lab_pin.sym} 4180 -400 0 0 {name=l239 lab=unit2}
+C {lab_pin.sym} 4220 -400 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -240 0 0 {name=MGOFF3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 4220 -270 0 0 {name=l241 lab=gbias3}
+C {lab_pin.sym} 4220 -210 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 4180 -240 0 0 {name=l243 lab=unit2_n}
+C {lab_pin.sym} 4220 -240 0 0 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -80 0 0 {name=MGIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 4220 -110 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 4220 -50 0 0 {name=l246 lab=unit2_n}
+C {lab_pin.sym} 4180 -80 0 0 {name=l247 lab=unit2}
+C {lab_pin.sym} 4220 -80 0 0 {name=l248 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 80 0 0 {name=MGIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4220 50 0 0 {name=l249 lab=unit2_n}
+C {lab_pin.sym} 4220 110 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 4180 80 0 0 {name=l251 lab=unit2}
+C {lab_pin.sym} 4220 80 0 0 {name=l252 lab=vss}
+T {Group 4, 8 units a branch} 4700 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -400 0 0 {name=MGON4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=13.36p ad=12.16p ps=78.68u pd=70.08u}
+C {lab_pin.sym} 4720 -430 0 0 {name=l255 lab=vbias}
+C {lab_pin.sym} 4720 -370 0 0 {name=l256 lab=gbias4}
+C {lab_pin.sym} 4680 -400 0 0 {name=l257 lab=unit3}
+C {lab_pin.sym} 4720 -400 0 0 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -240 0 0 {name=MGOFF4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {lab_pin.sym} 4720 -270 0 0 {name=l259 lab=gbias4}
+C {lab_pin.sym} 4720 -210 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 4680 -240 0 0 {name=l261 lab=unit3_n}
+C {lab_pin.sym} 4720 -240 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -80 0 0 {name=MGIP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 4720 -110 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 4720 -50 0 0 {name=l264 lab=unit3_n}
+C {lab_pin.sym} 4680 -80 0 0 {name=l265 lab=unit3}
+C {lab_pin.sym} 4720 -80 0 0 {name=l266 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 80 0 0 {name=MGIN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4720 50 0 0 {name=l267 lab=unit3_n}
+C {lab_pin.sym} 4720 110 0 0 {name=l268 lab=vss}
+C {lab_pin.sym} 4680 80 0 0 {name=l269 lab=unit3}
+C {lab_pin.sym} 4720 80 0 0 {name=l270 lab=vss}
 T {Cascode bias} 1300 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RCAS w=5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=l39 lab=vdrain}
@@ -209,3 +332,45 @@ C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RBLEED w=1e-6 l=9e-6 model=rppd body=v
 C {lab_pin.sym} 2000 870 0 0 {name=l_RBLEED_a lab=vswing}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RBLEED_b lab=vss}
 T {2.4 kohm keeps the loop closed with the chains held low} 2030 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -160 0 0 {name=MGONP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 3470 -190 0 0 {name=l401 lab=vbias}
+C {lab_pin.sym} 3470 -130 0 0 {name=l402 lab=gbias1}
+C {lab_pin.sym} 3430 -160 0 0 {name=l403 lab=unit0_n}
+C {lab_pin.sym} 3470 -160 0 0 {name=l404 lab=vdd}
+T {pmos half of the gate: conducts while gbias rides above vbias, so the f0 on gbias is not rectified upward} 3510 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3450 -320 0 0 {name=CGB1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3450 -350 0 0 {name=l405 lab=gbias1}
+C {lab_pin.sym} 3450 -290 0 0 {name=l406 lab=vss}
+T {1 pF holds gbias against the f0 of the gates behind its feeds} 3510 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3950 -160 0 0 {name=MGONP2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {lab_pin.sym} 3970 -190 0 0 {name=l407 lab=vbias}
+C {lab_pin.sym} 3970 -130 0 0 {name=l408 lab=gbias2}
+C {lab_pin.sym} 3930 -160 0 0 {name=l409 lab=unit1_n}
+C {lab_pin.sym} 3970 -160 0 0 {name=l410 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 3950 -320 0 0 {name=CGB2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3950 -350 0 0 {name=l411 lab=gbias2}
+C {lab_pin.sym} 3950 -290 0 0 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -160 0 0 {name=MGONP3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.28p ad=6.08p ps=43.64u pd=35.04u}
+C {lab_pin.sym} 4470 -190 0 0 {name=l413 lab=vbias}
+C {lab_pin.sym} 4470 -130 0 0 {name=l414 lab=gbias3}
+C {lab_pin.sym} 4430 -160 0 0 {name=l415 lab=unit2_n}
+C {lab_pin.sym} 4470 -160 0 0 {name=l416 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4450 -320 0 0 {name=CGB3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4450 -350 0 0 {name=l417 lab=gbias3}
+C {lab_pin.sym} 4450 -290 0 0 {name=l418 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4950 -160 0 0 {name=MGONP4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=13.36p ad=12.16p ps=78.68u pd=70.08u}
+C {lab_pin.sym} 4970 -190 0 0 {name=l419 lab=vbias}
+C {lab_pin.sym} 4970 -130 0 0 {name=l420 lab=gbias4}
+C {lab_pin.sym} 4930 -160 0 0 {name=l421 lab=unit3_n}
+C {lab_pin.sym} 4970 -160 0 0 {name=l422 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4950 -320 0 0 {name=CGB4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4950 -350 0 0 {name=l423 lab=gbias4}
+C {lab_pin.sym} 4950 -290 0 0 {name=l424 lab=vss}

@@ -184,7 +184,7 @@ Both held for the plan.
        in null mode), but the cascode reaches 3.25 V there, so the case
        held for the cascode and stays open.
 
-2. Review of the first landing
+3. Review of the first landing
 ==============================
 
 The first whole circuit (schematic, CI run of commit 2574207) was read from
@@ -314,3 +314,124 @@ schematic unless they say extracted.
        tried in three recorded attempts.
      - ``peak`` prints both efficiencies and the loss split at every
        corner; the attempts are in the design notes.
+
+4. Review of the third landing
+==============================
+
+The third landing (CI run of commit 3722a61) was read from its netlists,
+sizing notes, waveforms at tt and the model's parameters, and the revised
+plan for units that follow the code was read by a reviewer with no part in
+it. Findings 26 to 36 keep that review's numbering. The last column names
+the bench, row or test that now covers each case. Its figures come from
+``signoff sim signoff/outphaser.toml peak function null tuning --corner
+tt,ss_cold,ss_hot,ff_cold`` on the working tree before landing (extracted
+core, other leaves as schematics) unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The 16-unit stage runs as hard at code 128 as at 255: its drain
+       clips, swings 1.70 V against 1.33 V and turns 59 deg against its
+       gate, and its own efficiency falls from 54.9 to 20.8 %, so the
+       back-off ratio was 26.3 % at tt.
+     - high
+     - Units in groups of 1, 1, 2, 4 and 8 a branch, enabled at their
+       thin gates by a unit word that the decoder takes from the code.
+     - ``peak`` prints the units on, each drain's fundamental and phase
+       against its gate, and the stage efficiency at both codes;
+       ``function`` the same at every code. backoff_efficiency_ratio
+       56.3 % at tt and 56.7 to 58.4 % at the other corners.
+   * - 27
+     - The drain capacitance reached 2.03 pF against a plan of 1.0 pF, and
+       no row held it.
+     - medium
+     - At most 1.5 pF as a project row.
+     - ``tuning`` prints c_drain_pf (row drain_capacitance). Unmet, see
+       the design notes, section 6.
+   * - 28
+     - The model holds bank steps only at the words of bare 16-QAM and
+       can't evaluate any other code.
+     - medium
+     - Bank words from measured bit admittances at any code.
+     - Not built here. The model of the scaled stage refuses a parameter
+       transient whose segments run different unit counts, so evm and
+       model_agreement stay on the pending list.
+   * - 29
+     - Sizing notes disagreed with the devices (cascodes, thin units, the
+       driver's coupling capacitor, the gate feed).
+     - low
+     - Each note gives the reason for the size drawn.
+     - pa_core's notes give 1536 and 480 um a branch; the driver's notes
+       give each group's 0.25 pF a unit and 10.4 kohm a unit of feed;
+       bias_replica's gate feeds moved into the drivers. Read again here
+       for the cells changed in this landing only.
+   * - 30
+     - At code 128 the two drains were unequal (1.70 and 1.56 V at tt).
+     - medium
+     - Words, unit table and encoding fitted to the scaled stage.
+     - ``peak`` and ``function`` print both drains at every code: 1.10 and
+       0.98 V at code 128, tt.
+   * - 31
+     - G_loss is 2.33 mS, so eq. (25) leaves 48 % even at a stage ratio
+       of 0.75; rounding k up and off gates at the bias cost more.
+     - high
+     - Drain capacitance at most 1.5 pF, stage ratio at least 0.80, off
+       gates below threshold.
+     - Off gates rest at 0 V through their feeds (gbias pulled to vss).
+       ``peak`` prints stage_efficiency_ratio: 0.65 at tt. The ratio is
+       met through a smaller drain swing at code 128 than at peak, not
+       through the stage ratio, which stays below 0.80 (design notes,
+       section 6).
+   * - 32
+     - A unit switched off at its cascode puts the drain's 3.2 V peak
+       across the cascode at ff_cold; off units also lose channel
+       capacitance.
+     - high
+     - Units are switched at their thin gates only; the bank words absorb
+       the change.
+     - Stress rows over whole transients: ``function`` steps k through 5 to
+       16 (thin_stress_function, cascode_stress_function and
+       cascode_gate_stress_function), ``peak`` and ``null`` as before. The
+       common-mode word c(k) is generated and range-checked by
+       ``tests/test_encoding.py``; it is zero, because the peak bench's
+       forced words gave the best back-off at c = 0 and d at its top.
+   * - 33
+     - Gating the last stage by group adds PSP devices, so CI would grow
+       past 30 minutes.
+     - medium
+     - CI wall time is the budget; the new fault is aimed at one run.
+     - CPU per period and CI wall time in the README. group_enables_swapped
+       is aimed at function_typical.
+   * - 34
+     - The swing regulator's load steps about 5:1 with k, and its margin
+       was shown at 16 units only.
+     - medium
+     - Stability and start-up at the smallest and largest k.
+     - ``swing_stability`` and ``swing_startup`` at k = 3 and k = 16, both
+       modes: worst margin 52.1 deg (ff_cold, chains held low), worst
+       start-up 32.3 ns (ss_hot, k = 3).
+   * - 35
+     - The null test with 16 units can't see the mismatch of the inner
+       ring's few units.
+     - low
+     - In the test modes the code sets the unit count.
+     - ``decoder_tb`` checks every code in every test state with the unit
+       word; the null and test-pin benches hold code 255. The model's
+       per-ring segments are not built.
+   * - 36
+     - The compensation at code 128 was short: the table gave d = 10
+       where the drains wanted 15.
+     - high
+     - Words from the drains' angle at each k, a step large enough for
+       the largest d.
+     - The step is raised by a factor of 1.45 from forced-word runs of the
+       peak bench and saturates at d = 15; ``tests/test_encoding.py``
+       checks that every word used lies within 0 to 31. The bank's step
+       itself was not enlarged (design notes, section 6).

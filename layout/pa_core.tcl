@@ -31,8 +31,29 @@ proc unit_size {netlist model} {
     return [lindex $sizes 0]
 }
 
-lassign [unit_size $schematic sg13_lv_nmos] lv_width lv_length lv_fingers
-lassign [unit_size $schematic sg13_hv_nmos] hv_width hv_length hv_fingers
+# Units of one model on each gate net
+proc unit_gates {netlist model} {
+    set handle [open $netlist]
+    set lines  [split [read $handle] "\n"]
+    close $handle
+
+    set gates {}
+    foreach line $lines {
+        if {[lindex [split $line] 5] eq $model} {
+            dict incr gates [lindex [split $line] 2]
+        }
+    }
+    return $gates
+}
+
+# Magic exits with 0 after a Tcl error, so a failed read exits by itself.
+if {[catch {
+    lassign [unit_size $schematic sg13_lv_nmos] lv_width lv_length lv_fingers
+    lassign [unit_size $schematic sg13_hv_nmos] hv_width hv_length hv_fingers
+} message]} {
+    puts stderr "pa_core: $message"
+    exit 1
+}
 
 # ----------------------------------------------------------------------------
 # Floorplan, in um
@@ -48,11 +69,6 @@ set lv_half      [expr {$lv_width / 2 + 0.37}]
 set hv_half      [expr {$hv_width / 2 + 0.37}]
 
 set pitch        [expr {ceil((2 * $hv_span + 1.36) * 10 - 1e-6) / 10}]
-set order        {A B B A}
-set per_branch   16
-set columns      [expr {2 * $per_branch + 2}]
-set row_end      [expr {($columns - 1) * $pitch}]
-
 set lv_y         0.0
 set hv_y         [expr {$lv_half + $hv_half + 3.26}]
 
@@ -66,14 +82,61 @@ set hv_strap     [expr {$hv_width / 2 - 0.1}]
 set drain_base   [expr {$hv_y + $hv_half + 1.13}]
 set drain_rail   [list A [list $drain_base [expr {$drain_base + 4}]] \
                        B [list [expr {$drain_base + 5}] [expr {$drain_base + 9}]]]
-set gate_base    [expr {-$lv_half - 1.13}]
-set gate_rail    [list A [list [expr {$gate_base - 2}] $gate_base] \
-                       B [list [expr {$gate_base - 5}] [expr {$gate_base - 3}]]]
+
+# Gate rails from the devices down, A's mirrored by B's about a vss shield
+# in the middle of the stack, so that each rail has its twin at the same
+# distance from it and no rail of A runs beside one of B. Widths follow the
+# group's gate load. The 1.2 um gaps hold a rail's coupling to its neighbour
+# near 20 fF, which an off group picks up from an on one, and the stack sits
+# 2 um lower than the vss rail alone needs, to keep that rail's fringe off
+# the top gate rail.
+set groups       {0 1 2 3 4}
+set group_first  {0 0 1 1 2 2 3 4 4 8}
+set rail_width   {0 0.8 1 0.8 2 0.8 3 1.2 4 2.0 shield 0.8}
+set rail_gap     1.2
+set gate_base    [expr {-$lv_half - 3.13}]
+set gate_rail    {}
+set top          $gate_base
+foreach rail {A4 A3 A2 A1 A0 shield B0 B1 B2 B3 B4} {
+    set bottom [expr {$top - [dict get $rail_width [string trimleft $rail AB]]}]
+    dict set gate_rail $rail [list $bottom $top]
+    set top    [expr {$bottom - $rail_gap}]
+}
+set gate_bottom  [expr {$top + $rail_gap}]
+
+# Every group is common-centroid about the middle of the row: the left half
+# runs from the largest group inwards and the right half mirrors it. The
+# two 1-unit groups share the middle as A1 B1 B0 A0.
+set half         {}
+foreach {group pattern} {4 {A B B A A B B A} 3 {A B B A} 2 {A B}} {
+    foreach branch $pattern {
+        lappend half [list $branch $group]
+    }
+}
+set order        [concat $half {{A 1} {B 1} {B 0} {A 0}} [lreverse $half]]
+set columns      [expr {[llength $order] + 2}]
+set row_end      [expr {($columns - 1) * $pitch}]
+
+set drawn        {}
+foreach entry $order {
+    lassign $entry branch group
+    dict incr drawn gate_[string tolower $branch]$group
+}
+if {[lsort -stride 2 $drawn] ne [lsort -stride 2 [unit_gates $schematic sg13_lv_nmos]]} {
+    puts stderr "pa_core: the drawn groups are not those of $schematic"
+    exit 1
+}
+
 set vss_rail     [list [expr {-$lv_strap}] -0.35]
 set vcas_rail    [list [expr {$hv_y - $hv_bar - 1.18}] [expr {$hv_y - $hv_bar}]]
 
-set ring_inner   [list [expr {-$hv_span - 4.68}] [expr {$gate_base - 7}]]
+# The gate rails put the ring's lower side more than 20 um from the thin
+# devices (LU.b), so a tap row runs under the top rail. The ring's lower
+# side is its mirror under the bottom rail, so that both see the same vss.
 set ring_width   1.2
+set tap_row      [list [expr {-$lv_half - 0.5 - $ring_width}] [expr {-$lv_half - 0.5}]]
+set ring_inner   [list [expr {-$hv_span - 4.68}] \
+                       [expr {$gate_base + $gate_bottom - [lindex $tap_row 0]}]]
 
 # stripe offsets, sources on the even stripes
 foreach kind {lv hv} {
@@ -139,8 +202,11 @@ units microns
 # Columns
 # ----------------------------------------------------------------------------
 
-set count(A) 0
-set count(B) 0
+foreach branch {A B} {
+    foreach group $groups {
+        set next($branch$group) [dict get $group_first $group]
+    }
+}
 
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $pitch}]
@@ -163,9 +229,9 @@ for {set column 0} {$column < $columns} {incr column} {
         continue
     }
 
-    set branch [lindex $order [expr {($column - 1) % 4}]]
-    set unit   $count($branch)
-    incr count($branch)
+    lassign [lindex $order [expr {$column - 1}]] branch group
+    set unit   $next($branch$group)
+    incr next($branch$group)
     set lower  [string tolower $branch]
 
     place $lv_cell XL$branch$unit $x $lv_y
@@ -191,11 +257,11 @@ for {set column 0} {$column < $columns} {incr column} {
     lassign [dict get $drain_rail $branch] y1 y2
     rect via4 [expr {$x - 1.4}] [expr {$y1 + 0.1}] [expr {$x + 1.4}] [expr {$y2 - 0.1}]
 
-    # thin gate, stub across both gate rails
+    # thin gate, stub across every gate rail
     rect via2 [expr {$x - $lv_span + 0.22}] [expr {-$lv_bar - 0.2}] [expr {$x + $lv_span - 0.22}] [expr {-$lv_bar}]
     rect metal3 [expr {$x - $lv_span + 0.17}] [expr {-$lv_bar - 0.245}] [expr {$x + $lv_span - 0.17}] [expr {-$lv_bar + 0.02}]
-    rect metal3 [expr {$x - 0.5}] [lindex [dict get $gate_rail B] 0] [expr {$x + 0.5}] [expr {-$lv_bar + 0.02}]
-    lassign [dict get $gate_rail $branch] y1 y2
+    rect metal3 [expr {$x - 0.5}] $gate_bottom [expr {$x + 0.5}] [expr {-$lv_bar + 0.02}]
+    lassign [dict get $gate_rail $branch$group] y1 y2
     rect via3 [expr {$x - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.4}] [expr {$y2 - 0.1}]
 }
 
@@ -209,8 +275,10 @@ set right [expr {$row_end - $left}]
 foreach branch {A B} {
     lassign [dict get $drain_rail $branch] y1 y2
     rect metal5 $left $y1 $right $y2
-    lassign [dict get $gate_rail $branch] y1 y2
-    rect metal4 $left $y1 $right $y2
+    foreach group $groups {
+        lassign [dict get $gate_rail $branch$group] y1 y2
+        rect metal4 $left $y1 $right $y2
+    }
 }
 
 # vcas joins the cascode gate bars of the active columns only
@@ -245,13 +313,35 @@ foreach {x1 y1 x2 y2} [list \
     rect psc [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
 }
 
+# tap row across the ring
+lassign $tap_row y1 y2
+rect psd [expr {$ring_x - $w}] $y1 [expr {$ring_x2 + $w}] $y2
+rect metal1 [expr {$ring_x - $w}] $y1 [expr {$ring_x2 + $w}] $y2
+rect psc [expr {$ring_x + 0.3}] [expr {$y1 + 0.3}] [expr {$ring_x2 - 0.3}] [expr {$y2 - 0.3}]
+
 # ring to the vss rail at both ends
+lassign $vss_rail y1 y2
 foreach {edge inward} [list $ring_x 1 $ring_x2 -1] {
     set outer [expr {$edge - $inward * $w}]
     rect metal2 $outer $y1 [expr {$edge + $inward * 1.6}] $y2
     rect via1 [expr {min($outer, $edge) + 0.3}] [expr {$y1 + 0.1}] [expr {max($outer, $edge) - 0.3}] [expr {$y2 - 0.1}]
     rect via2 [expr {min($edge + $inward * 0.6, $edge + $inward * 1.4)}] [expr {$y1 + 0.1}] \
               [expr {max($edge + $inward * 0.6, $edge + $inward * 1.4)}] [expr {$y2 - 0.1}]
+}
+
+# shield to the ring at both ends
+lassign [dict get $gate_rail shield] y1 y2
+rect metal4 [expr {$ring_x + 1.9}] $y1 [expr {$ring_x2 - 1.9}] $y2
+foreach {edge inward} [list $ring_x 1 $ring_x2 -1] {
+    set outer [expr {$edge - $inward * $w}]
+    rect metal2 $outer $y1 [expr {$edge + $inward * 1.6}] $y2
+    rect via1 [expr {min($outer, $edge) + 0.3}] [expr {$y1 + 0.1}] [expr {max($outer, $edge) - 0.3}] [expr {$y2 - 0.1}]
+    rect metal3 [expr {min($edge + $inward * 0.6, $edge + $inward * 2.9)}] $y1 \
+                [expr {max($edge + $inward * 0.6, $edge + $inward * 2.9)}] $y2
+    rect via2 [expr {min($edge + $inward * 0.6, $edge + $inward * 1.4)}] [expr {$y1 + 0.1}] \
+              [expr {max($edge + $inward * 0.6, $edge + $inward * 1.4)}] [expr {$y2 - 0.1}]
+    rect via3 [expr {min($edge + $inward * 2.0, $edge + $inward * 2.8)}] [expr {$y1 + 0.1}] \
+              [expr {max($edge + $inward * 2.0, $edge + $inward * 2.8)}] [expr {$y2 - 0.1}]
 }
 
 # ----------------------------------------------------------------------------
@@ -262,14 +352,18 @@ lassign [dict get $drain_rail A] y1 y2
 pin drain_a metal5 $left $y1 [expr {$left + 2.0}] $y2 1
 lassign [dict get $drain_rail B] y1 y2
 pin drain_b metal5 $left $y1 [expr {$left + 2.0}] $y2 2
-lassign [dict get $gate_rail A] y1 y2
-pin gate_a metal4 $left $y1 [expr {$left + 2.0}] $y2 3
-lassign [dict get $gate_rail B] y1 y2
-pin gate_b metal4 $left $y1 [expr {$left + 2.0}] $y2 4
+set index 3
+foreach branch {A B} {
+    foreach group $groups {
+        lassign [dict get $gate_rail $branch$group] y1 y2
+        pin gate_[string tolower $branch]$group metal4 $left $y1 [expr {$left + 2.0}] $y2 $index
+        incr index
+    }
+}
 lassign $vcas_rail y1 y2
-pin vcas metal2 [expr {$pitch - $hv_span}] $y1 [expr {$pitch - $hv_span + 2.0}] $y2 5
+pin vcas metal2 [expr {$pitch - $hv_span}] $y1 [expr {$pitch - $hv_span + 2.0}] $y2 13
 lassign $vss_rail y1 y2
-pin vss metal4 [expr {$ring_x + 0.2}] $y1 [expr {$ring_x + 2.2}] $y2 6
+pin vss metal4 [expr {$ring_x + 0.2}] $y1 [expr {$ring_x + 2.2}] $y2 14
 
 # ----------------------------------------------------------------------------
 # Output

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# encoding.py  outphasing angle and bank step of each code
+# encoding.py  angle, bank step and unit count of each code
 # ----------------------------------------------------------------------------
-"""Encoding of the 8-bit amplitude code into the outphasing angle phi and the
-compensation step d, and the generator of the files that carry them.
+"""Encoding of the 8-bit amplitude code into the outphasing angle phi, the
+compensation step d and the number of units on k, and the generator of the
+files that carry them.
 
 With a branch source resistance R_S and a compensating susceptance B across
 each source, the load voltage follows the modified outphasing relation (The
@@ -13,7 +14,15 @@ Outphasing RF Power Amplifier, Section III-B, eq. (10)):
     alpha  = arctan(B R_S),   B = sin(2 phi) / R
 
 The code asks for A(phi) / A(90 deg) = code / 255. The bank step is
-d = round(sin(2 phi) / (omega0 R C_lsb)), with C_lsb = 1 / (15 omega0 R).
+d = round(sin(2 phi) / (omega0 R C_lsb)), with C_lsb = 1 / (STEPS omega0 R).
+
+Each branch turns on k of its 16 units, enough to carry the load's share
+2 a^2 / R and the drain's loss conductance G_loss at a = code / 255:
+
+    k = ceil(16 (2 a^2 / R + G_loss) / (2 / R + G_loss)),   k >= max(K_MIN, 1)
+
+The bank words are m + d + c(k) and m - d + c(k) in normal mode and m + c(k)
+in the test modes, where c(k) is the common-mode word of both banks at k.
 """
 
 import argparse
@@ -30,22 +39,65 @@ from scipy.optimize import brentq
 F0          = 2.44e9
 OMEGA0      = 2 * math.pi * F0
 R_LOAD      = 200.0            # R of the relation, each drain sees R/2 at peak
-STEPS       = 15               # d at sin(2 phi) = 1
+STEPS       = 15               # d at sin(2 phi) = 1, an integer
 C_LSB       = 1 / (STEPS * OMEGA0 * R_LOAD)
 CODES       = 256
 FULL_SCALE  = 255
-MID_WORD    = 16
+UNITS       = 16
+WORD_MAX    = 31
+STEP_MAX    = 31               # the decoder's step field is 5 bits wide
 
-# Effective R_S from the function bench at the four corners, extracted core:
-# 36 ohm at tt, 44 at ss_cold, 61 at ss_hot and 43 at ff_cold. The table
-# sits in the middle of that spread.
-R_SOURCE    = 46.0
+# R_S of the full array. With k units on, a branch is the same source
+# behind R_S 16 / k. 9 ohm is the function bench's fit at tt (19 ohm at
+# ss_cold, 7 at ss_hot, 2 at ff_cold), extracted core, units following the
+# code. The 16-unit stage's table was built for 46 ohm.
+R_SOURCE    = 9.0
+
+# Output error in dB that the table of R_S alone left at the function
+# codes, mean of the four corners (function bench, extracted core). The
+# table aims each code that much lower, interpolated in code. At code 64
+# the drains sit closer to in phase than the drives, so the output ran
+# 1.05 dB high there on average and 1.66 dB at ss_cold, and is aimed 1.25 dB lower.
+RESIDUAL_DB = {0: 1.25, 64: 1.25, 96: 0.25, 128: -0.29, 160: -0.09,
+               192: -0.48, 224: -0.12, 255: 0.0}
 
 # Both drives lead by AM_PM_DEG (1 - (code / 255)^2) more, against the drains'
 # AM-PM. 60 deg is the AM-PM angle that the model fits at tt (59.8 deg in
 # the model bench, 60.8 in the agreement bench); the corners run from 51 to
 # 70 deg.
 AM_PM_DEG   = 60.0
+
+# ----------------------------------------------------------------------------
+# Unit count and bank words
+# ----------------------------------------------------------------------------
+
+# Shunt loss conductance of one drain: 2.33 mS measured (chokes, combiner
+# and banks), raised so that code 96 gets 6 units. With 5 units there the
+# function row missed by 1.1 dB at ss_hot.
+G_LOSS      = 2.5e-3           # S
+K_MIN       = 5
+
+# The drains stand further apart than the drives' encoded angle, so the
+# compensation is raised by this factor and saturates at d = 15. At code 128
+# (7 and 8 units) the peak bench on the extracted core at tt gave its best
+# back-off efficiency with forced words at d = 15 and c = 0, where sin(2 phi)
+# gave 10 with the 16-unit stage's table and gives 13 with this one.
+COMPENSATION_GAIN = 1.45
+
+MID_WORD    = 16
+
+# Common-mode word c(k) of both banks with k units on. Entries may be
+# negative, as long as every bank word used stays within 0 to 31.
+COMMON_MODE = {
+     1: 0,   2: 0,   3: 0,   4: 0,
+     5: 0,   6: 0,   7: 0,   8: 0,
+     9: 0,  10: 0,  11: 0,  12: 0,
+    13: 0,  14: 0,  15: 0,  16: 0,
+}
+
+
+class WordRangeError(ValueError):
+    """A bank word, step or table entry that the decoder cannot carry."""
 
 
 def amplitude(phi, r_source, r_load=R_LOAD):
@@ -57,15 +109,32 @@ def amplitude(phi, r_source, r_load=R_LOAD):
     return scale * np.sin(phi + alpha)
 
 
-def angle(code, r_source=R_SOURCE):
-    """Outphasing angle phi in radians that gives code / 255 of full scale."""
+def check_code(code):
     if not 0 <= code <= FULL_SCALE:
         raise ValueError(f"code {code} is outside 0 to {FULL_SCALE}")
+
+
+def residual(code, residual_db=None):
+    """Measured output error in dB at a code, interpolated in code. None
+    stands for RESIDUAL_DB and an empty table for no correction."""
+    residual_db = RESIDUAL_DB if residual_db is None else residual_db
+    if not residual_db:
+        return 0.0
+    codes = sorted(residual_db)
+    return float(np.interp(code, codes, [residual_db[point] for point in codes]))
+
+
+def angle(code, r_source=R_SOURCE, g_loss=G_LOSS, k_min=K_MIN, residual_db=None):
+    """Outphasing angle phi in radians that gives code / 255 of full scale.
+    With k units on, the branch is the full array's source behind
+    R_S 16 / k, and the aim is corrected by the measured residual."""
+    check_code(code)
     if code == 0:
         return 0.0
+    scaled = r_source * UNITS / unit_count(code, g_loss, k_min)
     full = amplitude(math.pi / 2, r_source)
-    target = code / FULL_SCALE
-    return brentq(lambda phi: amplitude(phi, r_source) / full - target,
+    target = code / FULL_SCALE * 10 ** (-residual(code, residual_db) / 20)
+    return brentq(lambda phi: amplitude(phi, scaled) / full - target,
                   0.0, math.pi / 2, xtol=1e-12)
 
 
@@ -74,62 +143,181 @@ def am_pm_correction(code):
     return math.radians(AM_PM_DEG) * (1 - (code / FULL_SCALE) ** 2)
 
 
-def step(phi):
-    """Bank step d from 0 to 15 for an outphasing angle phi."""
-    d = round(math.sin(2 * phi) / (OMEGA0 * R_LOAD * C_LSB))
-    return min(max(d, 0), STEPS)
+def step(phi, steps=STEPS, gain=COMPENSATION_GAIN):
+    """Bank step d from 0 to `steps` for an outphasing angle phi."""
+    c_lsb = 1 / (steps * OMEGA0 * R_LOAD)
+    d = round(gain * math.sin(2 * phi) / (OMEGA0 * R_LOAD * c_lsb))
+    return min(max(d, 0), steps)
 
 
-def table(r_source=R_SOURCE):
+def unit_count(code, g_loss=G_LOSS, k_min=K_MIN):
+    """Units k on in each branch at a code, from 1 to 16."""
+    check_code(code)
+    if not (math.isfinite(g_loss) and g_loss >= 0):
+        raise ValueError(f"loss conductance {g_loss} S is not a finite conductance")
+    if isinstance(k_min, bool) or not isinstance(k_min, int) or not 1 <= k_min <= UNITS:
+        raise ValueError(f"unit floor {k_min} is not an integer from 1 to {UNITS}")
+    a = code / FULL_SCALE
+    share = UNITS * (2 * a**2 / R_LOAD + g_loss) / (2 / R_LOAD + g_loss)
+
+    # rounding noise must not add a unit where the share is a whole number
+    k = math.ceil(share - 1e-9)
+    return min(max(k, k_min), UNITS)
+
+
+def bank_words(d, k, mid_word=MID_WORD, common_mode=COMMON_MODE):
+    """Normal-mode words (word_a, word_b) at step d and k units on."""
+    base = mid_word + common_mode[k]
+    return base + d, base - d
+
+
+def table(r_source=R_SOURCE, steps=STEPS, g_loss=G_LOSS, k_min=K_MIN, residual_db=None,
+          gain=COMPENSATION_GAIN):
     """Rows of (code, phi in degrees, d) for every code."""
     rows = []
     for code in range(CODES):
-        phi = angle(code, r_source)
-        rows.append((code, math.degrees(phi), step(phi)))
+        phi = angle(code, r_source, g_loss, k_min, residual_db)
+        rows.append((code, math.degrees(phi), step(phi, steps, gain)))
     return rows
+
+
+def unit_table(g_loss=G_LOSS, k_min=K_MIN):
+    """k of every code, code 0 first."""
+    return [unit_count(code, g_loss, k_min) for code in range(CODES)]
+
+# ----------------------------------------------------------------------------
+# Decoder tables
+# ----------------------------------------------------------------------------
+
+class DecoderTables:
+    """Step, unit and common-mode tables and the mid-scale word, checked so
+    that every bank word a code can select lies within 0 to 31."""
+
+    def __init__(self, steps, units, mid_word, common_mode, settings):
+        self.steps       = list(steps)
+        self.units       = list(units)
+        self.mid_word    = mid_word
+        self.common_mode = dict(common_mode)
+        self.settings    = dict(settings)
+        self.check()
+
+    def check(self):
+        if len(self.steps) != CODES or len(self.units) != CODES:
+            raise WordRangeError(f"the step and unit tables need {CODES} entries each")
+        if sorted(self.common_mode) != list(range(1, UNITS + 1)):
+            raise WordRangeError(f"the common-mode table needs k = 1 to {UNITS} exactly")
+        for k, c in self.common_mode.items():
+            if isinstance(c, bool) or not isinstance(c, int) or abs(c) > WORD_MAX:
+                raise WordRangeError(f"c({k}) = {c} is not an integer within +-{WORD_MAX}")
+        if isinstance(self.mid_word, bool) or not isinstance(self.mid_word, int):
+            raise WordRangeError(f"mid-scale word {self.mid_word} is not an integer")
+
+        for code, (d, k) in enumerate(zip(self.steps, self.units)):
+            if isinstance(d, bool) or not isinstance(d, int) or not 0 <= d <= STEP_MAX:
+                raise WordRangeError(f"code {code}: step {d} is outside 0 to {STEP_MAX}")
+            if not 1 <= k <= UNITS:
+                raise WordRangeError(f"code {code}: {k} units is outside 1 to {UNITS}")
+            word_a, word_b = bank_words(d, k, self.mid_word, self.common_mode)
+            test_word = self.mid_word + self.common_mode[k]
+            for name, word in (("word_a", word_a), ("word_b", word_b), ("test-mode word", test_word)):
+                if not 0 <= word <= WORD_MAX:
+                    raise WordRangeError(
+                        f"code {code} (m {self.mid_word}, d {d}, c({k}) {self.common_mode[k]}):"
+                        f" {name} {word} is outside 0 to {WORD_MAX}")
+
+
+def decoder_tables(r_source=R_SOURCE, g_loss=G_LOSS, k_min=K_MIN, mid_word=MID_WORD,
+                   steps=STEPS, common_mode=COMMON_MODE, residual_db=None,
+                   gain=COMPENSATION_GAIN):
+    """The decoder's tables, refused with WordRangeError if a word leaves 0 to 31."""
+    if isinstance(steps, bool) or not isinstance(steps, int) or not 1 <= steps <= STEP_MAX:
+        raise WordRangeError(f"step scale {steps} is not an integer from 1 to {STEP_MAX}")
+    settings = {"r_source": r_source, "g_loss": g_loss, "k_min": k_min, "steps": steps}
+    rows = table(r_source, steps, g_loss, k_min, residual_db, gain)
+    return DecoderTables([d for _, _, d in rows], unit_table(g_loss, k_min), mid_word,
+                         common_mode, settings)
 
 # ----------------------------------------------------------------------------
 # Generated files
 # ----------------------------------------------------------------------------
 
-def write_verilog(rows, path, r_source):
+def case_function(name, result, argument, entries, default):
+    """Lines of a case-table function; entries are (index, value text)."""
+    lines = [f"function automatic logic [{result - 1}:0] {name}"
+             f"(input logic [{argument - 1}:0] index);",
+             "  case (index)"]
+    digits = len(str(max(index for index, _ in entries)))
+    for index, value in entries:
+        lines.append(f"    {argument}'d{index:<{digits}d}: {name} = {value};")
+    lines += [f"    default: {name} = {default};", "  endcase", "endfunction", ""]
+    return lines
+
+
+def signed_word(value, bits=5):
+    return f"-{bits}'d{-value}" if value < 0 else f"{bits}'d{value}"
+
+
+def write_verilog(tables, path):
+    tables.check()
+    settings = tables.settings
     lines = [
         "// ----------------------------------------------------------------------------",
-        "// decoder_table.svh  compensation step of each amplitude code",
+        "// decoder_table.svh  step, unit and common-mode tables",
         "// ----------------------------------------------------------------------------",
-        f"// Generated by model/encoding.py with R_S = {r_source:g} ohm; do not edit.",
+        f"// Generated by model/encoding.py with R_S = {settings['r_source']:g} ohm,"
+        f" G_loss = {settings['g_loss'] * 1e3:g} mS,",
+        f"// k_min = {settings['k_min']}, {settings['steps']} steps at sin(2 phi) = 1"
+        f" and m = {tables.mid_word}; do not edit.",
         "",
-        "function automatic logic [3:0] compensation_step(input logic [7:0] code);",
-        "  case (code)",
+        f"localparam logic [4:0] MID_WORD = 5'd{tables.mid_word};",
+        "",
+        "// compensation step d of each code",
     ]
-    for code, _, d in rows:
-        lines.append(f"    8'd{code:<3d}: compensation_step = 4'd{d};")
+    lines += case_function("compensation_step", 5, 8,
+                           [(code, f"5'd{d}") for code, d in enumerate(tables.steps)], "5'd0")
+    lines.append("// unit word k - 1 of each code")
+    lines += case_function("unit_word", 4, 8,
+                           [(code, f"4'd{k - 1}") for code, k in enumerate(tables.units)], "4'd15")
     lines += [
-        "    default: compensation_step = 4'd0;",
-        "  endcase",
-        "endfunction",
-        "",
+        "// Common-mode word c(k) of each unit word k - 1. A negative entry wraps",
+        "// at 32, which the 5-bit sums of the decoder undo.",
     ]
+    lines += case_function("common_mode", 5, 4,
+                           [(k - 1, signed_word(tables.common_mode[k]))
+                            for k in range(1, UNITS + 1)], "5'd0")
     pathlib.Path(path).write_text("\n".join(lines))
 
 
-def write_steps(rows, path):
-    """One hex step a line, code 0 first, for $readmemh."""
-    pathlib.Path(path).write_text("".join(f"{d:x}\n" for _, _, d in rows))
+def write_hex(values, path, bits=5):
+    """One hex value a line, for $readmemh; negative values wrap at 2^bits."""
+    digits = (bits + 3) // 4
+    pathlib.Path(path).write_text("".join(f"{value % 2**bits:0{digits}x}\n" for value in values))
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--r-source", type=float, default=R_SOURCE)
-    parser.add_argument("--verilog", help="default rtl/decoder_table.svh unless --steps is given")
-    parser.add_argument("--steps", help="steps file for a testbench's $readmemh")
-    args = parser.parse_args()
+    parser.add_argument("--verilog", help="default rtl/decoder_table.svh unless a bench file is given")
+    parser.add_argument("--steps", help="step d of each code, for a testbench's $readmemh")
+    parser.add_argument("--units", help="unit word k - 1 of each code")
+    parser.add_argument("--common", help="common-mode word c(k) of k = 1 to 16")
+    parser.add_argument("--mid", help="mid-scale word m")
+    args = parser.parse_args(argv)
 
-    rows = table(args.r_source)
-    if args.steps:
-        write_steps(rows, args.steps)
-    if args.verilog or not args.steps:
-        write_verilog(rows, args.verilog or "rtl/decoder_table.svh", args.r_source)
+    # every file comes from one checked set of tables, so none is written
+    # when a word is out of range
+    tables = decoder_tables(args.r_source, G_LOSS, K_MIN, MID_WORD, STEPS, COMMON_MODE)
+    bench_files = {
+        "steps":  (tables.steps, 5),
+        "units":  ([k - 1 for k in tables.units], 4),
+        "common": ([tables.common_mode[k] for k in range(1, UNITS + 1)], 5),
+        "mid":    ([tables.mid_word], 5),
+    }
+    for name, (values, bits) in bench_files.items():
+        if getattr(args, name):
+            write_hex(values, getattr(args, name), bits)
+    if args.verilog or not any(getattr(args, name) for name in bench_files):
+        write_verilog(tables, args.verilog or "rtl/decoder_table.svh")
 
 
 if __name__ == "__main__":

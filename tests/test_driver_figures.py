@@ -18,9 +18,12 @@ import driver_figures                                     # noqa: E402
 from measure import F0, MeasureError                      # noqa: E402
 
 
-def gates(delay_a, delay_b, amplitude_a, amplitude_b, harmonics=False, stop=40e-9, points=60000):
-    """Two gate waveforms on one uneven time grid, each a sine (or a
-    squared-up wave with odd harmonics) delayed by its own time."""
+def gates(delay_a, delay_b, amplitude_a, amplitude_b, harmonics=False, stop=40e-9, points=60000,
+          group_delays_a=None, dead=None):
+    """Every group's gate waveform on one uneven time grid, each a sine (or
+    a squared-up wave with odd harmonics) delayed by its branch's time plus
+    its own extra time in group_delays_a (branch A only). The gate named
+    by dead stays flat."""
     rng = np.random.default_rng(11)
     steps = rng.uniform(0.5, 1.5, points)
     time = np.concatenate([[0.0], np.cumsum(steps) / np.sum(steps) * stop])
@@ -32,12 +35,21 @@ def gates(delay_a, delay_b, amplitude_a, amplitude_b, harmonics=False, stop=40e-
             wave += np.sin(3 * phase) / 3 + np.sin(5 * phase) / 5
         return 0.45 + amplitude * wave
 
-    return {"time": time, "v(gate_a)": gate(delay_a, amplitude_a), "v(gate_b)": gate(delay_b, amplitude_b)}
+    extra = group_delays_a or [0.0] * 5
+    wave = {"time": time}
+    for group in range(5):
+        wave[f"v(gate_a{group})"] = gate(delay_a + extra[group], amplitude_a)
+        wave[f"v(gate_b{group})"] = gate(delay_b, amplitude_b)
+    if dead:
+        wave[f"v({dead})"] = np.full_like(time, 0.45)
+    return wave
 
 
 def write_wave(folder, wave):
-    lines = [" time v(gate_a) v(gate_b)"]
-    lines += [f" {t:.12e} {a:.10e} {b:.10e}" for t, a, b in zip(wave["time"], wave["v(gate_a)"], wave["v(gate_b)"])]
+    names = [name for name in wave if name != "time"]
+    lines = [" time " + " ".join(names)]
+    for row in zip(wave["time"], *(wave[name] for name in names)):
+        lines.append(" " + " ".join(f"{value:.12e}" for value in row))
     (folder / "driver_mismatch.dat").write_text("\n".join(lines) + "\n")
 
 
@@ -70,6 +82,17 @@ def test_harmonics_do_not_move_the_fundamental():
     assert figures["gain_mismatch_pct"] == pytest.approx(100 * (0.300 / 0.306 - 1), abs=0.01)
 
 
+@pytest.mark.parametrize("group, weighted", [(4, 0.5), (0, 0.1)])
+def test_groups_weigh_by_their_units(group, weighted):
+    extra = [0.0] * 5
+    extra[group] = 1.6e-12 if group == 0 else 1.0e-12
+    figures = driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4, group_delays_a=extra))
+    assert figures["delay_mismatch_ps"] == pytest.approx(weighted, abs=0.005)
+    assert figures[f"delay_mismatch_g{group}_ps"] == pytest.approx(1e12 * extra[group], abs=0.005)
+    other = 3 if group == 4 else 4
+    assert figures[f"delay_mismatch_g{other}_ps"] == pytest.approx(0.0, abs=0.005)
+
+
 def test_long_delay_is_not_folded():
     figures = driver_figures.mismatch(gates(150e-12, 0.0, 0.4, 0.4))
     assert figures["delay_mismatch_ps"] == pytest.approx(150.0, abs=0.05)
@@ -94,6 +117,23 @@ def test_printed_figures(tmp_path):
 def test_dead_gate_fails():
     with pytest.raises(MeasureError):
         driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.0))
+
+
+@pytest.mark.parametrize("dead", ["gate_a0", "gate_b3"])
+def test_one_dead_group_fails(dead):
+    with pytest.raises(MeasureError, match=dead):
+        driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4, dead=dead))
+
+
+def test_missing_group_column_fails(tmp_path):
+    wave = gates(0.0, 0.0, 0.4, 0.4, points=20000)
+    del wave["v(gate_b2)"]
+    write_wave(tmp_path, wave)
+    (tmp_path / "run.log").write_text("Transient analysis time = 14.64\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "gate_b2" in result.stderr
+    assert result.stdout == ""
 
 
 def test_short_transient_fails():

@@ -52,6 +52,55 @@ def test_mean_of_offset_sine():
     assert measure.mean(time, wave, 0.0, 10 * PERIOD) == pytest.approx(0.45, abs=1e-4)
 
 
+@pytest.mark.parametrize("angle, wrapped", [(30, 30), (-30, -30), (180, 180), (-180, 180),
+                                            (190, -170), (-190, 170), (540, 180), (359, -1), (0, 0)])
+def test_wrap_degrees(angle, wrapped):
+    assert measure.wrap_degrees(angle) == pytest.approx(wrapped)
+
+
+@pytest.mark.parametrize("turn", [30.0, -30.0, 170.0, -100.0])
+def test_phase_against_a_reference(turn):
+    time = uneven_time(30e-9)
+    reference = 0.4 + 0.45 * np.cos(2 * math.pi * F0 * time + 1.1)
+    signal = 1.5 + 2.0 * np.cos(2 * math.pi * F0 * time + 1.1 + math.radians(turn)) \
+        + 0.3 * np.cos(4 * math.pi * F0 * time)
+    start, stop = measure.window(time, 30e-9, 10)
+    assert measure.phase_against(time, signal, reference, start, stop) == pytest.approx(turn, abs=0.3)
+    assert measure.phase_against(time, reference, signal, start, stop) == pytest.approx(-turn, abs=0.3)
+
+
+def test_phase_against_a_flat_signal_fails():
+    time = uneven_time(10 * PERIOD)
+    signal = np.cos(2 * math.pi * F0 * time)
+    flat = np.full_like(time, 0.4)
+    with pytest.raises(MeasureError):
+        measure.phase_against(time, signal, flat, 0.0, 10 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.phase_against(time, flat, signal, 0.0, 10 * PERIOD)
+
+
+@pytest.mark.parametrize("level, bit", [(1.2, 1), (1.0, 1), (0.0, 0), (0.2, 0)])
+def test_logic_bit_of_a_settled_net(level, bit):
+    time = uneven_time(10 * PERIOD)
+    values = np.full_like(time, level) + 0.02 * np.sin(2 * math.pi * F0 * time)
+    assert measure.logic_bit(time, values, 1.2, 0.0, 10 * PERIOD) == bit
+
+
+@pytest.mark.parametrize("level", [0.6, 0.5, 0.7])
+def test_logic_bit_at_mid_rail_fails(level):
+    time = uneven_time(10 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.logic_bit(time, np.full_like(time, level), 1.2, 0.0, 10 * PERIOD)
+
+
+def test_logic_bit_without_a_supply_fails():
+    time = uneven_time(10 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.logic_bit(time, np.full_like(time, 1.2), 0.0, 0.0, 10 * PERIOD)
+    with pytest.raises(MeasureError):
+        measure.logic_bit(time, np.full_like(time, 1.2), float("nan"), 0.0, 10 * PERIOD)
+
+
 def test_power_and_ratio():
     assert measure.power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
     assert measure.power_dbm(2.0) == pytest.approx(16.0206, abs=1e-3)

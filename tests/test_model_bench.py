@@ -22,8 +22,9 @@ from measure import F0, MeasureError                      # noqa: E402
 OMEGA = 2 * math.pi * F0
 
 
-def reading(v_a, v_b, i_a, i_b, out=1.0, supply=0.03):
-    return {"v_a": v_a, "v_b": v_b, "i_a": i_a, "i_b": i_b, "out": out, "supply": supply}
+def reading(v_a, v_b, i_a, i_b, out=1.0, supply=0.03, units=16):
+    return {"v_a": v_a, "v_b": v_b, "i_a": i_a, "i_b": i_b, "out": out, "supply": supply,
+            "units": units}
 
 # ----------------------------------------------------------------------------
 # Probe
@@ -99,7 +100,7 @@ def test_plans_put_the_probes_first_and_the_drives_last():
     assert len(codes) + 1 >= 9 and min(codes) == 32
 
 
-def test_read_segment_gives_known_phasors_and_power():
+def segment_wave(unit_word=0b0110):
     time = np.linspace(0, 20e-9, 40001)
     wave = {"time": time,
             "v(out)": 0.9 * np.cos(OMEGA * time - 1.0),
@@ -108,14 +109,56 @@ def test_read_segment_gives_known_phasors_and_power():
             "i(vsense_a)": 0.04 * np.cos(OMEGA * time - 0.2),
             "i(vsense_b)": 0.03 * np.cos(OMEGA * time + 0.4),
             "v(vdrain)": np.full_like(time, 1.5),
-            "i(vsupply_vdrain)": np.full_like(time, -0.02)}
-    result = model_bench.read_segment(wave, 20e-9)
+            "i(vsupply_vdrain)": np.full_like(time, -0.02),
+            "v(vdd)": np.full_like(time, 1.2)}
+    for bit in range(4):
+        wave[f"v(unit{bit})"] = np.full_like(time, 1.2 * (unit_word >> bit & 1))
+    return wave
+
+
+def test_read_segment_gives_known_phasors_and_power():
+    result = model_bench.read_segment(segment_wave(), 20e-9)
     assert result["v_a"] == pytest.approx(1.2 * np.exp(0.3j), rel=1e-3)
     assert result["i_b"] == pytest.approx(0.03 * np.exp(0.4j), rel=1e-3)
     assert result["out"] == pytest.approx(0.9 * np.exp(-1.0j), rel=1e-3)
     assert result["supply"] == pytest.approx(0.03, rel=1e-6)
     expected = (1.2 * 0.04 * math.cos(0.5) + 1.1 * 0.03 * math.cos(-0.7)) / 2
     assert model_bench.rf_power(result) == pytest.approx(expected, rel=1e-3)
+    assert result["units"] == 7
+
+
+def test_read_segment_saves_what_it_reads():
+    wave = segment_wave(0b1001)
+    assert set(wave) == {"time", *model_bench.VECTORS}
+    assert model_bench.read_segment(wave, 20e-9)["units"] == 10
+    del wave["v(unit3)"]
+    with pytest.raises(KeyError):
+        model_bench.read_segment(wave, 20e-9)
+
+# ----------------------------------------------------------------------------
+# Unit count of the fitted segments
+# ----------------------------------------------------------------------------
+
+def fit_readings(peak_units, null_units):
+    readings = {("probe", 0): reading(0, 0, 0, 0, units=null_units),
+                "antiphase": reading(0, 0, 0, 0, units=null_units),
+                ("probe", 7): reading(0, 0, 0, 0, units=null_units),
+                "peak": reading(0, 0, 0, 0, units=peak_units),
+                "null": reading(0, 0, 0, 0, units=null_units)}
+    readings[128] = reading(0, 0, 0, 0, units=7)
+    return readings
+
+
+def test_fit_takes_one_unit_count_and_ignores_the_sweep():
+    assert model_bench.fitted_units(fit_readings(16, 16)) == 16
+
+
+@pytest.mark.parametrize("peak_units, null_units", [(16, 4), (4, 16)])
+def test_fit_refuses_segments_at_different_unit_counts(peak_units, null_units):
+    with pytest.raises(MeasureError, match=rf"{peak_units} units in peak"):
+        model_bench.fitted_units(fit_readings(peak_units, null_units))
+    with pytest.raises(MeasureError, match=rf"{null_units} units in probe 0, antiphase, probe 7, null"):
+        model_bench.fit(fit_readings(peak_units, null_units))
 
 # ----------------------------------------------------------------------------
 # Agreement
@@ -157,3 +200,28 @@ def test_agreement_needs_nine_codes():
 def test_bench_without_the_netlist_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model_bench.main(["model"]) == 2
+
+
+def test_plan_at_one_unit_count_is_accepted(monkeypatch):
+    monkeypatch.setattr(model_bench.encoding, "unit_count", lambda code, *rest: 16)
+    segments, _, labels = model_bench.plan("model")
+    assert model_bench.planned_units(segments, labels) == 16
+
+
+@pytest.mark.parametrize("low, high", [(4, 16), (12, 16)])
+def test_plan_at_two_unit_counts_fails_before_its_transient(monkeypatch, low, high):
+    monkeypatch.setattr(model_bench.encoding, "unit_count", lambda code, *rest: high if code == 255 else low)
+    segments, _, labels = model_bench.plan("model")
+    with pytest.raises(MeasureError, match=f"{min(low, high)} units in .*; {max(low, high)} units in"):
+        model_bench.planned_units(segments, labels)
+
+
+def test_run_refuses_the_plan_before_simulating(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_bench.encoding, "unit_count", lambda code, *rest: 16 if code == 255 else 5)
+
+    def simulate(*args, **kwargs):
+        raise AssertionError("the transient ran")
+
+    monkeypatch.setattr(model_bench.testpin, "simulate", simulate)
+    with pytest.raises(MeasureError, match="the plan runs"):
+        model_bench.run(tmp_path, "model")

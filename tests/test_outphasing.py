@@ -29,6 +29,13 @@ def ideal(resistance=1e-4, gain_error=0.0, skew=0.0, network=LOSSLESS, r_table=N
                             r_table=resistance if r_table is None else r_table)
 
 
+@pytest.fixture
+def plain_relation(monkeypatch):
+    """Drives on the relation alone, without the measured residual, which
+    corrects the transistors and not this ideal circuit."""
+    monkeypatch.setattr(encoding, "RESIDUAL_DB", {})
+
+
 def residual(model):
     null = model.solve(math.pi / 2, -math.pi / 2, 0)[2]
     return abs(null) / abs(model.point(255)["output"])
@@ -42,7 +49,7 @@ def test_two_percent_gain_error_gives_minus_40_dbc():
     assert 20 * math.log10(residual(ideal(gain_error=0.02))) == pytest.approx(-40.09, abs=0.01)
 
 
-def test_two_percent_gain_error_gives_two_thirds_percent_evm():
+def test_two_percent_gain_error_gives_two_thirds_percent_evm(plain_relation):
     assert 100 * ideal(gain_error=0.02).evm() == pytest.approx(0.667, abs=0.002)
 
 
@@ -61,7 +68,7 @@ def test_mismatch_output_follows_eq_16_in_both_signs():
         assert output.imag == pytest.approx(error / 2 * math.cos(phi), rel=1e-9)
 
 
-def test_matched_branches_leave_only_the_code_rounding():
+def test_matched_branches_leave_only_the_code_rounding(plain_relation):
     # code 190 stands for sqrt(10/18) of full scale, 0.035 % short
     assert ideal().evm() == pytest.approx(0.0, abs=5e-4)
     assert ideal().evm() > 0
@@ -127,16 +134,29 @@ def test_circuit_follows_eq_10_with_exact_compensation():
     assert ratio == pytest.approx(expected, rel=1e-4)
 
 
-def test_circuit_at_zero_source_resistance_tracks_the_code():
+def test_circuit_at_zero_source_resistance_tracks_the_code(plain_relation):
     model = ideal(1e-4)
     full = abs(model.point(255)["output"])
     for code in (32, 85, 128, 190):
         assert abs(model.point(code)["output"]) / full == pytest.approx(code / 255, rel=1e-3)
 
 
-def test_quantisation_at_20_degrees():
+@pytest.mark.parametrize("code, db", [(64, 1.25), (80, 0.75), (192, -0.48)])
+def test_circuit_at_zero_source_resistance_carries_the_residual(code, db):
+    model = ideal(1e-4)
+    full = abs(model.point(255)["output"])
+    expected = code / 255 * 10 ** (-db / 20)
+    assert abs(model.point(code)["output"]) / full == pytest.approx(expected, rel=1e-3)
+
+
+def test_quantisation_at_20_degrees(monkeypatch):
     phi = math.radians(20)
-    assert encoding.step(phi) == 10
+    table_step = encoding.step(phi)
+    expected = math.sin(2 * phi) / 200 - table_step / (15 * 200)
+    assert outphasing.compensation_error(phi) == pytest.approx(expected, rel=1e-9)
+
+    # sin(2 phi) alone rounds 9.64 up to step 10
+    monkeypatch.setattr(encoding, "step", lambda angle: 10)
     expected = math.sin(2 * phi) / 200 - 10 / (15 * 200)
     assert outphasing.compensation_error(phi) == pytest.approx(expected, rel=1e-9)
     assert outphasing.compensation_error(phi) < 0
@@ -150,7 +170,7 @@ def test_shunt_loss_efficiency_closed_form():
     assert outphasing.shunt_loss_efficiency(0.5, 0.6, 0.0) == pytest.approx(0.6)
 
 
-def test_circuit_efficiency_with_a_choke_loss_follows_eq_25():
+def test_circuit_efficiency_with_a_choke_loss_follows_eq_25(plain_relation):
     conductance = 1e-3
     network = outphasing.Network(qchoke=outphasing.OMEGA0 * 2.03e-12 / conductance, qcomb=math.inf)
     model = ideal(network=network, r_table=0.0)

@@ -106,13 +106,15 @@ def test_branch_alone_reads_on_less_off(monkeypatch, tmp_path):
 
 def fake_null(gain, scale=0.5):
     def simulate(folder, name, segment, stop, params, steps="tight", vdrive=1.2):
-        code, _, _, skew = segment
-        if code == 255:
+        # every trial holds code 255, so the null readings have all 16 units on
+        code, test, _, skew = segment
+        assert code == 255, f"{name} holds code {code}"
+        if test == 0:
             drain_a = drain_b = 1.0
         else:
             drain_a = 1j
             drain_b = (1 + gain) * cmath.exp(1j * math.radians(-90 + skew))
-        out = scale * (drain_a + drain_b) if code != 255 else 0.5 * (drain_a + drain_b)
+        out = 0.5 * (drain_a + drain_b) if test == 0 else scale * (drain_a + drain_b)
         return trial_wave(stop, drain_a, drain_b, out, 0.5 if vdrive == 0 else 0.48), 10.0
     return simulate
 

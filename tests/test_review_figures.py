@@ -30,27 +30,41 @@ def steps(time, levels):
 # Long peak run
 # ----------------------------------------------------------------------------
 
-def long_wave():
+def long_wave(worst_group=3):
+    """All 16 units on, every group gate a few mV off the replica, and
+    group `worst_group` of gate A the furthest."""
     time = np.linspace(0, 150e-9, 60001)
     amplitude = steps(time, [(0, 1.0), (40e-9, 1.2)])
     replica = 0.40
     swing = 0.45 * np.sin(OMEGA * time)
-    return {
+    wave = {
         "time": time,
         "v(out)": amplitude * np.sin(OMEGA * time),
         "v(vdd)": np.full_like(time, 1.2),
         "i(vsupply_vdd)": np.full_like(time, -0.005),
         "v(vdrain)": np.full_like(time, 1.5),
         "i(vsupply_vdrain)": np.full_like(time, -0.020),
-        "v(xip.gate_a)": replica + steps(time, [(0, 0.030), (40e-9, 0.008), (120e-9, 0.001)]) + swing,
-        "v(xip.gate_b)": replica - 0.002 - swing,
-        "v(xip.xbias.vbias)": np.full_like(time, replica),
+        "v(xip.vbias)": np.full_like(time, replica),
         "v(xip.vswing)": steps(time, [(0, 0.90), (40e-9, 0.95), (120e-9, 0.97)]),
     }
+    for group in range(5):
+        offset = steps(time, [(0, 0.030), (40e-9, 0.008), (120e-9, 0.001)]) if group == worst_group \
+            else np.full_like(time, 0.0003 * group)
+        wave[f"v(xip.gate_a{group})"] = replica + offset + swing
+        wave[f"v(xip.gate_b{group})"] = replica - 0.002 - swing
+    for bit in range(4):
+        wave[f"v(unit{bit})"] = np.full_like(time, 1.2)
+    return wave
 
 
-def test_long_peak_windows():
-    result = readings.long_peak_figures(long_wave())
+def saved(wave, names):
+    """The wave as a run that saved only `names`."""
+    return {name: wave[name] for name in ["time", *names]}
+
+
+@pytest.mark.parametrize("worst_group", [1, 4])
+def test_long_peak_windows(worst_group):
+    result = readings.long_peak_figures(saved(long_wave(worst_group), readings.LONG_VECTORS))
     for stop, amplitude in ((30, 1.0), (50, 1.2), (150, 1.2)):
         power = amplitude**2 / 100
         assert result[f"pout_{stop}ns_dbm"] == pytest.approx(10 * math.log10(power / 1e-3), abs=0.01)
@@ -60,6 +74,19 @@ def test_long_peak_windows():
     assert result["gate_offset_150ns_mv"] == pytest.approx(-2.0, abs=0.05)
     assert result["vswing_30ns_v"] == pytest.approx(0.90, abs=1e-6)
     assert result["vswing_150ns_v"] == pytest.approx(0.97, abs=1e-6)
+
+
+def test_long_peak_vectors_are_saved_once():
+    assert len(set(readings.LONG_VECTORS)) == len(readings.LONG_VECTORS)
+    for name in ("v(xip.vbias)", "v(xip.gate_a0)", "v(xip.gate_b4)", "v(unit3)", "v(vdd)"):
+        assert name in readings.LONG_VECTORS
+
+
+def test_long_peak_without_unit_word_fails():
+    wave = long_wave()
+    del wave["v(unit2)"]
+    with pytest.raises(KeyError):
+        readings.long_peak_figures(wave)
 
 
 def test_long_peak_run_prints_cpu_per_period(monkeypatch, tmp_path):
@@ -93,9 +120,10 @@ def branch_wave(early, late):
     drain = 1.5 + swing * np.sin(OMEGA * time)
     wave = {"time": time, "v(out)": 0.1 * np.sin(OMEGA * time),
             "v(drain_a)": drain, "v(drain_b)": 1.5 - 1.0 * np.sin(OMEGA * time),
-            "v(xip.vcas)": np.full_like(time, 1.5),
-            "v(xip.gate_a)": np.full_like(time, 0.4), "v(xip.gate_b)": np.full_like(time, 0.4)}
+            "v(xip.vcas)": np.full_like(time, 1.5)}
     for branch in "ab":
+        for group in range(5):
+            wave[f"v(xip.gate_{branch}{group})"] = np.full_like(time, 0.4)
         for unit in range(16):
             wave[f"v(xip.xcore.mid_{branch}{unit})"] = np.full_like(time, 0.2)
         for bit in range(5):
@@ -106,7 +134,7 @@ def branch_wave(early, late):
 
 @pytest.mark.parametrize("early, late", [(1.5, 1.3), (1.3, 1.5)])
 def test_branch_stress_whole_and_alone(early, late):
-    result = readings.branch_stress_figures(branch_wave(early, late))
+    result = readings.branch_stress_figures(saved(branch_wave(early, late), readings.STRESS_VECTORS))
     assert result["hv_vdb_max_v"] == pytest.approx(1.5 + max(early, late), abs=2e-3)
     assert result["alone_hv_vdb_max_v"] == pytest.approx(1.5 + late, abs=2e-3)
     assert result["hv_vds_max_v"] == pytest.approx(1.3 + max(early, late), abs=2e-3)

@@ -176,7 +176,8 @@ def test_gain_never_falls(tmp_path):
 # ----------------------------------------------------------------------------
 
 NETLIST = """\
-.subckt driver rf en gate vdd vss
+.subckt driver rf en unit0_n unit1_n unit2_n unit3_n gate0 gate1 gate2 gate3 gate4 vbias gbias1 gbias2 gbias3 gbias4
++ vdd vss vswing
 XCIN rf bin cap_cmim w=16e-6 l=16e-6 m=1
 XRFB bin buf vss rppd w=0.5e-6 l=20e-6 m=1 b=0
 XMPB buf bin vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
@@ -187,7 +188,8 @@ XMNB buf bin vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 
 def test_break_on_drain_side():
     text = stability.break_loop(NETLIST)
-    assert ".subckt driver_loop rf en gate vdd vss loop_break buf" in text
+    assert (".subckt driver_loop rf en unit0_n unit1_n unit2_n unit3_n gate0 gate1 gate2 gate3 gate4"
+            " vbias gbias1 gbias2 gbias3 gbias4 vdd vss vswing loop_break buf") in text
     assert "XRFB bin loop_break vss rppd" in text
     assert "XMNB buf bin vss vss" in text
 
@@ -217,3 +219,73 @@ def test_gain_below_one_is_an_open_loop(tmp_path):
     path = write_loop(tmp_path / "loop.dat", poles(0.5, 1e6))
     with pytest.raises(stability.LoopOpen):
         margin_of(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_by_load_take_each_names_worst_in_either_order(order):
+    named = [("k16", (2e7, 72.3)), ("k16", (2e7, 70.1)), ("k3", (1e7, 65.6)),
+             ("k3", None), ("idle", (1e7, 60.5))][::order]
+    assert stability.margins_by_load(named) == {"k16": 70.1, "k3": 65.6, "idle": 60.5}
+
+
+def test_name_open_at_every_load_is_left_out():
+    named = [("k16", (2e7, 72.3)), ("k3", None), ("k3", None), (None, (1e7, 50.0))]
+    assert stability.margins_by_load(named) == {"k16": 72.3}
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def instance_nodes(deck, name="xdut"):
+    lines = stability.joined_lines(deck)
+    words = next(line.split() for line in lines if line.split()[:1] == [name])
+    return words[1:-1]
+
+
+def loop_ports(loop_cell):
+    return loop_cell.splitlines()[0].split()[2:]
+
+
+def test_buffer_deck_feeds_every_group():
+    loop_cell = stability.break_loop(NETLIST)
+    deck = stability.buffer_deck("header.spice", loop_cell, None, "buffer_out")
+    nodes = instance_nodes(deck)
+    assert len(nodes) == len(loop_ports(loop_cell))
+    ports = dict(zip(loop_ports(loop_cell), nodes))
+    assert [ports[f"gbias{g}"] for g in range(1, 5)] == ["vbias"] * 4
+    assert ports["loop_break"] == "loop_break" and ports["buf"] == "buffer_out"
+    assert "cgate4   gate4    0         4e-13" in deck
+    assert "cgate0   gate0    0         5e-14" in deck
+
+
+SWING_NETLIST = """\
+.subckt bias_replica iref vbias vcas vdd vdrain vss det_en vswing unit0 unit1 unit2 unit3 gbias1 gbias2 gbias3 gbias4 unit0_n
++ unit1_n unit2_n unit3_n
+XMPASS vswing swing_gate vdd vdd sg13_lv_pmos w=400u l=0.13u ng=80 m=1
+XRTOP vswing swing_fb vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+XMSR swing_mirror swing_fb vss vss sg13_hv_nmos w=30u l=0.45u ng=5 m=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("units, mode, ohm, bits", [(3, 1, 1428, [0, 1, 0, 0]), (16, 0, 318, [1, 1, 1, 1])])
+def test_swing_deck_load_mode_and_word(units, mode, ohm, bits):
+    loop_cell = stability.break_loop(SWING_NETLIST, "bias_replica", "XRTOP")
+    deck = stability.swing_deck("header.spice", loop_cell, (units, mode), "swing_out")
+    assert len(instance_nodes(deck)) == len(loop_ports(loop_cell))
+    assert f"rchains  swing_out 0 {ohm}" in deck
+    assert f"{{{mode}*vdd}}" in deck.split("vdet_en")[1].splitlines()[0]
+    for i, bit in enumerate(bits):
+        assert f"vunit{i}   unit{i}    0         {{{bit}*vdd}}" in deck
+
+
+def test_swing_deck_idle_has_no_chains():
+    loop_cell = stability.break_loop(SWING_NETLIST, "bias_replica", "XRTOP")
+    deck = stability.swing_deck("header.spice", loop_cell, (None, 0), "swing_out")
+    assert "rchains" not in deck
+
+
+def test_swing_loads_cover_both_ends_in_both_modes():
+    loads = stability.LOOPS["swing"][4]
+    assert {load for name, load in loads if name} >= {(16, 0), (16, 1), (3, 0), (3, 1)}

@@ -3,17 +3,20 @@
 # half_last_inverter.py  deliberate test bug: driver copy, last stage halved
 # ----------------------------------------------------------------------------
 """Deliberate test bug. Writes build/netlist/driver_half_last.spice, a copy of
-the built driver whose last inverter (MN_LAST, MP_LAST) has half its width and
-junction areas. The patch driver_b_half_width.patch puts it in branch B. Used
-only by the fault check on a copy of the project."""
+the built driver whose last stage in every enable group (MN_LAST<g>, MP_LAST<g>
+and its header MPH<g>) has half its width and junction areas. The patch
+driver_b_half_width.patch puts it in branch B. Used only by the fault check
+on a copy of the project."""
 
 import pathlib
 import re
 import sys
 
-SOURCE = pathlib.Path("build/netlist/driver.spice")
-TARGET = pathlib.Path("build/netlist/driver_half_last.spice")
-HALVED = ("w", "as", "ad", "ps", "pd")
+SOURCE     = pathlib.Path("build/netlist/driver.spice")
+TARGET     = pathlib.Path("build/netlist/driver_half_last.spice")
+HALVED     = ("w", "as", "ad", "ps", "pd")
+GROUPS     = 5
+LAST_STAGE = re.compile(r"^X(MN_LAST|MP_LAST|MPH)[0-4]\s", re.I)
 
 
 def halve(match):
@@ -27,13 +30,14 @@ def main():
     lines = []
     found = 0
     for line in text.splitlines():
-        if re.match(r"^XM[NP]_LAST\s", line, re.I):
+        if LAST_STAGE.match(line):
             found += 1
             for name in HALVED:
                 line = re.sub(rf"\b({name})=([0-9.eE+-]+)([a-zA-Z]*)", halve, line)
         lines.append(line)
-    if found != 2:
-        print(f"half_last_inverter.py: found {found} last-stage devices, expected 2", file=sys.stderr)
+    if found != 3 * GROUPS:
+        print(f"half_last_inverter.py: found {found} last-stage devices, expected {3 * GROUPS}",
+              file=sys.stderr)
         return 1
     TARGET.write_text("\n".join(lines) + "\n")
     return 0
