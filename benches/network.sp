@@ -9,7 +9,7 @@
 .param f0        = 2.44e9
 .param period    = {1/f0}
 .param omega0    = {6.283185307*f0}
-.param cdrain    = 2.03p
+.param cdrain    = 1.73p
 .param qchoke    = 20
 .param qchoke_a  = {qchoke}
 .param qchoke_b  = {qchoke}

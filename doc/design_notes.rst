@@ -1029,3 +1029,130 @@ word_a[0], which are always equal, so 11 flip-flops remain. Two traps were
 met: this OpenROAD's report_worst_slack has no -corner, so the hook uses
 find_timing_paths per scene, and a path's slack read -4.5 ns where its end
 reads +5.38 ns, so the figures are read at the path ends.
+
+6. Fourth cut: units that follow the code
+=========================================
+
+The 16 units of each branch are split into enable groups of 1, 1, 2, 4 and
+8, each unit its own instance and each group on its own gate rail. Group 0
+is on whenever its branch is, and groups 1 to 4 follow the bits of a 4-bit
+unit word, so k = 1 + word. The decoder takes the word from a unit table
+on the same clock edge as both bank words, and in the test modes the code
+sets it too. Each driver ends in one last stage and one coupling capacitor
+a group, at 0.25 pF, 5 um of pull-up under a 20 um header and 1.5 um of
+pull-down a unit. An off group's header opens, so its output rests low,
+and bias_replica switches that group's feed node (gbias) from vbias to
+vss, so its gates sit at 0 V. The unit table is k(code) = 16 (2 a^2/R +
+G_loss)/(2/R + G_loss) rounded up, with G_loss = 2.5 mS and a floor of 5
+units (7 units at code 128). The figures below are from ``signoff sim
+signoff/outphaser.toml BENCH --corner ...`` on the working tree (extracted
+core, other leaves as schematics) unless a line says otherwise, and the
+forced-word runs were hand copies of the peak deck with the bank words and
+unit bits driven through 50 ohm in place of the decoder, kept outside the
+repository.
+
+6.1 Failures met
+----------------
+
+1. An off group's output first rested at vswing, held there by an NMOS
+   footer. Its coupling capacitor then held about vswing, so turning the
+   group on drew that charge through the feeds from vbias, whose replica
+   sources only its bias current (100 uA). vbias fell by up to 90 mV and
+   took 30 ns to recover, so back-to-back code steps read from a
+   collapsed bias (0.348 V against 0.437 V). The footer became a PMOS
+   header: an off output rests low, the capacitor holds almost nothing,
+   and a group turns on without drawing on vbias.
+2. The first header (10 um a unit) in series with the 5 um pull-up cut the
+   gate swing, and the peak fell from 10.9 to 10.2 dBm (schematic, forced
+   words). The header is now 20 um a unit; its gate is static, so its width
+   does not load the chain.
+3. At start-up the decoder's bridges read 0 at the operating point, so every
+   group turns on at the first clock edge and charges its gbias node and
+   gates from vbias. With a 100 uA replica the 30 ns peak window at tt read
+   vbias 42 mV low and 10.6 dBm at code 255. The replica now runs forty
+   units at 400 uA (1/gm near 120 ohm), and the same window reads 11.5 dBm.
+4. Without a hold capacitor on gbias, the pass NMOS (gate at vdd, vbias
+   0.52 V on its drain) sits near threshold at ss_cold and rectifies the f0
+   that the gates put on gbias through their feeds. The gates rose 160 to
+   200 mV above vbias (gate_offset_mv 159 at ss_cold). Each gbias now has
+   1 pF to vss and a PMOS beside the NMOS, and both pass devices are 8 um a
+   unit, so gbias settles within the window: 11.6 mV at ss_cold, where the
+   previous landing read 15.0 mV.
+5. The null and test-pin decks held code 0 in the test modes, which now
+   sets 5 units, and the test-pin trim needed about 32 deg of skew to reach
+   -30 dBc. They hold code 255, so the null test sees all 16 units as the
+   specification's rows assume.
+6. The model's parameter transient fits one source a branch, and its
+   segments now run 5 units (probes, null) and 16 (peak). Its fit refuses
+   such a plan before the transient runs, so the model and agreement
+   benches fail at once with that reason (section 6.3).
+
+6.2 Back-off efficiency
+-----------------------
+
+Each attempt is named with its view. The ratio is the drain efficiency at
+code 128 over that at code 255.
+
+1. Forced words, schematic core, 10 um headers, tt: 7 units at code 128
+   with words 31 and 9 gave 13.3 % against 33.6 % at peak (0.40). The chokes
+   are tuned for the extracted core, so the schematic ran off resonance.
+2. Forced words, extracted core, 20 um headers, tt: 8 units with words 31
+   and 1 (d = 15, c = 0) gave 22.0 % against 44.7 % (0.49), 7 units 21.6 %
+   (0.48). Lowering both words (c down to -8) brought each drain's phase
+   back to its peak value but cut the efficiency to 8.7 %, so the common
+   mode stays at zero and the step is raised by 1.45 (d = 15 from code 110
+   to 240).
+3. The table's words and units through the decoder, tt: 52.5 % with the
+   100 uA replica (failure 3 above), 49.2 % with the 400 uA replica and the
+   encoding of the 16-unit stage (R_S 46 ohm), 53.2 % with R_S 17 ohm, 55.0 %
+   with 5 ohm. At the four corners with 5 ohm: 55.0, 64.2, 55.9 and 56.4 %
+   (tt, ss_cold, ss_hot, ff_cold).
+4. Cascodes from 1536 to 1024 um a branch and chokes retuned to 1.73 pF,
+   with the encoding of section 6.3: 58.1, 59.4, 57.6 and 59.8 %. The peak
+   efficiency is 44.7, 45.3, 35.4 and 39.7 % (43.3, 44.6, 36.1 and 37.2 %
+   before the cascode change), so the ratio was not won by a lower peak.
+
+The stage efficiency at code 128 (combiner input over the drain supply
+less the chokes' loss, banks included) is 0.65 to 0.73 of its code-255
+value, short of the plan's 0.80. The ratio is met because the drains swing
+less at code 128 (1.10 and 0.98 V at tt against 1.22 V at peak), so the
+chokes take less. Each drain turns 20 to 47 deg against its own gate from
+code 255 to the codes below, and its fundamental moves by 27 to 33 %, so
+the project rows drain_fundamental_tracking and drain_phase_tracking are
+missed. Both follow from the step saturating at d = 15 over most of the
+range: the bank's step was not enlarged, and a larger step raises the
+bank's off floor and the drain capacitance.
+
+6.3 Function and encoding
+-------------------------
+
+With k units on, a branch is taken as the full array's source behind
+R_S 16/k. Each attempt is the function bench at the corners named.
+
+1. Table of the 16-unit stage (46 ohm), tt: 3.26 dB at code 64, the stage
+   at 4 units too weak for the angle.
+2. R_S 17 ohm, tt: 1.09 dB. R_S 5 ohm: 0.66 dB at tt, 1.48, 1.91 and
+   1.34 dB at ss_cold, ss_hot and ff_cold (codes 64 and 96).
+3. Unit floor 6: 2.43 dB at ss_cold (code 64 2.4 dB high). Floor 5: 1.70 dB
+   at ss_cold. G_loss 2.5 mS, so that code 96 gets 6 units, and R_S 9 ohm
+   scaled by 16/k: 1.66 dB at ss_cold, code 64 high by 0.54 to 1.66 dB.
+4. Each code aimed lower by the mean residual of the four corners at the
+   function codes (``RESIDUAL_DB``, 1.25 dB at code 64): 0.34, 0.98, 0.56
+   and 0.57 dB. With the 1024 um cascodes: see the CI run in the README.
+
+At code 64 the drains sit closer to in phase than the drives, so the output
+runs above the compensated relation at any R_S, and one unit is a fifth of
+the current there.
+
+6.4 Rows still open
+-------------------
+
+**drain_capacitance** (project row, at most 1.5 pF). 1. 1536 um of cascode:
+1.91 to 2.03 pF over the corners. 2. 1024 um: 1.61 to 1.73 pF. The bank at
+words 16 holds about 0.72 pF, and a lower mid-scale word needs the larger
+step that the compensation already lacks, so the next attempt is the bank
+with its own step and floor drawn again, not a narrower cascode, which
+took the peak at ss_hot from 9.24 to 8.78 dBm.
+
+**drain_fundamental_tracking and drain_phase_tracking** (project rows).
+Missed as built (section 6.2), with no attempt beyond it.

@@ -54,12 +54,12 @@ STEP_MAX    = 31               # the decoder's step field is 5 bits wide
 R_SOURCE    = 9.0
 
 # Output error in dB that the table of R_S alone left at the function
-# codes, mean of the four corners (function bench, extracted core). The
-# table aims each code that much lower, interpolated in code. At code 64
-# the drains sit closer to in phase than the drives, so the output ran
-# 1.05 dB high there on average and 1.66 dB at ss_cold, and is aimed 1.25 dB lower.
-RESIDUAL_DB = {0: 1.25, 64: 1.25, 96: 0.25, 128: -0.29, 160: -0.09,
-               192: -0.48, 224: -0.12, 255: 0.0}
+# codes, mean of the four corners (function bench, extracted core), summed
+# over two passes: the table aims each code that much lower, interpolated
+# in code. At code 64 the drains sit closer to in phase than the drives, so
+# the output ran high there by 0.16 to 1.13 dB after the first pass.
+RESIDUAL_DB = {0: 1.86, 64: 1.86, 96: 0.69, 128: -0.41, 160: -0.08,
+               192: -0.86, 224: -0.27, 255: 0.0}
 
 # Both drives lead by AM_PM_DEG (1 - (code / 255)^2) more, against the drains'
 # AM-PM. 60 deg is the AM-PM angle that the model fits at tt (59.8 deg in
