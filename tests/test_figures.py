@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import figures                                            # noqa: E402
+from core_waves import rest_core_nodes                      # noqa: E402
 from measure import F0, PERIOD, MeasureError              # noqa: E402
 
 
@@ -268,11 +270,7 @@ def segment_wave(time, drains, word=15, output=1.0, stage_efficiency=0.6, offset
         for group in range(5):
             wave[f"v(xip.gate_{branch}{group})"] = (0.40 + offsets.get(f"{branch}{group}", 0.0)
                                                      + 0.45 * np.cos(gate_phase))
-        for unit in range(16):
-            wave[f"v(xip.xcore.mid_{branch}{unit})"] = np.full_like(time, 0.2)
-        for bit in range(5):
-            wave[f"v(xip.xbank_{branch}.plate{bit})"] = np.full_like(time, 1.0)
-            wave[f"v(xip.xbank_{branch}.gate{bit})"] = np.full_like(time, 0.0)
+        rest_core_nodes(wave, time, branch)
     return wave
 
 

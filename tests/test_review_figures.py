@@ -10,9 +10,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import readings                                           # noqa: E402
 import testpin                                            # noqa: E402
+from core_waves import rest_core_nodes                      # noqa: E402
 from measure import F0, PERIOD, MeasureError              # noqa: E402
 
 OMEGA = 2 * math.pi * F0
@@ -124,11 +126,7 @@ def branch_wave(early, late):
     for branch in "ab":
         for group in range(5):
             wave[f"v(xip.gate_{branch}{group})"] = np.full_like(time, 0.4)
-        for unit in range(16):
-            wave[f"v(xip.xcore.mid_{branch}{unit})"] = np.full_like(time, 0.2)
-        for bit in range(5):
-            wave[f"v(xip.xbank_{branch}.plate{bit})"] = np.full_like(time, 1.0)
-            wave[f"v(xip.xbank_{branch}.gate{bit})"] = np.full_like(time, 0.0)
+        rest_core_nodes(wave, time, branch)
     return wave
 
 

@@ -8,51 +8,65 @@ deskew_outphaser is a 2.44 GHz Class-B outphasing power amplifier with dynamic
 Chireix compensation, built as hard IP on IHP SG13G2 for the radio of a
 sensor-hub chip. Two constant-envelope drives, outphased from an 8-bit
 amplitude code, are squared up by one driver per branch and AC-coupled onto
-two arrays of 16 thin-oxide NMOS units under thick-oxide cascodes. The last
-stage of each driver runs from vswing, a node that a replica loop sets, so
-the gate swing follows the corner instead of vdd. The drains leave the chip
-to an off-chip lumped combiner and a 50 ohm load. A 5-bit capacitor bank on
-each drain, set by a decoder from the code, cancels the susceptance that the
-combiner presents, so each branch keeps its power factor near one in
-back-off. In null test mode a detector on a capacitive tap of both drains
-reads branch mismatch on one DC test pin.
+two arrays of 16 thin-oxide NMOS units under thick-oxide cascodes. The units
+of each branch sit in enable groups of 1, 1, 2, 4 and 8, and the number of
+units on follows the code, so the stage is driven as hard in back-off as the
+lighter load needs and no harder. The last stages of each driver run from
+vswing, a node that a replica loop sets, so the gate swing follows the
+corner instead of vdd. The drains leave the chip to an off-chip lumped
+combiner and a 50 ohm load. A 5-bit capacitor bank on each drain, set by a
+decoder from the code, cancels the susceptance that the combiner presents,
+so each branch keeps its power factor near one in back-off. In null test
+mode a detector on a capacitive tap of both drains reads branch mismatch on
+one DC test pin.
 
 ## 1. Block diagram
 
 ```
- rf_a ─► driver ─► gate_a ┐                  ┌─ drain_a ─► choke, combiner ─┐
-                          ├─ pa_core ────────┤                               ├─► 50 ohm
- rf_b ─► driver ─► gate_b ┘  (2 x 16 units)  └─ drain_b ─► choke, combiner ─┘
-          ▲ vswing
-        bias_replica ─► gate bias, cascode bias, vswing (iref, det_en)
- code, test ─► decoder ─► word_a ─► comp_bank on drain_a
+ rf_a ─► driver ─► gate_a0..a4 ┐                  ┌─ drain_a ─► choke, combiner ─┐
+                               ├─ pa_core ────────┤                               ├─► 50 ohm
+ rf_b ─► driver ─► gate_b0..b4 ┘  (2 x 16 units)  └─ drain_b ─► choke, combiner ─┘
+          ▲ vswing, vbias, gbias1..4
+        bias_replica ─► gate bias, group feeds, cascode bias, vswing (iref, units, det_en)
+ code, test ─► decoder ─► units ─► group enables of both drivers and feeds
+                       ─► word_a ─► comp_bank on drain_a
                        ─► word_b ─► comp_bank on drain_b
                        ─► en_a, en_b, det_en      env_detector (tap) ─► test_pin
 ```
-
 The blocks are listed below. Each analog block is one xschem leaf cell, and
 pa_core is also drawn.
 
 | Block | Source | Contents |
 |---|---|---|
-| driver | `cells/driver.sch` | Input cap_cmim, rppd-feedback inverter, NAND enable, three-stage chain with its last stage on vswing, 4 pF coupling cap |
-| pa_core | `cells/pa_core.sch`, `layout/pa_core.tcl` | 2 x 16 units, sg13_lv_nmos 30/0.13 um under sg13_hv_nmos 96/0.45 um, drawn as ABBA columns with dummies |
+| driver | `cells/driver.sch` | Input cap_cmim, rppd-feedback inverter, NAND enable, three-stage chain, a last stage on vswing with a header, a coupling cap (0.25 pF a unit) and a feed resistor for each unit group |
+| pa_core | `cells/pa_core.sch`, `layout/pa_core.tcl` | 2 x 16 units in groups of 1, 1, 2, 4 and 8, sg13_lv_nmos 30/0.13 um under sg13_hv_nmos 64/0.45 um, drawn common-centroid by group with dummies |
 | comp_bank | `cells/comp_bank.sch` | 5 binary-weighted cap_cmim bits, hv switches gated from vdrain by an hv inverter fed straight from 1.2 V logic |
-| bias_replica | `cells/bias_replica.sch` | One-finger replica for the gate bias, 0.65 kohm gate feeds, cascode bias on vdrain, swing regulator |
+| bias_replica | `cells/bias_replica.sch` | Unit replica for the gate bias (vbias, 400 uA), a switch pair for each group's feed node (vbias or vss), cascode bias on vdrain, swing regulator |
 | env_detector | `cells/env_detector.sch` | 123 fF taps, hv follower behind an RC low-pass against a replica behind a CR high-pass, three open-loop stages, pin driver |
 | outphaser | `cells/outphaser.spice` | Top cell, with estimated wire loads of the undrawn leaves from `cells/wire_loads.spice` |
-| decoder | `rtl/decoder.sv` | sin(2 phi) table into one rank of output registers, four test modes |
+| decoder | `rtl/decoder.sv` | Step table, unit table and common-mode table into one rank of output registers, four test modes |
 
 The swing regulator holds the gate of an hv replica, at the cascode's
 current density of 10 uA/um, at a divided copy of vswing, so vswing is
 about 1.5 times that gate voltage less 0.43 vdd (0.88 V at tt, 0.96 V at
 ss_cold, 0.97 V at ss_hot, 0.75 V at ff_cold). In the test modes det_en
-opens the divider's lower leg and vswing falls by about 8 %. The encoding
-table is built for R_S = 46 ohm, the middle of the source resistances that
-the function bench fits at the four corners (36 to 61 ohm). The drains'
-phase turns by 51 to 70 degrees from code 255 to code 0 (AM-PM), so the
-encoding also leads both drives by 60 degrees times 1 - (code/255)^2, the
-angle that the model fits at tt.
+opens the divider's lower leg and vswing falls by about 8 %.
+
+The unit count k follows the code as 16 (2 a^2/R + G_loss)/(2/R + G_loss)
+rounded up, with a = code/255, R = 200 ohm, G_loss = 2.5 mS and a floor of
+5 units, so code 255 runs 16 units, code 128 runs 7 and codes below about
+90 run 5. The unit word is k - 1, one bit a group. An off group's last stage
+rests low behind its open header and its gates rest at 0 V, because
+bias_replica pulls that group's feed node to vss. The encoding treats a
+branch with k units on as the full array's source behind R_S 16/k (R_S =
+9 ohm), and aims each code lower by the mean output error that the
+function bench measured over the four corners at the function codes. The
+bank step is d = 1.45 x 15 sin(2 phi), saturated at 15, because the drains
+stand further apart than the drives' angle, and the words are 16 + d and
+16 - d. The drains' phase turns against the drives as the code falls
+(AM-PM), so the encoding also leads both drives by 60 degrees times
+1 - (code/255)^2, the angle that the model fitted at tt for the 16-unit
+stage.
 
 ## 2. Results
 
