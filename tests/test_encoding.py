@@ -27,11 +27,14 @@ def test_uncompensated_relation_is_plain_sine(code):
     assert math.sin(phi) == pytest.approx(code / 255, rel=1e-9)
 
 
+RESIDUAL = {0: 1.25, 64: 1.25, 96: 0.25, 128: -0.29, 160: -0.09, 192: -0.48, 224: -0.12, 255: 0.0}
+
+
 @pytest.mark.parametrize("code, db", [(64, 1.25), (80, 0.75), (96, 0.25), (128, -0.29),
                                       (192, -0.48), (255, 0.0)])
 def test_residual_aims_each_code_lower(code, db):
     # 80 lies halfway between the points at 64 and 96
-    phi = encoding.angle(code, r_source=0.0)
+    phi = encoding.angle(code, r_source=0.0, residual_db=RESIDUAL)
     assert math.sin(phi) == pytest.approx(code / 255 * 10 ** (-db / 20), rel=1e-9)
 
 

@@ -211,8 +211,10 @@ def test_plan_at_one_unit_count_is_accepted(monkeypatch):
 @pytest.mark.parametrize("low, high", [(4, 16), (12, 16)])
 def test_plan_at_two_unit_counts_fails_before_its_transient(monkeypatch, low, high):
     monkeypatch.setattr(model_bench.encoding, "unit_count", lambda code, *rest: high if code == 255 else low)
-    segments, _, labels = model_bench.plan("model")
-    with pytest.raises(MeasureError, match=f"{min(low, high)} units in .*; {max(low, high)} units in"):
+    segments = [(0, 0, drives.OFF, 0.0), (0, 0, drives.OFF, 0.0), (255, 0, None, 0.0),
+                (128, 0, None, 0.0), (0, 0, None, 0.0)]
+    labels = [("probe", 0), "antiphase", "peak", 128, "null"]
+    with pytest.raises(MeasureError, match=f"{low} units in probe 0, antiphase, null; {high} units in peak"):
         model_bench.planned_units(segments, labels)
 
 

@@ -142,7 +142,9 @@ def test_circuit_at_zero_source_resistance_tracks_the_code(plain_relation):
 
 
 @pytest.mark.parametrize("code, db", [(64, 1.25), (80, 0.75), (192, -0.48)])
-def test_circuit_at_zero_source_resistance_carries_the_residual(code, db):
+def test_circuit_at_zero_source_resistance_carries_the_residual(monkeypatch, code, db):
+    monkeypatch.setattr(encoding, "RESIDUAL_DB", {0: 1.25, 64: 1.25, 96: 0.25, 128: -0.29,
+                                                  160: -0.09, 192: -0.48, 224: -0.12, 255: 0.0})
     model = ideal(1e-4)
     full = abs(model.point(255)["output"])
     expected = code / 255 * 10 ** (-db / 20)
