@@ -1100,8 +1100,8 @@ code 128 over that at code 255.
    and 1 (d = 15, c = 0) gave 22.0 % against 44.7 % (0.49), 7 units 21.6 %
    (0.48). Lowering both words (c down to -8) brought each drain's phase
    back to its peak value but cut the efficiency to 8.7 %, so the common
-   mode stays at zero and the step is raised by 1.45 (d = 15 from code 110
-   to 240).
+   mode stays at zero and the step is raised by 1.45 (d = 15 from code 102
+   to 233).
 3. The table's words and units through the decoder, tt: 52.5 % with the
    100 uA replica (failure 3 above), 49.2 % with the 400 uA replica and the
    encoding of the 16-unit stage (R_S 46 ohm), 53.2 % with R_S 17 ohm, 55.0 %
@@ -1156,3 +1156,18 @@ took the peak at ss_hot from 9.24 to 8.78 dBm.
 
 **drain_fundamental_tracking and drain_phase_tracking** (project rows).
 Missed as built (section 6.2), with no attempt beyond it.
+
+6.5 Few units: drain capacitance and test-mode stress
+-----------------------------------------------------
+
+Two runs on copies of the benches, not kept in the repository, check the
+stage with few units on. The tuning deck with the unit word at 6 (7 units
+on, the others' gates at 0 V) read 1.683 pF at tt and 1.633 pF at ff_cold,
+against 1.668 and 1.613 pF with all 16 on, so at the peak swing an off unit
+keeps an on unit's drain capacitance within 2 fF, and the common-mode word
+c(k) stays at zero. The null deck with its test-mode segment at code 0
+(5 units on) read 2.49 V on a cascode's drain to source, 1.88 V gate to
+drain and 1.20 V on a thin pair at ff_cold (2.26, 1.59 and 1.00 V at
+ss_cold), within the kit's limits, and a nominal residual of -67 dBc. In
+normal mode the function bench holds every stress row while it steps
+through 5 to 16 units at all four corners.

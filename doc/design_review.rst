@@ -368,7 +368,7 @@ core, other leaves as schematics) unless they name another run.
        driver's coupling capacitor, the gate feed).
      - low
      - Each note gives the reason for the size drawn.
-     - pa_core's notes give 1536 and 480 um a branch; the driver's notes
+     - pa_core's notes give 1024 and 480 um a branch; the driver's notes
        give each group's 0.25 pF a unit and 10.4 kohm a unit of feed;
        bias_replica's gate feeds moved into the drivers. Read again here
        for the cells changed in this landing only.
@@ -400,8 +400,10 @@ core, other leaves as schematics) unless they name another run.
        16 (thin_stress_function, cascode_stress_function and
        cascode_gate_stress_function), ``peak`` and ``null`` as before. The
        common-mode word c(k) is generated and range-checked by
-       ``tests/test_encoding.py``; it is zero, because the peak bench's
-       forced words gave the best back-off at c = 0 and d at its top.
+       ``tests/test_encoding.py``; it is zero, because an off unit keeps an
+       on unit's drain capacitance within 2 fF at the peak swing and the
+       peak bench's forced words gave the best back-off at c = 0. Test-mode
+       stress at 5 units: design notes, section 6.5.
    * - 33
      - Gating the last stage by group adds PSP devices, so CI would grow
        past 30 minutes.

@@ -72,93 +72,101 @@ stage.
 
 The table gives each row of `signoff/outphaser.toml` at the typical corner
 and at its worst corner over tt, ss_cold, ss_hot and ff_cold (the null
-residual over 8 fixed-seed mismatch samples at each). The extracted columns
-are from the CI run of this landing (section 4), with pa_core simulated as
-its extracted netlist and the other leaves as schematics. The schematic
-columns are from `signoff sim signoff/outphaser.toml peak function
---schematic` at the four corners, run on the same circuits and benches.
-The first nineteen rows are the specification's and the rest are the
-project's own. The model's rows (evm, average_efficiency and the model side
-of model_agreement) are the Python model's figures, with its parameters
-from the extracted core's transients at the same corner and sample, and the
-decoder's rows come from Icarus and the stock OpenROAD flow. Rows not met
-stand in `signoff/pending` with their reasons.
+residual over 8 fixed-seed mismatch samples at each). Every figure is from
+the CI run of this landing (section 4), with pa_core simulated as its
+extracted netlist and the other leaves as schematics. The schematic view
+was not run for this landing. The first nineteen rows are the
+specification's and the rest are the project's own. The model's rows (evm,
+average_efficiency and model_agreement) were not measured, because the
+model describes one source a branch and its parameter transient now runs
+5 units in its probe and null segments and 16 in its peak segment, so its
+fit refuses the plan before simulating. The decoder's rows come from
+Icarus and the stock OpenROAD flow. Rows not met stand in `signoff/pending`
+with their reasons.
 
-| Row | Limit | tt, schematic | Worst, schematic | tt, extracted | Worst, extracted |
-|---|---|---|---|---|---|
-| peak_output_power | at least 8 dBm | 11.2 | 9.42 (ss_hot) | 12 | 10.3 (ss_hot) |
-| peak_drain_efficiency | at least 30 % | 37.6 | 28.5 (ff_cold) | 45.7 | 39.4 (ss_hot) |
-| backoff_efficiency_ratio | at least 50 % | 40.4 | 40.4 (tt) | 26.3 | 26.3 (tt) |
-| supply_power | at most 60 mW | 44 | 44 (tt) | 43.5 | 43.5 (tt) |
-| null_residual | at most -30 dBc | not run | not run | -35.1 (sample 2) | -33.8 (ss_hot sample 2) |
-| test_pin_separation | at least 5 mV | not run | not run | 20.5 | 4.85 (ss_hot) |
-| function_typical | at most 1 dB | 0.956 | 0.956 (tt) | 0.850 | 0.850 (tt) |
-| function | at most 1 dB | 0.956 | 2.02 (ff_cold) | 0.850 | 0.861 (ss_hot) |
-| buffer_phase_margin | at least 45 deg | as extracted | as extracted | 60.4 | 60.4 (tt) |
-| buffer_startup | at most 100 ns | as extracted | as extracted | 0 | 0 (tt) |
-| evm | at most 4 % | not run | not run | 5.68 (sample 4; 3.74 without mismatch), model | 9.11 (ss_cold sample 1), model |
-| average_efficiency (stretch) | at least 25 % | not run | not run | 24.9, model | 22.5 (ff_cold), model |
-| model_agreement | at most 0.5 dB | not run | not run | 0.279 | 1.41 (ss_cold) |
-| decoder_bench | at most 0 | | | 0 (Icarus) | 0 |
-| decoder_reset | at most 0 | | | 0 (Icarus) | 0 |
-| decoder_route | at most 0 | | | 0 (flow) | 0 |
-| decoder_setup_slack | at least 0 ns | | | 5.38 (slow corner, flow) | 5.38 |
-| decoder_hold_slack | at least 0 ns | | | 0.106 (fast corner, flow) | 0.106 |
-| decoder_clock_period | at most 10 ns | | | 10 | 10 |
-| drain_tuning | at most 0.1 | not run | not run | 0.00137 | 0.0752 (ss_hot) |
-| drain_minimum | at most 0.35 V | 0.416 | 0.794 (ff_cold) | 0.252 | 0.513 (ff_cold) |
-| null_nominal | at most -45 dBc | not run | not run | -56.0 | -56.0 (tt) |
-| swing_phase_margin | at least 45 deg | as extracted | as extracted | 60.5 | 52.1 (ff_cold) |
-| swing_startup | at most 100 ns | as extracted | as extracted | 0 | 22.8 (ss_hot) |
-| gate_settling_peak | -10 to 10 mV | 6.7 | 14.6 (ss_hot) | 6.4 | 15 (ss_cold) |
-| gate_settling_function | -10 to 10 mV | 6.81 | 15.1 (ss_cold) | 6.49 | 14.3 (ss_hot) |
-| detector_settling | at most 30 ns | as extracted | as extracted | 20.9 | 29.9 (ss_hot) |
-| cascode_stress_null | at most 3 V | not run | not run | 2.42 | 2.42 (tt) |
-| cascode_gate_stress_null | at most 3 V | not run | not run | 1.94 | 1.96 (ff_cold) |
-| thin_stress_null | at most 1.6 V | not run | not run | 1.02 | 1.19 (ff_cold) |
-| cascode_stress_peak | at most 3 V | 2.81 | 2.81 (tt) | 2.48 | 2.49 (ff_cold) |
-| thin_stress_peak | at most 1.6 V | 0.892 | 1.01 (ss_cold) | 1.01 | 1.2 (ff_cold) |
-| bank_stress_null | at most 3 V | not run | not run | 2.43 | 2.53 (ff_cold) |
-| bank_gate_stress_null | at most 3 V | not run | not run | 2.13 | 2.23 (ff_cold) |
-| bank_switch_stress | at most 3 V | as extracted | as extracted | 2.73 | 2.84 (ff_cold) |
-| bank_switch_gate_stress | at most 3 V | as extracted | as extracted | 2.35 | 2.44 (ff_cold) |
+| Row | Limit | tt | Worst |
+|---|---|---|---|
+| peak_output_power | at least 8 dBm | 11.2 | 8.78 (ss_hot) |
+| peak_drain_efficiency | at least 30 % | 44.7 | 35.4 (ss_hot) |
+| backoff_efficiency_ratio | at least 50 % | 58.3 | 57.7 (ss_hot) |
+| supply_power | at most 60 mW | 39.1 | 39.1 (tt) |
+| null_residual | at most -30 dBc | -34.5 (sample 2) | -32.8 (ss_hot sample 2) |
+| test_pin_separation | at least 5 mV | 16.9 | 3.84 (ss_hot), unmet |
+| function_typical | at most 1 dB | 0.478 | 0.478 (tt) |
+| function | at most 1 dB | 0.478 | 0.719 (ss_hot) |
+| buffer_phase_margin | at least 45 deg | 60.4 | 60.4 (tt) |
+| buffer_startup | at most 100 ns | 0 | 0 (tt) |
+| evm | at most 4 % | not measured | not measured, unmet |
+| average_efficiency (stretch) | at least 25 % | not measured | not measured |
+| model_agreement | at most 0.5 dB | not measured | not measured, unmet |
+| decoder_bench | at most 0 | 0 (Icarus) | 0 |
+| decoder_reset | at most 0 | 0 (Icarus) | 0 |
+| decoder_route | at most 0 | 0 (flow) | 0 |
+| decoder_setup_slack | at least 0 ns | 5.36 (slow corner, flow) | 5.36 |
+| decoder_hold_slack | at least 0 ns | 0.105 (fast corner, flow) | 0.105 |
+| decoder_clock_period | at most 10 ns | 10 | 10 |
+| drain_tuning | at most 0.1 | 0.0044 | 0.0758 (ss_hot) |
+| drain_minimum | at most 0.35 V | 0.324 | 0.573 (ff_cold), unmet |
+| null_nominal | at most -45 dBc | -59.9 | -57.2 (ss_hot) |
+| swing_phase_margin | at least 45 deg | 60.5 | 52.1 (ff_cold) |
+| swing_startup | at most 100 ns | 0 | 32.3 (ss_hot) |
+| gate_settling_peak | -10 to 10 mV | 1.72 | 11.8 (ss_cold), unmet |
+| gate_settling_function | -10 to 10 mV | 1.20 | -18.9 (ss_cold), unmet |
+| detector_settling | at most 30 ns | 20.9 | 29.9 (ss_hot) |
+| cascode_stress_null | at most 3 V | 2.40 | 2.62 (ff_cold) |
+| cascode_gate_stress_null | at most 3 V | 1.86 | 1.98 (ff_cold) |
+| thin_stress_null | at most 1.6 V | 1.07 | 1.20 (ff_cold) |
+| cascode_stress_peak | at most 3 V | 2.45 | 2.45 (ff_cold) |
+| thin_stress_peak | at most 1.6 V | 1.07 | 1.20 (ff_cold) |
+| bank_stress_null | at most 3 V | 2.38 | 2.56 (ff_cold) |
+| bank_gate_stress_null | at most 3 V | 2.09 | 2.26 (ff_cold) |
+| bank_switch_stress | at most 3 V | 2.73 | 2.84 (ff_cold) |
+| bank_switch_gate_stress | at most 3 V | 2.35 | 2.44 (ff_cold) |
+| drain_capacitance | at most 1.5 pF | 1.67 | 1.73 (ss_hot), unmet |
+| drain_fundamental_tracking | at most 10 % | 32.2 | 38.1 (ss_hot), unmet |
+| drain_phase_tracking | at most 10 deg | 40.7 | 43.7 (ss_cold), unmet |
+| thin_stress_function | at most 1.6 V | 1.16 | 1.30 (ff_cold) |
+| cascode_stress_function | at most 3 V | 2.22 | 2.29 (ss_cold) |
+| cascode_gate_stress_function | at most 3 V | 1.53 | 1.53 (tt) |
 
-The chokes are tuned to the extracted core's drain capacitance (2.03 pF),
-which includes about 0.14 pF a drain of drawn rails that the schematic
-lacks, so the schematic columns run off resonance and read lower than the
-extracted ones. The block benches (stability, startup, swing_stability,
-swing_startup, detector, bank) hold no core, so one figure serves both
-views. Only the peak and function benches were run on the schematic; the
-rows marked not run were not.
+The block benches (stability, startup, swing_stability, swing_startup,
+detector, bank) hold no core, so their figures are of the schematic leaves.
+The swing regulator's rows are the worst of its loads at k = 3 and k = 16
+in both modes and with the chains held low.
 
 The drawn core alone has its own configuration, `signoff/pa_core.toml`: DRC
-with no errors, LVS matched, and a core-alone null residual of -53.8 dBc at worst over 8 samples (the CI
-run of this landing). The
-locked row names no corners, so `signoff run` simulates its samples at tt
-alone; `signoff sim signoff/pa_core.toml core_null --corner
-tt,ss_cold,ss_hot,ff_cold` gave a worst of -50.5 dBc at ss_hot (sample 2)
-over all four corners.
+with no errors, LVS matched, and a core-alone null residual of -53.5 dBc at
+worst over 8 samples at tt (the CI run of this landing). The locked row
+names no corners, so `signoff run` simulates its samples at tt alone.
 
-At tt the peak bench also prints the loss split: at code 255 the chokes take
-3.2 mW and the combiner passes 17.3 mW in and 16.0 mW out, and the stage
-with its banks turns the drain supply into fundamental at 55 %. At code 128
-that stage efficiency falls to 21 %, which holds the back-off ratio to 26 %.
-The design notes (`doc/design_notes.rst`, section 3) keep the attempts on
-every missed row.
+At tt the peak bench also prints the loss split and the mechanism of the
+back-off. At code 128 the stage runs 7 units, the drains swing 1.10 and
+0.98 V against 1.22 V at code 255, and the stage with its banks turns the
+drain supply into fundamental at 33.5 % against 51.6 % at code 255 (a
+ratio of 0.65). Each drain turns 20 to 47 deg against its own gate below
+code 255, because the bank step saturates at d = 15 from code 102 to 233.
+The design notes (`doc/design_notes.rst`, sections 3 and 6) keep the
+attempts on every missed row.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The drawn core is 510 x 38 um: 34 columns at a 14.7 um pitch in the order
-dummy, A B B A repeated, dummy, with both drain rails on Metal5 and both gate
-rails on Metal4 crossing every column, and a guard ring on vss. Magic's
-netlist of 748 devices is merged into 66, keeping its 1787.6 fF.
+The drawn core is 510 x 57 um: 34 columns at a 14.7 um pitch, dummies at
+both ends, and each unit group common-centroid about the middle of the row
+(groups 2 to 4 as ABBA runs mirrored left and right, groups 0 and 1 as
+A1 B1 B0 A0 in the middle). Both drain rails are on Metal5, and the ten
+group gate rails on Metal4 cross every column, the A rails mirrored by the
+B rails about a vss shield rail. A guard ring on vss surrounds it. Magic's
+netlist of 748 devices is merged into 66.
 
 ### Runs outside CI
 
 Three make targets run what is too long or too wide for CI. Their figures
 are recorded in the design notes (`doc/design_notes.rst`, sections 3.5 to
 3.7), each with the command that made it, on the extracted core with the
-other leaves as schematics.
+other leaves as schematics. They were run on the 16-unit stage of the
+previous landing and not again on the unit groups, so the results below
+are that stage's. The decks run on the new ports (one sample of the
+drivers' mismatch deck was run at tt to show that it runs).
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -193,46 +201,35 @@ test and flow on their own.
 
 ## 4. Simulation cost
 
-The whole-IP transient costs 0.22 s of CPU per RF period at tt on the
-extracted core and 0.21 s on the schematic (peak bench, `signoff sim
-signoff/outphaser.toml peak --corner tt` with and without `--schematic`, run
-side by side on an otherwise idle machine after an earlier CI run of this
-landing), against a budget of 0.35 s and a ceiling of 0.5 s. In the CI run
-below the peak bench measured 0.20 to 0.24 s per period over the four
-corners, the function bench 0.20 to 0.27 s and the null bench 0.17 to
-0.21 s. About 179 PSP devices are
-evaluated at every time point (66 of them in the merged core and 50 in the
-two banks). The peak, function and null decks run with `set xtrtol=7` and a
-20 ps maximum step, checked against the tight settings (design notes,
-section 3.1).
+The CI run of `.ci/run` for this landing (commit 51f8fd6), on a fresh clone
+with an empty HOME, took 24 minutes (1462 s) on eight cores, within the aim
+of 30 minutes. The spec check of `signoff/outphaser.toml` took 1200 s of
+that, the planted faults 201 s and the drawn core's configuration under a
+minute. The previous landing's run took 1609 s; the unit groups add about
+60 PSP devices (about 241 now, 66 of them in the merged core and 50 in the
+two banks), while the model benches now stop before their transients.
 
-The CI run of `.ci/run` for this landing (commit 5a7962c), on a fresh
-clone with an empty HOME, took 28 minutes (1658 s) on eight cores, within
-the aim of 30 minutes. The spec check of `signoff/outphaser.toml` took
-932 s of that, the planted faults 683 s and the drawn core's configuration
-under a minute. In that run the peak bench measured 0.18 to 0.24 s of CPU
-per RF period over the four corners, the function bench 0.19 to 0.25 s and
-the null bench 0.14 to 0.24 s. The runs of the previous landing took 20 to
-23 minutes on this machine; the same circuits and benches took 47 to 49
-minutes on an earlier machine, about 2.6 times slower a period, so the wall
-time follows the machine.
-
-The parts that this landing adds cost the following in that run.
+In that run, with eight simulations side by side, the peak bench measured
+0.31 to 0.38 s of CPU per RF period over the four corners, the function
+bench 0.25 to 0.33 s and the null bench 0.19 to 0.32 s, against a budget of
+0.35 s and a ceiling of 0.5 s (0.20 to 0.27 s in the previous landing's
+run, whose figures were measured the same way). The peak bench's worst
+corner is over the budget and under the ceiling. The peak, function and
+null decks run with `set xtrtol=7` and a 20 ps maximum step, checked
+against the tight settings (design notes, section 3.1).
 
 | Part | Cost in the CI run |
 |---|---|
-| model bench | 36 transients of 130 ns (4 corners, nominal and 8 samples), 28 to 40 s of CPU each, 0.09 to 0.12 s per RF period |
-| agreement bench | 4 transients of 550 ns, 171 to 206 s of CPU each, 0.13 to 0.15 s per RF period |
+| testpin | 881 to 994 s of CPU a corner, one ngspice at a time, the long pole of the spec check |
+| model, agreement | stop before their transients (the fit refuses the plan), under a second each |
 | decoder_tb, decoder_reset | about 2 s each (Icarus) |
-| decoder_flow | 132 s wall on 3 cores |
-| faults | 683 s in all, run side by side: word_b_late 2 s, driver_b_half_width and bank_bus_reversed_function about 150 s each, bank_bus_reversed 681 s, because it reruns evm's 32 samples before it finds that the clean run misses evm too |
+| faults | 201 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm, which stops at once) |
 
-The test-pin bench is the long pole of the spec check: it keeps the tight
-step settings, because the relaxed ones moved its pin shift by 11 mV, and
-its trim search takes 13 to 23 transients of 40 ns a corner, one ngspice at
-a time (425 to 788 s of CPU a corner in that run). The transients of that
-run add up to 7270 s of CPU, so a machine with two cores needs a little over
-an hour for them, within CI's 120 minutes.
+The test-pin bench keeps the tight step settings, because the relaxed ones
+moved its pin shift by 11 mV, and its trim search takes about 19 transients
+of 40 ns a corner. From the CPU time of the run, a machine with two
+cores would need about four times the spec check's wall time, about 80
+minutes, within CI's 120 minutes. That is an estimate and was not run.
 
 The decoder's own power, from the flow's final report at the fast corner
 (1.32 V, -40 C) with the flow's default switching activities, is 0.121 mW
