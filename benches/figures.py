@@ -218,9 +218,11 @@ def peak(folder):
 
 
 def fitted_source_resistance(amplitudes, full_scale=255, r_table=encoding.R_SOURCE):
-    """Source resistance R_S for which the compensated relation, driven
-    with the table's angles, best fits amplitude(code) / amplitude(255) in
-    dB. `amplitudes` maps code to output amplitude."""
+    """The full array's R_S for which the table's own model (the compensated
+    relation of the units on at each code and the measured residual),
+    driven with the table's angles, best fits amplitude(code) /
+    amplitude(255) in dB, so a stage that follows the table reads its R_S.
+    `amplitudes` maps code to output amplitude."""
     if full_scale not in amplitudes or len(amplitudes) < 3:
         raise MeasureError("an R_S fit needs full scale and two more codes")
     codes = [code for code in amplitudes if code != full_scale]
@@ -230,8 +232,9 @@ def fitted_source_resistance(amplitudes, full_scale=255, r_table=encoding.R_SOUR
     angles = [encoding.angle(code, r_table) for code in codes]
 
     def misfit(resistance):
-        full = encoding.amplitude(math.pi / 2, resistance)
-        model = np.array([encoding.amplitude(phi, resistance) / full for phi in angles])
+        model = np.array([encoding.relative_amplitude(phi, code, resistance)
+                          * 10 ** (encoding.residual(code) / 20)
+                          for phi, code in zip(angles, codes)])
         return float(np.sum((20 * np.log10(measured / model)) ** 2))
 
     return float(minimize_scalar(misfit, bounds=(0.0, 400.0), method="bounded",

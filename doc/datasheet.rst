@@ -322,7 +322,12 @@ The stage efficiency at code 128 is 0.65 to 0.73 of its value at code 255.
 The peak and function benches also print the figures below, which no row
 judges (same run, extracted pa_core). Stage efficiency is the combiner's
 input power over the drain supply power less the chokes' loss, banks
-included.
+included. The source resistance fit is the full array's R_S for which the
+encoding's own relation (R_S 16/k with the units on, and the measured
+residual) best fits the function bench's amplitudes, so a stage that
+follows the table reads 9 ohm. Its row was recomputed by the committed
+fit from that run's function amplitudes, because the bench's printed
+figure there still fitted a relation without the units.
 
 =========================================  =====  =======  ======  =======
 Figure                                     tt     ss_cold  ss_hot  ff_cold
@@ -336,7 +341,7 @@ Drain A fundamental at code 255, V         1.21   1.12     0.921   1.13
 Drain A fundamental at code 128, V         1.10   0.972    0.817   1.10
 Drain B fundamental at code 128, V         0.895  0.777    0.657   0.892
 vswing in normal mode, V                   0.874  0.957    0.965   0.746
-Source resistance fit (function), ohm      12.7   19.2     13.8    8.67
+Source resistance fit (function), ohm      6.43   15.4     9.70    2.12
 =========================================  =====  =======  ======  =======
 
 The drawn core also has its own sign-off configuration, whose results in the

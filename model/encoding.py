@@ -13,8 +13,12 @@ Outphasing RF Power Amplifier, Section III-B, eq. (10)):
     A(phi) = 2 sqrt(1 + B^2 R_S^2) / (2 R_S / R + B^2 R_S^2 + 1) * sin(phi + alpha)
     alpha  = arctan(B R_S),   B = sin(2 phi) / R
 
-The code asks for A(phi) / A(90 deg) = code / 255. The bank step is
-d = round(sin(2 phi) / (omega0 R C_lsb)), with C_lsb = 1 / (STEPS omega0 R).
+With k units on, a branch is the full array's source behind R_S 16 / k.
+The code asks for A(phi) at that R_S over A(90 deg) at the full array's
+R_S to be code / 255, aimed lower by the residual the function bench
+measured. The bank step is d = round(g sin(2 phi) / (omega0 R C_lsb)), with
+C_lsb = 1 / (STEPS omega0 R) and the compensation gain g, saturating at
+STEPS.
 
 Each branch turns on k of its 16 units, enough to carry the load's share
 2 a^2 / R and the drain's loss conductance G_loss at a = code / 255:
@@ -124,17 +128,21 @@ def residual(code, residual_db=None):
     return float(np.interp(code, codes, [residual_db[point] for point in codes]))
 
 
+def relative_amplitude(phi, code, r_source=R_SOURCE, g_loss=G_LOSS, k_min=K_MIN):
+    """Load voltage at angle phi over that at full scale, for the units on
+    at a code: the full array's source behind R_S 16 / k."""
+    scaled = r_source * UNITS / unit_count(code, g_loss, k_min)
+    return amplitude(phi, scaled) / amplitude(math.pi / 2, r_source)
+
+
 def angle(code, r_source=R_SOURCE, g_loss=G_LOSS, k_min=K_MIN, residual_db=None):
-    """Outphasing angle phi in radians that gives code / 255 of full scale.
-    With k units on, the branch is the full array's source behind
-    R_S 16 / k, and the aim is corrected by the measured residual."""
+    """Outphasing angle phi in radians that gives code / 255 of full scale,
+    aimed lower by the measured residual."""
     check_code(code)
     if code == 0:
         return 0.0
-    scaled = r_source * UNITS / unit_count(code, g_loss, k_min)
-    full = amplitude(math.pi / 2, r_source)
     target = code / FULL_SCALE * 10 ** (-residual(code, residual_db) / 20)
-    return brentq(lambda phi: amplitude(phi, scaled) / full - target,
+    return brentq(lambda phi: relative_amplitude(phi, code, r_source, g_loss, k_min) - target,
                   0.0, math.pi / 2, xtol=1e-12)
 
 

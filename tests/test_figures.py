@@ -221,16 +221,22 @@ def test_loss_split_needs_its_columns():
 
 def model_amplitudes(resistance, r_table):
     codes = [64, 96, 128, 160, 192, 224, 255]
-    full = figures.encoding.amplitude(math.pi / 2, resistance)
-    return {code: 1.3 * figures.encoding.amplitude(figures.encoding.angle(code, r_table),
-                                                   resistance) / full
-            for code in codes}
+    encoding = figures.encoding
+    return {code: 1.3 * encoding.relative_amplitude(encoding.angle(code, r_table), code, resistance)
+            * 10 ** (encoding.residual(code) / 20) for code in codes}
 
 
-@pytest.mark.parametrize("resistance", [12.0, 36.0, 60.0])
+def test_stage_that_follows_the_table_reads_its_resistance():
+    # the table aims each code so that such a stage lands on code / 255
+    amplitudes = {code: code / 255 for code in (64, 96, 128, 160, 192, 224, 255)}
+    assert figures.fitted_source_resistance(amplitudes, r_table=9.0) == pytest.approx(9.0, abs=0.2)
+
+
+@pytest.mark.parametrize("resistance", [4.0, 12.0, 36.0])
 def test_fitted_source_resistance_of_the_model(resistance):
-    amplitudes = model_amplitudes(resistance, r_table=46.0)
-    assert figures.fitted_source_resistance(amplitudes, r_table=46.0) == pytest.approx(resistance, abs=0.2)
+    amplitudes = model_amplitudes(resistance, r_table=9.0)
+    assert figures.fitted_source_resistance(amplitudes, r_table=9.0) == pytest.approx(resistance, abs=0.2)
+
 
 
 def test_fitted_source_resistance_needs_full_scale():
