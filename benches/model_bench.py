@@ -141,33 +141,32 @@ def label_text(label):
     return f"{label[0]} {label[1]}" if isinstance(label, tuple) else str(label)
 
 
-def fitted_units(readings):
-    """Units on in every segment that the fit reads. The model holds one
-    source and one idle admittance a branch, so these must agree."""
+def one_unit_count(units, source):
+    """The one unit count of labelled segments; `units` maps label to units
+    on. The model holds one source and one idle admittance a branch."""
     segments = {}
-    for label, reading in readings.items():
+    for label, count in units.items():
         if not isinstance(label, int):
-            segments.setdefault(reading["units"], []).append(label_text(label))
+            segments.setdefault(count, []).append(label_text(label))
     if len(segments) != 1:
-        listing = "; ".join(f"{units} units in {', '.join(labels)}"
-                            for units, labels in sorted(segments.items()))
-        raise MeasureError(f"the fit needs one unit count over its segments, and they ran {listing}")
+        listing = "; ".join(f"{count} units in {', '.join(names)}"
+                            for count, names in sorted(segments.items()))
+        raise MeasureError(f"the fit needs one unit count over its segments, and {source} {listing}")
     return next(iter(segments))
+
+
+def fitted_units(readings):
+    """Units on in every segment that the fit reads, as measured."""
+    return one_unit_count({label: reading["units"] for label, reading in readings.items()},
+                          "they ran")
 
 
 def planned_units(segments, labels):
     """Units that the decoder will put on in each segment that the fit
     reads, from the unit table, so a plan the model can't fit fails before
     its transient is spent."""
-    planned = {}
-    for (code, *_), label in zip(segments, labels):
-        if not isinstance(label, int):
-            planned.setdefault(encoding.unit_count(code), []).append(label_text(label))
-    if len(planned) != 1:
-        listing = "; ".join(f"{units} units in {', '.join(names)}"
-                            for units, names in sorted(planned.items()))
-        raise MeasureError(f"the fit needs one unit count over its segments, and the plan runs {listing}")
-    return next(iter(planned))
+    return one_unit_count({label: encoding.unit_count(code) for (code, *_), label in zip(segments, labels)},
+                          "the plan runs")
 
 
 def fit(readings):

@@ -21,10 +21,8 @@ LOG         = "stability.log"
 GROUP_UNITS = [1, 1, 2, 4, 8]
 UNIT_GATE_F = 50e-15
 
-# Mean vswing current of both drivers' chains, as a resistor: 2.71 mA at
-# 0.864 V with all 16 units on and 0.619 mA at 0.883 V with 3 on (units
-# word 2), from 30 ns of both real drivers on the drawn core at tt.
-CHAIN_LOAD_OHM = {16: 318, 3: 1428}
+CHAIN_LOADS = Path(__file__).resolve().parent / "chain_loads.spice"
+CHAIN_UNITS = (16, 3)
 
 
 class BenchError(Exception):
@@ -163,7 +161,9 @@ def swing_deck(header_path, loop_cell, load, output):
     if units is None:
         chains, word = "* chains held low", 15
     else:
-        chains, word = f"rchains  {output} 0 {CHAIN_LOAD_OHM[units]:g}", units - 1
+        if units not in CHAIN_UNITS:
+            raise BenchError(f"no chain load is measured at {units} units")
+        chains, word = f"rchains  {output} 0 {{rchains_k{units}}}", units - 1
     bits = "\n".join(f"vunit{i}   unit{i}    0         {{{(word >> i) & 1}*vdd}}" for i in range(4))
     return f"""\
 * ----------------------------------------------------------------------------
@@ -184,6 +184,7 @@ vdet_en  det_en   0         {{{test_mode}*vdd}}
 {bits}
 
 * chains
+.include {CHAIN_LOADS}
 {chains}
 
 * loop break, closed for DC and open for AC

@@ -3,7 +3,7 @@ start-up of the swing regulator
 * swing_startup.sp  swing regulator settling after the supply ramp
 * ----------------------------------------------------------------------------
 
-.param start=0 mode=0 rchains=318
+.param start=0 mode=0 light=0
 .param bit0=1 bit1=1 bit2=1 bit3=1
 
 * supply ramps, reference on
@@ -22,10 +22,9 @@ vunit1    unit1     0        {bit1*vdd}
 vunit2    unit2     0        {bit2*vdd}
 vunit3    unit3     0        {bit3*vdd}
 
-* Both drivers' chains as their mean current, a resistor of 318 ohm with
-* all 16 units on and 1428 ohm with 3 (2.71 mA at 0.864 V and 0.619 mA at
-* 0.883 V from 30 ns of both real drivers on the drawn core at tt).
-rchains   vswing    0        {rchains}
+* both drivers' chains, at 16 units or at 3 (light)
+.include $ROOT/benches/chain_loads.spice
+rchains   vswing    0        {light ? rchains_k3 : rchains_k16}
 
 xdut      iref vbias vcas vdd vdrain 0 det_en vswing unit0 unit1 unit2 unit3
 +         gbias1 gbias2 gbias3 gbias4 unit0_n unit1_n unit2_n unit3_n bias_replica
@@ -45,12 +44,12 @@ set worst_k3 = 0
 
 foreach k 16 3
   if $k = 16
-    alterparam rchains = 318
+    alterparam light = 0
     alterparam bit0 = 1
     alterparam bit2 = 1
     alterparam bit3 = 1
   else
-    alterparam rchains = 1428
+    alterparam light = 1
     alterparam bit0 = 0
     alterparam bit2 = 0
     alterparam bit3 = 0

@@ -269,15 +269,23 @@ XMSR swing_mirror swing_fb vss vss sg13_hv_nmos w=30u l=0.45u ng=5 m=1
 """
 
 
-@pytest.mark.parametrize("units, mode, ohm, bits", [(3, 1, 1428, [0, 1, 0, 0]), (16, 0, 318, [1, 1, 1, 1])])
-def test_swing_deck_load_mode_and_word(units, mode, ohm, bits):
+@pytest.mark.parametrize("units, mode, bits", [(3, 1, [0, 1, 0, 0]), (16, 0, [1, 1, 1, 1])])
+def test_swing_deck_load_mode_and_word(units, mode, bits):
     loop_cell = stability.break_loop(SWING_NETLIST, "bias_replica", "XRTOP")
     deck = stability.swing_deck("header.spice", loop_cell, (units, mode), "swing_out")
     assert len(instance_nodes(deck)) == len(loop_ports(loop_cell))
-    assert f"rchains  swing_out 0 {ohm}" in deck
+    assert f"rchains  swing_out 0 {{rchains_k{units}}}" in deck
+    assert f".include {stability.CHAIN_LOADS}" in deck
+    assert f".param rchains_k{units}" in stability.CHAIN_LOADS.read_text()
     assert f"{{{mode}*vdd}}" in deck.split("vdet_en")[1].splitlines()[0]
     for i, bit in enumerate(bits):
         assert f"vunit{i}   unit{i}    0         {{{bit}*vdd}}" in deck
+
+
+def test_swing_deck_refuses_an_unmeasured_load():
+    loop_cell = stability.break_loop(SWING_NETLIST, "bias_replica", "XRTOP")
+    with pytest.raises(stability.BenchError, match="7 units"):
+        stability.swing_deck("header.spice", loop_cell, (7, 0), "swing_out")
 
 
 def test_swing_deck_idle_has_no_chains():
