@@ -7,9 +7,8 @@
 .include $ROOT/benches/network.sp
 
 * The words are held at mid-scale and the unit word at 15 (all 16 units, as at
-* code 255) by bench sources, because this deck has no decoder: its runs would
-* restart one co-simulation. A unit word below 15 would rest the upper groups'
-* gates below threshold and drop their cascodes' channel capacitance.
+* code 255, the state the chokes are tuned for) by bench sources, because this
+* deck has no decoder: its runs would restart one co-simulation.
 vword_high word_high 0 {vdd}
 vword_low  word_low  0 0
 venable    enable    0 0
