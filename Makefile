@@ -166,6 +166,6 @@ RUN_NAME ?=
 .PHONY: plots
 
 # the PNGs of doc/datasheet.rst from a run folder, for example
-# make plots RUN=/path/build/signoff/outphaser PLOTS="null testpin peak" RUN_NAME="CI run of commit X"
+# make plots RUN=/path/build/signoff/outphaser PLOTS="null testpin" RUN_NAME="CI run of commit X"
 plots:
 	python3 doc/plots.py $(RUN) $(if $(PLOTS),--only $(PLOTS)) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")

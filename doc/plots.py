@@ -14,17 +14,40 @@ import tomllib
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "outphaser.limits.toml"
 
-PLOTS   = ("null", "testpin", "peak", "agreement")
-CASES   = ("skew_plus", "skew_minus", "gain", "mixed")
-TARGETS = (30, 40)
-CODES   = (128, 255)
+sys.path.insert(0, str(ROOT / "model"))
+
+import encoding                                           # noqa: E402
+import outphasing                                         # noqa: E402
+
+# benches that each plot reads
+PLOTS = {
+    "null":      ("null",),
+    "testpin":   ("testpin",),
+    "sweep":     ("agreement", "peak"),
+    "backoff":   ("agreement", "peak"),
+    "agreement": ("agreement",),
+}
 
 FILES = {
-    "null":      "null_residual.png",
-    "testpin":   "testpin_shift.png",
-    "peak":      "peak_codes.png",
-    "power":     "agreement_power.png",
-    "agreement": "agreement_error.png",
+    "null":      ["null_residual.png"],
+    "testpin":   ["testpin_shift.png"],
+    "sweep":     ["code_sweep.png"],
+    "backoff":   ["backoff_efficiency.png"],
+    "agreement": ["agreement_power.png", "agreement_error.png"],
+}
+
+CASES      = ("skew_plus", "skew_minus", "gain", "mixed")
+TARGETS    = (30, 40)
+FULL_SCALE = encoding.FULL_SCALE
+
+# per-code figures of the agreement bench's sweep
+SWEEP_FIGURES = {
+    "units":            "units_{}",
+    "pout":             "pout_{}_dbm",
+    "efficiency":       "drain_efficiency_{}_pct",
+    "model_pout":       "model_pout_{}_dbm",
+    "model_efficiency": "model_drain_efficiency_{}_pct",
+    "error":            "error_{}_db",
 }
 
 WIDTH_IN  = 6.4
@@ -45,15 +68,18 @@ class PlotError(Exception):
 
 def read_figures(path, names=None):
     """The `name = value` lines of a log as floats, every one of `names`
-    required when it is given. Lines of other forms are passed over."""
+    required when it is given. Blank lines are allowed, any other line
+    fails, since a bench that failed leaves its error message there."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     figures = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
         match = FIGURE_LINE.match(line.strip())
         if not match:
-            continue
+            raise PlotError(f"{path}:{number}: not a figure: {line.strip()[:120]!r}")
         name, text = match.groups()
         try:
             value = float(text)
@@ -70,6 +96,12 @@ def read_figures(path, names=None):
     if missing:
         raise PlotError(f"{path}: no figure {', '.join(missing)}")
     return {name: figures[name] for name in names}
+
+
+def codes_of(figures, pattern):
+    """Codes for which a per-code figure such as `pout_{}_dbm` is printed."""
+    expression = re.compile(re.escape(pattern).replace(r"\{\}", r"(\d+)"))
+    return {int(match.group(1)) for name in figures if (match := expression.fullmatch(name))}
 
 
 def worst(values, larger_is_worse=True):
@@ -175,16 +207,15 @@ def testpin_data(run, corners):
 
 
 def peak_data(run, corners):
-    """Output power and drain efficiency at codes 128 and 255 at each corner."""
+    """Output power, drain efficiency and units on at code 255 at each corner."""
     folder = bench_folder(run, "peak")
-    names = ["pout_backoff_dbm", "pout_dbm", "drain_efficiency_backoff_pct", "drain_efficiency_pct"]
     data = {}
     for corner in corners:
-        figures = read_figures(folder / corner / "post.log", names)
-        data[corner] = {"codes": list(CODES),
-                        "pout": [figures["pout_backoff_dbm"], figures["pout_dbm"]],
-                        "efficiency": [figures["drain_efficiency_backoff_pct"],
-                                       figures["drain_efficiency_pct"]]}
+        figures = read_figures(folder / corner / "post.log",
+                               ["pout_dbm", "drain_efficiency_pct", f"units_{FULL_SCALE}"])
+        data[corner] = {"pout": figures["pout_dbm"],
+                        "efficiency": figures["drain_efficiency_pct"],
+                        "units": figures[f"units_{FULL_SCALE}"]}
     return data
 
 
@@ -195,17 +226,20 @@ def agreement_data(run, corners):
     data = {}
     for corner in corners:
         log = folder / corner / "command.log"
-        codes = sorted(int(match.group(1)) for name in read_figures(log)
-                       if (match := re.fullmatch(r"pout_(\d+)_dbm", name)))
+        figures = read_figures(log)
+        codes = codes_of(figures, SWEEP_FIGURES["pout"])
         if not codes:
             raise PlotError(f"{log}: no pout_<code>_dbm figure")
-        names = {"pout": "pout_{}_dbm", "efficiency": "drain_efficiency_{}_pct",
-                 "model_pout": "model_pout_{}_dbm",
-                 "model_efficiency": "model_drain_efficiency_{}_pct", "error": "error_{}_db"}
-        wanted = [pattern.format(code) for pattern in names.values() for code in codes]
+        for pattern in SWEEP_FIGURES.values():
+            others = codes_of(figures, pattern) ^ codes
+            if others:
+                raise PlotError(f"{log}: {pattern.format('<code>')} and pout_<code>_dbm "
+                                f"differ at codes {', '.join(map(str, sorted(others)))}")
+        codes = sorted(codes)
+        wanted = [pattern.format(code) for pattern in SWEEP_FIGURES.values() for code in codes]
         figures = read_figures(log, wanted + ["max_error_db"])
         data[corner] = {key: [figures[pattern.format(code)] for code in codes]
-                        for key, pattern in names.items()}
+                        for key, pattern in SWEEP_FIGURES.items()}
         data[corner]["codes"] = codes
         data[corner]["max_error"] = figures["max_error_db"]
     return data
@@ -215,16 +249,71 @@ READERS = {"null": null_data, "testpin": testpin_data, "peak": peak_data,
            "agreement": agreement_data}
 
 
+def sweep_data(agreement, peak):
+    """The agreement bench's sweep on the transistors with the peak bench's
+    code 255 appended, at each corner."""
+    data = {}
+    for corner, sweep in agreement.items():
+        if FULL_SCALE in sweep["codes"]:
+            raise PlotError(f"the agreement sweep at {corner} holds code {FULL_SCALE}, "
+                            f"which the peak bench gives")
+        data[corner] = {key: sweep[key] + [peak[corner][key]]
+                        for key in ("pout", "efficiency", "units")}
+        data[corner]["codes"] = sweep["codes"] + [FULL_SCALE]
+    return data
+
+
+def backoff_data(agreement, peak):
+    """Drain efficiency against a = code / 255, and the peak's, at each corner."""
+    sweep = sweep_data(agreement, peak)
+    return {corner: {"amplitude": [code / FULL_SCALE for code in points["codes"]],
+                     "efficiency": points["efficiency"],
+                     "peak": peak[corner]["efficiency"]}
+            for corner, points in sweep.items()}
+
+
+def stage_efficiency(peak, conductance):
+    """eta0 of eq. (25) that gives the measured peak efficiency at a = 1."""
+    return peak * (1 + 0.5 * encoding.R_LOAD * conductance)
+
+
+def backoff_curve(eta0, conductance, amplitudes):
+    """eq. (25) at each amplitude, with the encoding's R."""
+    return [outphasing.shunt_loss_efficiency(a, eta0, conductance, encoding.R_LOAD)
+            for a in amplitudes]
+
+
 def gather(run, plots, corners):
-    """Every selected bench's figures and view, read before anything is drawn."""
-    missing = [plot for plot in plots if not (pathlib.Path(run) / "spec" / plot).is_dir()]
-    if missing:
-        others = [plot for plot in plots if plot not in missing]
-        hint = f" (for example --only {' '.join(others)})" if others else ""
-        raise PlotError(f"the run {run} holds no {', '.join(missing)} bench; name the plots "
-                        f"to make with --only{hint}")
-    return {plot: {"figures": READERS[plot](run, corners),
-                   "view": view_of(run, plot, corners)} for plot in plots}
+    """Every selected plot's bench figures and views, read before anything
+    is drawn."""
+    run = pathlib.Path(run)
+    present = {bench for benches in PLOTS.values() for bench in benches
+               if (run / "spec" / bench).is_dir()}
+    lacking = [plot for plot in plots if not set(PLOTS[plot]) <= present]
+    if lacking:
+        benches = sorted({bench for plot in lacking for bench in PLOTS[plot]} - present)
+        possible = [plot for plot in PLOTS if set(PLOTS[plot]) <= present]
+        hint = f" (for example --only {' '.join(possible)})" if possible else ""
+        raise PlotError(f"the run {run} holds no {' or '.join(benches)} bench (plots "
+                        f"{', '.join(lacking)}); name the plots to make with --only{hint}")
+
+    benches = list(dict.fromkeys(bench for plot in plots for bench in PLOTS[plot]))
+    figures = {bench: READERS[bench](run, corners) for bench in benches}
+    views = {bench: view_of(run, bench, corners) for bench in benches}
+    gathered = {}
+    for plot in plots:
+        seen = {views[bench] for bench in PLOTS[plot]}
+        if len(seen) != 1:
+            raise PlotError(f"the {' and '.join(PLOTS[plot])} benches of the {plot} plot "
+                            f"ran different views: {', '.join(sorted(seen))}")
+        if plot == "sweep":
+            data = sweep_data(figures["agreement"], figures["peak"])
+        elif plot == "backoff":
+            data = backoff_data(figures["agreement"], figures["peak"])
+        else:
+            data = figures[PLOTS[plot][0]]
+        gathered[plot] = {"figures": data, "view": seen.pop()}
+    return gathered
 
 
 # ----------------------------------------------------------------------------
@@ -236,14 +325,25 @@ def new_figure(pyplot, columns=1, rows=1, **options):
     return pyplot.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, **options)
 
 
-def save(pyplot, figure, title, view, name, path):
+def finish(figure, title, view, name):
     figure.suptitle(f"{title}\n{view}, {name}", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    pyplot.close(figure)
+    return figure
 
 
-def draw_null(pyplot, data, view, name, limit, path):
+def unit_labels(data, codes):
+    """Units on at each code, one count where the corners agree and every
+    corner's count in legend order where they don't."""
+    labels = []
+    for code in codes:
+        counts = [sweep["units"][sweep["codes"].index(code)] for sweep in data.values()
+                  if code in sweep["codes"]]
+        texts = [f"{count:g}" for count in counts]
+        labels.append(texts[0] if len(set(texts)) == 1 else "/".join(texts))
+    return labels
+
+
+def draw_null(pyplot, data, view, name, limit):
     figure, axes = new_figure(pyplot)
     corners = list(data)
     for index, corner in enumerate(corners):
@@ -260,11 +360,11 @@ def draw_null(pyplot, data, view, name, limit, path):
     axes.set_xticks(range(len(corners)), corners)
     axes.set_ylabel("Null residual, dBc")
     axes.grid(True, axis="y", linewidth=0.3)
-    axes.legend(loc="lower right")
-    save(pyplot, figure, "Null residual of every mismatch sample", view, name, path)
+    axes.legend(loc="best")
+    return finish(figure, "Null residual of every mismatch sample", view, name)
 
 
-def draw_testpin(pyplot, data, view, name, path):
+def draw_testpin(pyplot, data, view, name):
     figure, grid = new_figure(pyplot, 2, 2, sharex=True)
     markers = dict(zip(CASES, "osD^"))
     for axes, corner in zip(grid.flat, data):
@@ -279,33 +379,77 @@ def draw_testpin(pyplot, data, view, name, path):
     for axes in grid[:, 0]:
         axes.set_ylabel("Pin, RF on less off, mV")
     grid[0, 0].legend(loc="lower left")
-    save(pyplot, figure, "Test-pin shift against null residual", view, name, path)
+    return finish(figure, "Test-pin shift against null residual", view, name)
 
 
-def draw_codes(pyplot, data, view, name, title, path, model=False):
-    figure, (power, efficiency) = new_figure(pyplot, 2)
-    style = "o-" if model else "o:"
+def draw_sweep(pyplot, data, view, name):
+    figure, (power, efficiency) = new_figure(pyplot, 1, 2, sharex=True)
     for index, (corner, sweep) in enumerate(data.items()):
-        power.plot(sweep["codes"], sweep["pout"], style, color=f"C{index}", markersize=3,
-                   linewidth=0.8, label=corner)
-        efficiency.plot(sweep["codes"], sweep["efficiency"], style, color=f"C{index}",
-                        markersize=3, linewidth=0.8, label=corner)
-        if model:
-            power.plot(sweep["codes"], sweep["model_pout"], "--", color=f"C{index}", linewidth=0.8)
-            efficiency.plot(sweep["codes"], sweep["model_efficiency"], "--", color=f"C{index}",
-                            linewidth=0.8)
+        for axes, key in ((power, "pout"), (efficiency, "efficiency")):
+            axes.plot(sweep["codes"], sweep[key], "o-", color=f"C{index}", markersize=3,
+                      linewidth=0.8, label=corner)
+            axes.plot(sweep["codes"][-1], sweep[key][-1], "s", color=f"C{index}", markersize=5)
+    power.plot([], [], "s", color="0.4", markersize=5, label=f"code {FULL_SCALE}, peak bench")
+
+    codes = sorted({code for sweep in data.values() for code in sweep["codes"]})
+    units = power.secondary_xaxis("top")
+    units.set_xticks(codes, unit_labels(data, codes))
+    units.tick_params(labelsize=6, labelrotation=90)
+    units.set_xlabel("Units on a branch")
+    power.set_ylabel("Output power, dBm")
+    efficiency.set_ylabel("Drain efficiency, %")
+    efficiency.set_xlabel("Code")
+    efficiency.set_xticks([0, 32, 64, 96, 128, 160, 192, 224, FULL_SCALE])
+    efficiency.set_xlim(0, FULL_SCALE + 5)
+    for axes in (power, efficiency):
+        axes.grid(True, linewidth=0.3)
+    power.legend(loc="lower right", ncols=2)
+    return finish(figure, "Output power and drain efficiency against code, transistors", view, name)
+
+
+def draw_backoff(pyplot, data, view, name, conductance):
+    figure, axes = new_figure(pyplot)
+    grid = [step / 100 for step in range(101)]
+    for index, (corner, points) in enumerate(data.items()):
+        eta0 = stage_efficiency(points["peak"], conductance)
+        axes.plot(points["amplitude"], points["efficiency"], "o-", color=f"C{index}",
+                  markersize=3, linewidth=0.8, label=f"{corner}, eta0 {eta0:.1f} %")
+        axes.plot(grid, backoff_curve(eta0, conductance, grid), "--",
+                  color=f"C{index}", linewidth=0.8)
+    axes.set_xlabel(f"Normalised amplitude a = code/{FULL_SCALE}")
+    axes.set_ylabel("Drain efficiency, %")
+    axes.set_xlim(0, 1.02)
+    axes.set_ylim(bottom=0)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", title="measured solid, eq. (25) dashed through the peak:\n"
+                f"eta0 a^2/(a^2 + R G_loss/2), R {encoding.R_LOAD:g} ohm, "
+                f"G_loss {1e3 * conductance:g} mS")
+    return finish(figure, "Back-off efficiency against the shunt-loss efficiency of eq. (25)",
+                  view, name)
+
+
+def draw_agreement_power(pyplot, data, view, name):
+    figure, (power, efficiency) = new_figure(pyplot, 2)
+    for index, (corner, sweep) in enumerate(data.items()):
+        for axes, key in ((power, "pout"), (efficiency, "efficiency")):
+            axes.plot(sweep["codes"], sweep[key], "o-", color=f"C{index}", markersize=3,
+                      linewidth=0.8, label=corner)
+            axes.plot(sweep["codes"], sweep[f"model_{key}"], "--", color=f"C{index}",
+                      linewidth=0.8)
     power.set_ylabel("Output power, dBm")
     efficiency.set_ylabel("Drain efficiency, %")
     codes = sorted({code for sweep in data.values() for code in sweep["codes"]})
     for axes in (power, efficiency):
         axes.set_xlabel("Code")
         axes.set_xticks(codes)
+        axes.tick_params(axis="x", labelsize=6)
         axes.grid(True, linewidth=0.3)
-    power.legend(title="transistors solid, model dashed" if model else None)
-    save(pyplot, figure, title, view, name, path)
+    power.legend(title="transistors solid, model dashed")
+    return finish(figure, "Output power and drain efficiency, model against transistors",
+                  view, name)
 
 
-def draw_agreement(pyplot, data, view, name, limit, path):
+def draw_agreement(pyplot, data, view, name, limit):
     figure, axes = new_figure(pyplot)
     for index, (corner, sweep) in enumerate(data.items()):
         axes.plot(sweep["codes"], sweep["error"], "o-", color=f"C{index}", markersize=3,
@@ -318,10 +462,25 @@ def draw_agreement(pyplot, data, view, name, limit, path):
     axes.set_ylabel("Model less transistors, dB")
     axes.grid(True, linewidth=0.3)
     axes.legend(title=f"limit {limit:g} dB, worst {value:.2f} dB at {corner}")
-    save(pyplot, figure, "Output power, model against transistors", view, name, path)
+    return finish(figure, "Output power, model against transistors", view, name)
 
 
-def draw(gathered, name, bounds, out):
+def figures_of(pyplot, plot, entry, name, bounds, conductance):
+    """The matplotlib figures of one plot, in the order of its FILES."""
+    data, view = entry["figures"], entry["view"]
+    if plot == "null":
+        return [draw_null(pyplot, data, view, name, bounds["null_residual"])]
+    if plot == "testpin":
+        return [draw_testpin(pyplot, data, view, name)]
+    if plot == "sweep":
+        return [draw_sweep(pyplot, data, view, name)]
+    if plot == "backoff":
+        return [draw_backoff(pyplot, data, view, name, conductance)]
+    return [draw_agreement_power(pyplot, data, f"model and {view}", name),
+            draw_agreement(pyplot, data, f"model and {view}", name, bounds["model_agreement"])]
+
+
+def draw(gathered, name, bounds, out, conductance=encoding.G_LOSS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -330,24 +489,11 @@ def draw(gathered, name, bounds, out):
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for plot, entry in gathered.items():
-        figures, view = entry["figures"], entry["view"]
-        if plot == "null":
-            draw_null(pyplot, figures, view, name, bounds["null_residual"], out / FILES["null"])
-            written.append(out / FILES["null"])
-        elif plot == "testpin":
-            draw_testpin(pyplot, figures, view, name, out / FILES["testpin"])
-            written.append(out / FILES["testpin"])
-        elif plot == "peak":
-            draw_codes(pyplot, figures, view, name, "Output power and drain efficiency, peak bench",
-                       out / FILES["peak"])
-            written.append(out / FILES["peak"])
-        else:
-            draw_codes(pyplot, figures, f"model and {view}", name,
-                       "Output power and drain efficiency against code", out / FILES["power"],
-                       model=True)
-            draw_agreement(pyplot, figures, f"model and {view}", name, bounds["model_agreement"],
-                           out / FILES["agreement"])
-            written += [out / FILES["power"], out / FILES["agreement"]]
+        for figure, file in zip(figures_of(pyplot, plot, entry, name, bounds, conductance),
+                                FILES[plot], strict=True):
+            figure.savefig(out / file, dpi=DPI)
+            pyplot.close(figure)
+            written.append(out / file)
     return written
 
 
@@ -355,16 +501,29 @@ def draw(gathered, name, bounds, out):
 # Command line
 # ----------------------------------------------------------------------------
 
+def conductance_ms(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise argparse.ArgumentTypeError(f"{text} is not a conductance")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet figures from a sign-off run folder")
     parser.add_argument("run", nargs="?", default="build/signoff/outphaser",
                         help="run folder of signoff/outphaser.toml")
-    parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS),
+    parser.add_argument("--only", nargs="+", choices=list(PLOTS), default=list(PLOTS),
                         help="plots to make, every one by default")
     parser.add_argument("--run-name", help="name of the run in the titles, e.g. "
                         "'CI run of commit c99903c'; by default the run folder's git commit")
     parser.add_argument("--corners", help="comma-separated corners, every corner of the "
                         "limits by default")
+    parser.add_argument("--g-loss", type=conductance_ms, default=1e3 * encoding.G_LOSS,
+                        help="shunt loss conductance of one drain in mS for the eq. (25) "
+                        "curve of the backoff plot (default: the encoding's, %(default)g)")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNGs")
     args = parser.parse_args(argv)
 
@@ -376,7 +535,7 @@ def main(argv=None):
         corners = args.corners.split(",") if args.corners else bounds["corners"]
         gathered = gather(args.run, plots, corners)
         name = args.run_name or run_name(args.run)
-        written = draw(gathered, name, bounds, args.out)
+        written = draw(gathered, name, bounds, args.out, 1e-3 * args.g_loss)
     except PlotError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

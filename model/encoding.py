@@ -57,29 +57,42 @@ STEP_MAX    = 31               # the decoder's step field is 5 bits wide
 # code. The 16-unit stage's table was built for 46 ohm.
 R_SOURCE    = 9.0
 
-# Output error in dB that the table of R_S alone left at the function
-# codes, mean of the four corners (function bench, extracted core), summed
-# over two passes: the table aims each code that much lower, interpolated
-# in code. At code 64 the drains sit closer to in phase than the drives, so
-# the output ran high there by 0.16 to 1.13 dB after the first pass.
-RESIDUAL_DB = {0: 1.86, 64: 1.86, 96: 0.69, 128: -0.41, 160: -0.08,
-               192: -0.86, 224: -0.27, 255: 0.0}
+# Output error in dB that the table of R_S alone left, summed over passes:
+# the table aims each code that much lower, interpolated in code. Two passes
+# took the mean of the four corners at the function codes (function bench,
+# extracted core). After the unit floor rose to 7, three more took the
+# middle of the four corners' range at codes 64 and 96 (function bench) and
+# 85 (the model bench's inner ring). At low codes one step of d moves the
+# output by about 0.7 dB, more than the corners' spread, so these entries
+# keep d at 7, 9 and 10 at codes 64, 85 and 96 (d = 6 at code 64 took it
+# 1.1 dB low, d = 10 at code 85 0.43 dB high). From code 102 to 233 the bank step is
+# saturated and the output hardly rises with the angle: at the middle ring
+# (code 190), aiming 0.5 dB higher lowered the output at three corners, and
+# aiming 0.5 dB lower raised it at ss_hot and lowered it at tt, which
+# narrowed the corners' range from -0.21..-0.63 dB to -0.29..-0.46 dB.
+RESIDUAL_DB = {0: 3.57, 64: 3.57, 85: 2.9, 96: 3.02, 128: -0.41, 160: -0.08,
+               190: -0.3, 224: -0.27, 255: 0.0}
 
-# Both drives lead by AM_PM_DEG (1 - (code / 255)^2) more, against the drains'
-# AM-PM. 60 deg is the AM-PM angle that the model fits at tt (59.8 deg in
-# the model bench, 60.8 in the agreement bench); the corners run from 51 to
-# 70 deg.
-AM_PM_DEG   = 60.0
+# Both drives lead by this common angle in degrees, interpolated in code,
+# against the drains' AM-PM: one table for every corner. Each entry is the
+# middle of the four corners' range of the output's phase against code 255
+# with no correction (function bench at codes 64 to 224, model bench at the
+# rings' codes 85 and 190, extracted core, units following the code with a
+# floor of 7). The stage with 16 units on turned by 51 to 70 deg.
+AM_PM_TABLE_DEG = {0: 44.0, 64: 44.0, 85: 38.7, 96: 35.5, 128: 14.0, 160: 13.2,
+                   190: 9.6, 224: 2.3, 255: 0.0}
 
 # ----------------------------------------------------------------------------
 # Unit count and bank words
 # ----------------------------------------------------------------------------
 
 # Shunt loss conductance of one drain: 2.33 mS measured (chokes, combiner
-# and banks), raised so that code 96 gets 6 units. With 5 units there the
-# function row missed by 1.1 dB at ss_hot.
+# and banks), raised so that code 96 gets 6 units. The floor of 7 units
+# holds the inner ring's phase over the corners: with 5 units on, code 85
+# turned by 14.7 deg against code 255 at ff_cold and by -2.7 deg at
+# ss_cold; with 7, by -6.9 and -10.7 deg.
 G_LOSS      = 2.5e-3           # S
-K_MIN       = 5
+K_MIN       = 7
 
 # The drains stand further apart than the drives' encoded angle, so the
 # compensation is raised by this factor and saturates at d = 15. At code 128
@@ -146,9 +159,15 @@ def angle(code, r_source=R_SOURCE, g_loss=G_LOSS, k_min=K_MIN, residual_db=None)
                   0.0, math.pi / 2, xtol=1e-12)
 
 
-def am_pm_correction(code):
-    """Common lead of both drives at a code, in radians."""
-    return math.radians(AM_PM_DEG) * (1 - (code / FULL_SCALE) ** 2)
+def am_pm_correction(code, table=None):
+    """Common lead of both drives at a code, in radians, interpolated in
+    code. None stands for AM_PM_TABLE_DEG."""
+    check_code(code)
+    table = AM_PM_TABLE_DEG if table is None else table
+    codes = sorted(table)
+    if not codes or codes[0] != 0 or codes[-1] != FULL_SCALE:
+        raise ValueError("the AM-PM table needs entries at code 0 and at full scale")
+    return math.radians(float(np.interp(code, codes, [table[point] for point in codes])))
 
 
 def step(phi, steps=STEPS, gain=COMPENSATION_GAIN):
@@ -177,6 +196,19 @@ def bank_words(d, k, mid_word=MID_WORD, common_mode=COMMON_MODE):
     """Normal-mode words (word_a, word_b) at step d and k units on."""
     base = mid_word + common_mode[k]
     return base + d, base - d
+
+
+def code_words(code, test=0):
+    """(word_a, word_b, k) that the decoder registers for a code and test
+    word: the table's words in normal mode, m + c(k) on both banks in the
+    test modes, k from the code in every mode."""
+    if test not in (0, 1, 2, 3):
+        raise ValueError(f"test word {test} is outside 0 to 3")
+    k = unit_count(code)
+    if test:
+        base = MID_WORD + COMMON_MODE[k]
+        return base, base, k
+    return (*bank_words(step(angle(code)), k), k)
 
 
 def table(r_source=R_SOURCE, steps=STEPS, g_loss=G_LOSS, k_min=K_MIN, residual_db=None,

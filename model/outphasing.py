@@ -3,20 +3,27 @@
 # outphasing.py  behavioural model of the outphasing PA
 # ----------------------------------------------------------------------------
 """Each branch is the source of The Outphasing RF Power Amplifier, Section
-III-B: a voltage E behind a source resistance R_S, with the drain's own
-capacitance tuned out by its choke at words 16. The bank adds its measured
-admittance step dY(d) across the pin, the two pins are coupled inside the IP
-by a transadmittance (the detector's tap chiefly), and the bench's chokes,
-pads and lumped quarter-wave combiner close the circuit. The drive leads
-follow the code through the encoding of eq. (10) and the drives' AM-PM
-correction, so the model carries encoding distortion, bank quantisation and
-branch mismatch (Section III-D, eq. (16)) together. Each source turns by its own AM-PM angle in
-proportion to 1 - (code / 255)^2, the fall of the compensated load
-conductance 2 sin^2(phi) / R from its peak (Section V-A, eq. (19)), because
-the drain's large-signal capacitance grows with the swing that a light load
-allows (Section VI-A). Drain power is fitted as P_dc = P_0 + P_rf / eta_1, which
-with P_0 = 0 is the constant-eta_0 shunt-loss efficiency of Section VI-B,
-eq. (25)."""
+III-B, taken at the number of units k that the code turns on: a Norton
+current I_k, which turns with its drive's lead, in parallel with the
+branch's own admittance Y_k at words 16. Y_k is complex: its real part is
+the source conductance 1 / R_S, its imaginary part the drain's
+large-signal capacitance left over by the choke, which carries the stage's
+AM-PM (Section VI-A). Sources are measured at some unit counts and
+interpolated linearly in k between them, since the units are alike and
+stand in parallel.
+
+Each bank adds across its pin the admittance of the bits that its word
+sets, composed from the measured admittance of each bit (Section V-A): a
+bank bit is a capacitor and its switch to ground, so the bits add. The two
+pins are coupled inside the IP by a measured transadmittance (the
+detector's tap chiefly), and the bench's chokes, pads and lumped
+quarter-wave combiner close the circuit. The code sets the drives' leads
+through the encoding of eq. (10) and the drives' AM-PM correction, and the
+bank words and unit count through the decoder's tables, so the model
+carries encoding distortion, bank quantisation, the unit steps and branch
+mismatch at each k (Section III-D, eq. (16)) together. Drain power is
+fitted at each k as P_dc = P_0 + s P_rf, which with P_0 = 0 is the
+constant-eta_0 shunt-loss efficiency of Section VI-B, eq. (25)."""
 
 import cmath
 import json
@@ -24,7 +31,6 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import least_squares
 
 import encoding
 
@@ -32,6 +38,7 @@ F0         = encoding.F0
 OMEGA0     = encoding.OMEGA0
 R_LOAD     = encoding.R_LOAD
 FULL_SCALE = encoding.FULL_SCALE
+BITS       = 5
 
 
 class ModelError(Exception):
@@ -53,12 +60,6 @@ def mismatch_output(phi, gain_error, skew):
     branch A with the mismatch of eq. (16), over the matched peak."""
     lead = math.pi / 2 - phi
     return ((1 + gain_error) * cmath.exp(1j * (lead + skew)) + cmath.exp(-1j * lead)) / 2
-
-
-def compensation_error(phi):
-    """Susceptance left on branch A after the bank's quantised step, in S:
-    sin(2 phi) / R less d omega0 C_lsb (Section V-B, eq. (21))."""
-    return math.sin(2 * phi) / R_LOAD - encoding.step(phi) * OMEGA0 * encoding.C_LSB
 
 
 def shunt_loss_efficiency(amplitude, eta0, conductance, r_load=R_LOAD):
@@ -101,15 +102,24 @@ def evm(reference, measured):
     error = gain * measured - reference
     return float(np.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(reference) ** 2)))
 
+
+def symbol_evm(symbols, outputs):
+    """EVM of symbols sent through outputs, a map of code to the output
+    phasor at that code: each symbol's own phase is added to its code's."""
+    codes = symbol_codes(symbols)
+    measured = [outputs[int(code)] * cmath.exp(1j * cmath.phase(symbol))
+                for code, symbol in zip(codes, symbols)]
+    return evm(symbols, measured)
+
 # ----------------------------------------------------------------------------
 # Bench network
 # ----------------------------------------------------------------------------
 
 @dataclass
 class Network:
-    """Chokes, pads and combiner of the bench at F0. A quality factor of
-    math.inf makes its element lossless."""
-    cdrain: float = 2.03e-12
+    """Chokes, pads and combiner of the bench at F0, as benches/network.sp
+    draws them. A quality factor of math.inf makes its element lossless."""
+    cdrain: float = 1.73e-12
     qchoke: float = 20.0
     lcomb:  float = 6.52e-9
     ccomb:  float = 0.652e-12
@@ -145,34 +155,155 @@ class Network:
         return admittance, transfer
 
 # ----------------------------------------------------------------------------
-# Fits to the transistors
+# Bank
 # ----------------------------------------------------------------------------
 
-def fit_source(peak, null):
-    """|E|, R_S and the source's phase of one branch from two segments, each
-    (drain phasor v, load conductance G at the pin, drive lead in rad). The
-    drain is tuned, so |v| = |E| / (1 + R_S G) in both."""
-    (v1, g1, lead1), (v2, g2, lead2) = peak, null
-    denominator = abs(v1) * g1 - abs(v2) * g2
-    if denominator <= 0 or abs(v2) <= abs(v1):
-        raise ModelError("the null segment must swing wider and load less than the peak")
-    resistance = (abs(v2) - abs(v1)) / denominator
-    magnitude = abs(v2) * (1 + resistance * g2)
-    phases = [cmath.phase(v) - lead for v, lead in ((v1, lead1), (v2, lead2))]
-    turn = math.remainder(phases[1] - phases[0], 2 * math.pi)
-    return magnitude * cmath.exp(1j * phases[0]), resistance, turn
+def word_bits(word):
+    """Bits 0 to 4 of a bank word."""
+    if isinstance(word, bool) or not isinstance(word, (int, np.integer)) \
+            or not 0 <= word <= encoding.WORD_MAX:
+        raise ModelError(f"bank word {word} is outside 0 to {encoding.WORD_MAX}")
+    return [(int(word) >> bit) & 1 for bit in range(BITS)]
 
 
-def fit_supply(peak, null):
-    """P_0 and eta_1 of P_dc = P_0 + P_rf / eta_1 from two segments, each
-    (drain supply power, RF power out of both pins), in W. eta_1 is an
-    incremental efficiency and may exceed 1 where the stage's own loss
-    falls with its load current."""
-    (dc1, rf1), (dc2, rf2) = peak, null
-    if rf1 <= rf2 or dc1 <= dc2:
-        raise ModelError("the peak segment must deliver more RF and draw more supply")
-    eta = (rf1 - rf2) / (dc1 - dc2)
-    return dc1 - rf1 / eta, eta
+@dataclass
+class Bank:
+    """Admittance that each bit adds across the pin when it is set, in S;
+    None for a bit that no measured word resolved."""
+    bits: list
+
+    def step(self, word, reference=encoding.MID_WORD):
+        """Admittance of `word` less that of the reference word: the bits in
+        which the two differ, each with its sign."""
+        total = 0j
+        for bit, (new, old) in enumerate(zip(word_bits(word), word_bits(reference))):
+            if new != old:
+                if self.bits[bit] is None:
+                    raise ModelError(f"bank word {word} needs bit {bit}, which was not measured")
+                total += (new - old) * self.bits[bit]
+        return total
+
+
+def solve_bits(steps, reference=encoding.MID_WORD):
+    """Bank from measured steps, a map of word to its admittance over the
+    reference word, by least squares over the bits that the words touch. A
+    bit that no word touches stays None."""
+    words = sorted(steps)
+    if not words:
+        raise ModelError("no measured bank word")
+    base = word_bits(reference)
+    rows = np.array([[new - old for new, old in zip(word_bits(word), base)] for word in words],
+                    dtype=float)
+    used = [bit for bit in range(BITS) if np.any(rows[:, bit])]
+    matrix = rows[:, used]
+    if np.linalg.matrix_rank(matrix) < len(used):
+        raise ModelError(f"the measured words {words} do not separate bits {used}")
+    values = np.array([steps[word] for word in words], dtype=complex)
+    solution = np.linalg.lstsq(matrix.astype(complex), values, rcond=None)[0]
+    bits = [None] * BITS
+    for bit, value in zip(used, solution):
+        bits[bit] = complex(value)
+    return Bank(bits)
+
+
+def fit_bank(steps, reference=encoding.MID_WORD):
+    """Bank whose composed steps best match the measured ones, and the
+    largest error, in S, of a measured word composed from the bits that the
+    other words give; None where no word can be left out."""
+    bank = solve_bits(steps, reference)
+    errors = []
+    for word in steps:
+        others = {other: step for other, step in steps.items() if other != word}
+        try:
+            composed = solve_bits(others, reference).step(word, reference)
+        except ModelError:
+            continue
+        errors.append(abs(composed - steps[word]))
+    return bank, max(errors) if errors else None
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Source:
+    """Norton current at zero drive lead, A, and own admittance at words 16, S."""
+    norton: complex
+    admittance: complex
+
+    @property
+    def resistance(self):
+        """R_S: the real part of the source impedance 1 / Y_k, ohm."""
+        return (1 / self.admittance).real
+
+    @property
+    def voltage(self):
+        """Thevenin voltage E = I / Y at zero drive lead, V."""
+        return self.norton / self.admittance
+
+
+def shared_sources(loaded, null):
+    """Sources of both branches at one k, with one own admittance for the
+    two alike arrays, from a loaded and a null segment, each a map of branch
+    to (drive lead in rad, drain phasor v, rest), where rest is the current
+    that the source gives besides its own admittance's:
+    I exp(j lead) - Y v = rest. Y comes from a least-squares fit of both
+    segments, and each Norton current from the loaded segment, so the model
+    gives back the loaded drains exactly. Returns the sources and the null
+    segment's largest misfit over its drain, as a fraction."""
+    branches = sorted(loaded)
+    rows, values = [], []
+    for segment in (loaded, null):
+        for index, branch in enumerate(branches):
+            lead, v, rest = segment[branch]
+            row = [0j] * (len(branches) + 1)
+            row[index] = cmath.exp(1j * lead)
+            row[-1] = -v
+            rows.append(row)
+            values.append(rest)
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix, tol=1e-6 * np.abs(matrix).max()) < matrix.shape[1]:
+        raise ModelError("the loaded and null segments do not separate the sources from their admittance")
+    admittance = complex(np.linalg.lstsq(matrix, np.array(values), rcond=None)[0][-1])
+    sources = {branch: source_from_one(loaded[branch], admittance) for branch in branches}
+    misfit = max(abs(sources[branch].norton * cmath.exp(1j * lead) - admittance * v - rest) / abs(admittance * v)
+                 for branch, (lead, v, rest) in null.items())
+    return sources, misfit
+
+
+def source_from_one(segment, admittance):
+    """Source at one k from one segment and an admittance given from the
+    neighbouring unit counts."""
+    lead, v, rest = segment
+    return Source(complex((rest + admittance * v) * cmath.exp(-1j * lead)), complex(admittance))
+
+
+def fit_supply(loaded, null):
+    """P_0 and the slope s of P_dc = P_0 + s P_rf from two segments, each
+    (drain supply power, RF power out of both pins), in W. 1 / s is the
+    stage's incremental efficiency; s may be near zero or negative where
+    the stage draws the same current into a light load."""
+    (dc1, rf1), (dc2, rf2) = loaded, null
+    if abs(rf1 - rf2) < 1e-3 * max(abs(rf1), abs(rf2)):
+        raise ModelError("the loaded and null segments deliver the same RF power")
+    slope = (dc1 - dc2) / (rf1 - rf2)
+    return dc1 - slope * rf1, slope
+
+
+def interpolate(table, k):
+    """Value at unit count k from a map of measured unit counts, linear in k
+    between the nearest counts on either side; no extrapolation."""
+    if k in table:
+        return table[k]
+    below = [count for count in table if count < k]
+    above = [count for count in table if count > k]
+    if not below or not above:
+        raise ModelError(f"{k} units lies outside the measured unit counts {sorted(table)}")
+    low, high = max(below), min(above)
+    share = (k - low) / (high - low)
+    return tuple(a + share * (b - a) for a, b in zip(table[low], table[high])) \
+        if isinstance(table[low], tuple) else table[low] + share * (table[high] - table[low])
 
 # ----------------------------------------------------------------------------
 # Model
@@ -180,144 +311,142 @@ def fit_supply(peak, null):
 
 @dataclass
 class Branch:
-    source: complex               # E at zero drive lead and the peak's swing, V
-    resistance: float             # R_S, ohm
-    steps: dict = field(default_factory=dict)     # word - 16 -> admittance step, S
-    turn: float = 0.0             # AM-PM angle at code 0, rad
+    sources: dict                 # k -> Source, measured
+    bank: Bank
 
-    def step(self, offset):
-        if offset not in self.steps:
-            raise ModelError(f"no measured bank step for word 16 {offset:+d}")
-        return self.steps[offset]
+    def source(self, k):
+        if k in self.sources:
+            return self.sources[k]
+        norton, admittance = interpolate({count: (s.norton, s.admittance)
+                                          for count, s in self.sources.items()}, k)
+        return Source(norton, admittance)
 
 
 @dataclass
 class Model:
     a: Branch
     b: Branch
-    supply_offset: float          # P_0, W
-    supply_efficiency: float      # eta_1
+    supply: dict                  # k -> (P_0 in W, slope dP_dc / dP_rf), measured
     coupling: complex = 0j        # transadmittance between the pins, S
     network: Network = field(default_factory=Network)
-    r_table: float = encoding.R_SOURCE
-
-    def drive(self, code):
-        """Leads of drives A and B in rad, and the bank step, of a code."""
-        phi = encoding.angle(code, self.r_table)
-        lead = math.pi / 2 - phi
-        common = encoding.am_pm_correction(code)
-        return lead + common, -lead + common, encoding.step(phi)
 
     @staticmethod
-    def am_pm(code):
-        """Share of each source's AM-PM angle at a code."""
-        return 1 - (code / FULL_SCALE) ** 2
+    def drive(code):
+        """Leads of drives A and B in rad, bank words and units of a code in
+        normal mode, as the drives and the decoder set them."""
+        phi = encoding.angle(code)
+        lead = math.pi / 2 - phi
+        common = encoding.am_pm_correction(code)
+        k = encoding.unit_count(code)
+        word_a, word_b = encoding.bank_words(encoding.step(phi), k)
+        return lead + common, -lead + common, word_a, word_b, k
 
-    def solve(self, lead_a, lead_b, d, share=0.0):
-        """Drain voltages, pin currents and the output phasor, each source
-        turned by `share` of its AM-PM angle."""
+    def solve(self, lead_a, lead_b, word_a, word_b, k):
+        """Drain voltages, pin currents and the output phasor."""
         admittance, transfer = self.network.matrices()
-        own = np.array([[1 / self.a.resistance + self.a.step(d), self.coupling],
-                        [self.coupling, 1 / self.b.resistance + self.b.step(-d)]])
-        # the choke resonates the drain's own capacitance at words 16
-        own += np.diag(-1j * (admittance.diagonal().imag + self.coupling.imag))
-        norton = np.array([branch.source * cmath.exp(1j * (lead + share * branch.turn)) / branch.resistance
-                           for branch, lead in ((self.a, lead_a), (self.b, lead_b))])
+        source_a, source_b = self.a.source(k), self.b.source(k)
+        own = np.array([[source_a.admittance + self.a.bank.step(word_a), self.coupling],
+                        [self.coupling, source_b.admittance + self.b.bank.step(word_b)]])
+        norton = np.array([source_a.norton * cmath.exp(1j * lead_a),
+                           source_b.norton * cmath.exp(1j * lead_b)])
         drains = np.linalg.solve(admittance + own, norton)
         currents = admittance @ drains
         return drains, currents, complex(transfer @ drains)
 
+    def supply_fit(self, k):
+        return interpolate(self.supply, k)
+
     def point(self, code):
         """Output phasor, output power, drain supply power and efficiency."""
-        lead_a, lead_b, d = self.drive(code)
-        drains, currents, output = self.solve(lead_a, lead_b, d, self.am_pm(code))
+        lead_a, lead_b, word_a, word_b, k = self.drive(code)
+        drains, currents, output = self.solve(lead_a, lead_b, word_a, word_b, k)
+        offset, slope = self.supply_fit(k)
         p_out = abs(output) ** 2 / (2 * self.network.rload)
         p_rf = float(np.sum(np.real(drains * np.conj(currents)))) / 2
-        p_dc = self.supply_offset + p_rf / self.supply_efficiency
-        return {"output": output, "p_out": p_out, "p_dc": p_dc,
-                "efficiency": p_out / p_dc, "d": d}
+        p_dc = offset + slope * p_rf
+        if p_dc <= 0:
+            raise ModelError(f"code {code} draws no drain power in the supply fit at {k} units")
+        return {"output": output, "p_out": p_out, "p_rf": p_rf, "p_dc": p_dc,
+                "efficiency": p_out / p_dc, "units": k, "words": (word_a, word_b)}
+
+    def outputs(self, codes):
+        return {int(code): self.point(int(code))["output"] for code in set(np.ravel(codes))}
 
     def evm(self, symbols=None):
         symbols = qam16() if symbols is None else symbols
-        codes = symbol_codes(symbols)
-        outputs = {code: self.point(int(code))["output"] for code in set(codes)}
-        measured = [outputs[code] * cmath.exp(1j * cmath.phase(symbol))
-                    for code, symbol in zip(codes, symbols)]
-        return evm(symbols, measured)
+        return symbol_evm(symbols, self.outputs(symbol_codes(symbols)))
 
     def average_efficiency(self, symbols=None):
-        """eq. (26) over the symbols' amplitudes, each equally likely."""
+        """eq. (26) over the symbols' amplitudes, each symbol equally likely."""
         symbols = qam16() if symbols is None else symbols
         codes = symbol_codes(symbols)
         levels, counts = np.unique(codes, return_counts=True)
         return average_efficiency(lambda code: self.point(int(code))["efficiency"],
                                   levels, counts)
 
-def refine(model, segments):
-    """Sets both sources, R_S and AM-PM angles so that the model's drains
-    equal the measured ones in every segment, each (lead A, lead B, AM-PM
-    share, [v_a, v_b]) at words 16. The closed forms of fit_source start it."""
-    branches = (model.a, model.b)
+    def power_efficiency(self, symbols=None):
+        """Total output power over total drain power, each symbol equally
+        long."""
+        symbols = qam16() if symbols is None else symbols
+        points = [self.point(int(code)) for code in symbol_codes(symbols)]
+        return sum(p["p_out"] for p in points) / sum(p["p_dc"] for p in points)
 
-    def apply(x):
-        for index, branch in enumerate(branches):
-            magnitude, resistance, phase, turn = x[4 * index:4 * index + 4]
-            branch.source = magnitude * cmath.exp(1j * phase)
-            branch.resistance = resistance
-            branch.turn = turn
+    def am_pm(self, codes, reference=FULL_SCALE):
+        """Output phase at each code against that at the reference code, rad,
+        after the drives' fixed correction."""
+        base = self.point(reference)["output"]
+        return np.array([cmath.phase(self.point(int(code))["output"] / base) for code in codes])
 
-    def residuals(x):
-        apply(x)
-        errors = []
-        for lead_a, lead_b, share, measured in segments:
-            drains = model.solve(lead_a, lead_b, 0, share)[0]
-            errors += list(((drains - measured) / np.abs(measured)).view(float))
-        return errors
-
-    start = []
-    for branch in branches:
-        start += [abs(branch.source), branch.resistance, cmath.phase(branch.source), branch.turn]
-    result = least_squares(residuals, start, x_scale=[1.0, 10.0, 0.1, 0.1] * 2, xtol=1e-12, ftol=1e-12)
-    if not result.success or max(abs(r) for r in residuals(result.x)) > 1e-4:
-        raise ModelError("the model can't reproduce the peak and null drains")
-    if min(result.x[1], result.x[5]) <= 0:
-        raise ModelError("the refined source resistance is not positive")
-    apply(result.x)
-    return model
+    def am_pm_spread(self, low=85, high=FULL_SCALE):
+        """Peak-to-peak output phase over every code from low to high, rad."""
+        phases = self.am_pm(range(low, high + 1))
+        return float(phases.max() - phases.min())
 
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------
 
+def _pair(value):
+    return [value.real, value.imag]
+
+
 def _complex(pair, name):
     if not (isinstance(pair, list) and len(pair) == 2
-            and all(isinstance(x, (int, float)) and math.isfinite(x) for x in pair)):
+            and all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                    for x in pair)):
         raise ModelError(f"{name} is not a pair of finite numbers")
     return complex(pair[0], pair[1])
-
-
-def save(model, path):
-    def pair(value):
-        return [value.real, value.imag]
-    data = {
-        "r_table_ohm": model.r_table,
-        "supply_offset_w": model.supply_offset,
-        "supply_efficiency": model.supply_efficiency,
-        "coupling_s": pair(model.coupling),
-        "branches": {name: {"source_v": pair(branch.source),
-                            "resistance_ohm": branch.resistance,
-                            "turn_rad": branch.turn,
-                            "steps_s": {str(d): pair(y) for d, y in sorted(branch.steps.items())}}
-                     for name, branch in (("a", model.a), ("b", model.b))},
-    }
-    with open(path, "w") as handle:
-        json.dump(data, handle, indent=1)
 
 
 def _number(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ModelError(f"{name} is not a finite number")
     return float(value)
+
+
+def _units(text, name):
+    try:
+        k = int(text)
+    except ValueError as error:
+        raise ModelError(f"{name}: unit count {text!r} is not an integer") from error
+    if not 1 <= k <= encoding.UNITS:
+        raise ModelError(f"{name}: unit count {k} is outside 1 to {encoding.UNITS}")
+    return k
+
+
+def save(model, path):
+    data = {
+        "coupling_s": _pair(model.coupling),
+        "supply": {str(k): {"offset_w": offset, "slope": slope}
+                   for k, (offset, slope) in sorted(model.supply.items())},
+        "branches": {name: {"sources": {str(k): {"norton_a": _pair(s.norton),
+                                                 "admittance_s": _pair(s.admittance)}
+                                        for k, s in sorted(branch.sources.items())},
+                            "bank_bits_s": [None if y is None else _pair(y) for y in branch.bank.bits]}
+                     for name, branch in (("a", model.a), ("b", model.b))},
+    }
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
 
 
 def load(path):
@@ -332,19 +461,24 @@ def load(path):
         branches = {}
         for name in ("a", "b"):
             entry = data["branches"][name]
-            steps = {int(d): _complex(y, f"step {d} of branch {name}")
-                     for d, y in entry["steps_s"].items()}
-            branches[name] = Branch(_complex(entry["source_v"], f"source of branch {name}"),
-                                    _number(entry["resistance_ohm"], f"R_S of branch {name}"),
-                                    steps, _number(entry["turn_rad"], f"AM-PM angle of branch {name}"))
-        offset = _number(data["supply_offset_w"], "supply offset")
-        efficiency = _number(data["supply_efficiency"], "supply efficiency")
-        r_table = _number(data["r_table_ohm"], "table resistance")
+            sources = {_units(k, f"branch {name}"):
+                       Source(_complex(s["norton_a"], f"Norton current of branch {name} at {k} units"),
+                              _complex(s["admittance_s"], f"admittance of branch {name} at {k} units"))
+                       for k, s in entry["sources"].items()}
+            bits = entry["bank_bits_s"]
+            if not isinstance(bits, list) or len(bits) != BITS:
+                raise ModelError(f"branch {name} needs {BITS} bank bits")
+            bank = Bank([None if y is None else _complex(y, f"bank bit {i} of branch {name}")
+                         for i, y in enumerate(bits)])
+            if not sources:
+                raise ModelError(f"branch {name} has no source")
+            branches[name] = Branch(sources, bank)
+        supply = {_units(k, "supply"): (_number(s["offset_w"], f"supply offset at {k} units"),
+                                        _number(s["slope"], f"supply slope at {k} units"))
+                  for k, s in data["supply"].items()}
         coupling = _complex(data["coupling_s"], "coupling")
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
+    except (KeyError, TypeError, AttributeError) as error:
         raise ModelError(f"{path} lacks or garbles a parameter: {error}") from error
-    if efficiency <= 0 or r_table < 0 \
-            or min(branch.resistance for branch in branches.values()) <= 0:
-        raise ModelError(f"{path} holds a parameter out of range")
-    return Model(branches["a"], branches["b"], offset, efficiency, coupling,
-                 r_table=r_table)
+    if not supply:
+        raise ModelError(f"{path} holds no supply fit")
+    return Model(branches["a"], branches["b"], supply, coupling)

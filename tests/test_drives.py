@@ -2,6 +2,7 @@
 # test_drives.py  drive edges at segment ends
 # ----------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
@@ -71,11 +72,21 @@ def test_segment_lengths_set_the_word_changes():
         drives.boundaries(segments, [20e-9, 0.0])
 
 
-def test_am_pm_correction_leads_both_drives_alike():
-    full_a, full_b = drives.lead_angles(255, None, 0.0)
-    null_a, null_b = drives.lead_angles(0, 0.0, 0.0)
-    assert (full_a, full_b) == pytest.approx((0.0, 0.0), abs=1e-9)
-    correction = drives.encoding.AM_PM_DEG
-    assert (null_a, null_b) == pytest.approx((90.0 + correction, -90.0 + correction))
-    skewed_a, skewed_b = drives.lead_angles(0, 0.0, 2.0)
-    assert skewed_b - null_b == pytest.approx(2.0) and skewed_a == pytest.approx(null_a)
+@pytest.mark.parametrize("code, phi, common", [(0, 0.0, 30.0), (50, 0.0, 25.0), (100, 40.0, 20.0),
+                                               (224, 70.0, 4.0)])
+def test_am_pm_correction_leads_both_drives_alike(monkeypatch, code, phi, common):
+    # 50 lies halfway between 30 deg at code 0 and 20 deg at code 100
+    monkeypatch.setattr(drives.encoding, "AM_PM_TABLE_DEG", {0: 30.0, 100: 20.0, 255: 0.0})
+    lead_a, lead_b = drives.lead_angles(code, phi, 0.0)
+    assert (lead_a, lead_b) == pytest.approx((90.0 - phi + common, -90.0 + phi + common), abs=1e-9)
+    skewed_a, skewed_b = drives.lead_angles(code, phi, 2.0)
+    assert skewed_b - lead_b == pytest.approx(2.0) and skewed_a == pytest.approx(lead_a)
+
+
+def test_full_scale_drives_are_in_phase_without_correction():
+    assert drives.lead_angles(255, None, 0.0) == pytest.approx((0.0, 0.0), abs=1e-9)
+    lead_a, lead_b = drives.lead_angles(128, None, 0.0)
+    common = math.degrees(drives.encoding.am_pm_correction(128))
+    assert (lead_a + lead_b) / 2 == pytest.approx(common, abs=1e-9)
+    assert (lead_a - lead_b) / 2 == pytest.approx(90.0 - math.degrees(drives.encoding.angle(128)),
+                                                  abs=1e-9)

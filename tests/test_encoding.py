@@ -30,6 +30,13 @@ def test_uncompensated_relation_is_plain_sine(code):
 RESIDUAL = {0: 1.25, 64: 1.25, 96: 0.25, 128: -0.29, 160: -0.09, 192: -0.48, 224: -0.12, 255: 0.0}
 
 
+def test_residual_reads_its_table():
+    for code, db in encoding.RESIDUAL_DB.items():
+        assert encoding.residual(code) == pytest.approx(db, abs=1e-12)
+    assert encoding.residual(128, {}) == 0.0
+    assert encoding.residual(80, RESIDUAL) == pytest.approx(0.75, rel=1e-12)
+
+
 @pytest.mark.parametrize("code, db", [(64, 1.25), (80, 0.75), (96, 0.25), (128, -0.29),
                                       (192, -0.48), (255, 0.0)])
 def test_residual_aims_each_code_lower(code, db):
@@ -131,6 +138,69 @@ def test_unit_count_rejects_bad_parameters(g_loss, k_min):
         encoding.unit_count(128, g_loss, k_min)
 
 # ----------------------------------------------------------------------------
+# AM-PM correction and registered words
+# ----------------------------------------------------------------------------
+
+AM_PM = {0: 30.0, 63: 30.0, 95: 20.0, 255: 0.0}
+
+
+@pytest.mark.parametrize("code, degrees", [(0, 30.0), (32, 30.0), (79, 25.0), (95, 20.0),
+                                           (175, 10.0), (255, 0.0)])
+def test_am_pm_correction_is_interpolated_in_code(code, degrees):
+    # 79 lies halfway between 63 and 95, 175 halfway between 95 and 255
+    assert encoding.am_pm_correction(code, AM_PM) == pytest.approx(math.radians(degrees), rel=1e-12)
+
+
+def test_am_pm_correction_reads_the_table_in_degrees(monkeypatch):
+    assert encoding.am_pm_correction(255) == 0.0
+    for code, degrees in encoding.AM_PM_TABLE_DEG.items():
+        assert encoding.am_pm_correction(code) == pytest.approx(math.radians(degrees), rel=1e-12)
+    monkeypatch.setattr(encoding, "AM_PM_TABLE_DEG", AM_PM)
+    assert encoding.am_pm_correction(79) == pytest.approx(math.radians(25.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("table", [{}, {64: 30.0, 255: 0.0}, {0: 30.0, 192: 5.0}],
+                         ids=["empty", "no_code_0", "no_full_scale"])
+def test_am_pm_table_without_its_ends_is_refused(table):
+    with pytest.raises(ValueError):
+        encoding.am_pm_correction(128, table)
+
+
+@pytest.mark.parametrize("code", [-1, 256])
+def test_am_pm_correction_rejects_codes_out_of_range(code):
+    with pytest.raises(ValueError):
+        encoding.am_pm_correction(code)
+
+
+def test_code_words_follow_the_decoder_tables():
+    tables = encoding.decoder_tables()
+    for code in range(encoding.CODES):
+        k = tables.units[code]
+        assert encoding.code_words(code) == (*encoding.bank_words(tables.steps[code], k), k)
+    assert encoding.code_words(255) == (16, 16, 16)
+    assert encoding.code_words(0) == (16, 16, encoding.K_MIN)
+    assert min(tables.units) == encoding.K_MIN
+
+
+@pytest.mark.parametrize("test", [1, 2, 3])
+def test_test_modes_put_the_common_word_on_both_banks(monkeypatch, test):
+    word_a, word_b, k = encoding.code_words(85)
+    d = encoding.step(encoding.angle(85))
+    assert k == encoding.unit_count(85) and d > 0 and (word_a, word_b) == (16 + d, 16 - d)
+    assert encoding.code_words(85, test) == (16, 16, k)
+    assert encoding.code_words(255, test) == (16, 16, 16)
+    monkeypatch.setitem(encoding.COMMON_MODE, k, 2)
+    assert encoding.code_words(85, test) == (18, 18, k)
+    assert encoding.code_words(85) == (word_a + 2, word_b + 2, k)
+    assert encoding.code_words(255, test) == (16, 16, 16)
+
+
+@pytest.mark.parametrize("code, test", [(128, 4), (128, -1), (256, 0), (-1, 1)])
+def test_code_words_reject_a_code_or_test_word_out_of_range(code, test):
+    with pytest.raises(ValueError):
+        encoding.code_words(code, test)
+
+# ----------------------------------------------------------------------------
 # Bank word range
 # ----------------------------------------------------------------------------
 
@@ -163,11 +233,20 @@ def test_step_table_uses_the_given_loss_and_floor():
     assert default_floor.steps != tables.steps
 
 
-def test_default_tables_carry_the_gain():
-    # 7 units at code 128, and 13 steps raised to 15
+@pytest.mark.parametrize("code, plain, raised", [(64, 7, 11), (128, 13, 15)])
+def test_tables_carry_the_gain(code, plain, raised):
+    # with R_S = 0 and no residual sin(phi) = code / 255, so 15 sin(2 phi)
+    # is 7.29 at code 64 and 13.02 at 128, and 1.45 times that saturates at 128
+    plain_settings = {"r_source": 0.0, "residual_db": {}, "gain": 1.0}
+    assert encoding.decoder_tables(**plain_settings).steps[code] == plain
+    assert encoding.decoder_tables(**(plain_settings | {"gain": 1.45})).steps[code] == raised
+
+
+def test_default_tables_carry_the_default_gain():
     tables = encoding.decoder_tables()
-    assert (tables.units[128], tables.steps[128]) == (7, 15)
-    assert encoding.decoder_tables(gain=1.0).steps[128] == 13
+    assert tables.steps == [encoding.step(encoding.angle(code), gain=encoding.COMPENSATION_GAIN)
+                            for code in range(encoding.CODES)]
+    assert tables.units == encoding.unit_table()
 
 
 def test_bank_words_add_the_common_mode_of_k():
