@@ -52,16 +52,14 @@ PROBE_AMPS  = 1e-3
 PROBE_STEPS = (1, 2, 4, 8)  # and the largest step at K_PROBE
 K_PROBE     = encoding.K_MIN
 
-# fit codes: the three rings of 16-QAM (85, 190, 255) in the model bench;
-# the agreement bench fits at the top code of each unit count of its sweep
-# and sweeps the rings among its codes
+# fit codes: the three rings of 16-QAM (85, 190, 255); the agreement bench
+# fits the same model and sweeps codes that it was not fitted at
 RING_CODES  = (255, 190, 85)
 
 # null segments and their test words: code 0 in normal mode is the null at
 # the fewest units, and the null test mode gives one at 16 units
 NULL_TESTS  = {255: 1, 0: 0}
-AGREEMENT_FIT_CODES = (255, 234, 199, 171, 138)
-SWEEP_CODES = (250, 224, 190, 160, 128, 96, 85, 64, 32)
+SWEEP_CODES = (250, 224, 199, 160, 128, 104, 64, 48, 32)
 AM_PM_LOW   = 85
 NETWORK     = outphasing.Network().matrices()[0]
 
@@ -113,7 +111,7 @@ def plan(bench):
     labels = [("probe", code) for code in (0, *codes)] + [("antiphase", codes[-1])]
     lengths = [STEP] + [PROBE_STEP] * len(codes) + [STEP]
 
-    drive = [("fit", code) for code in (AGREEMENT_FIT_CODES if bench == "agreement" else RING_CODES)]
+    drive = [("fit", code) for code in RING_CODES]
     drive += [("null", code) for code in NULL_TESTS]
     if bench == "agreement":
         drive += [("sweep", code) for code in SWEEP_CODES]
@@ -132,8 +130,8 @@ def plan(bench):
 def check_plan(labels):
     """Refuses a plan the fit can't use, before its transient: a null and a
     fit segment at the largest and smallest unit count, every other count
-    of a fit or sweep between them, and unit counts that never rise once
-    the drives are on."""
+    of a fit or sweep between them, so that its source can be interpolated,
+    and unit counts that never rise once the drives are on."""
     counts = {}
     for label in labels:
         if label[0] in ("fit", "null"):
@@ -150,8 +148,6 @@ def check_plan(labels):
             if not paired[0] <= k <= paired[-1]:
                 raise MeasureError(f"{label[0]} code {label[1]} turns on {k} units, outside"
                                    f" the paired counts {paired[0]} to {paired[-1]}")
-            if label[0] == "sweep" and "fit" not in counts.get(k, ()):
-                raise MeasureError(f"sweep code {label[1]} has no fit segment at its {k} units")
     driven = [encoding.unit_count(label[1]) for label in labels
               if label[0] not in ("probe", "antiphase")]
     if any(later > earlier for earlier, later in zip(driven, driven[1:])):

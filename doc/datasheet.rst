@@ -27,7 +27,7 @@ mismatch on one DC test pin.
 
 At the typical corner the IP gives 11.2 dBm into 50 ohm at 44.7 % drain
 efficiency from 39.1 mW of supply power, and at code 128 it keeps 58.3 % of
-that efficiency (CI run of commit 51f8fd6, extracted pa_core). The block
+that efficiency (sign-off run of this landing, extracted pa_core). The block
 diagram is shown below.
 
 ::
@@ -184,15 +184,14 @@ is k - 1. The unit table is
 
     k(code) = ceil(16 (2 a^2/R + G_loss) / (2/R + G_loss)),  a = code/255,
 
-with R = 200 ohm and G_loss = 2.5 mS, and k is never below 5. It gives the
-unit counts below.
+with R = 200 ohm and G_loss = 2.5 mS, and k is never below 7, so that the
+inner ring of 16-QAM keeps a phase that one correction table can follow
+over the corners. It gives the unit counts below.
 
 =====  ==========
 Units  Codes
 =====  ==========
-5      0 to 95
-6      96 to 119
-7      120 to 138
+7      0 to 138
 8      139 to 156
 9      157 to 171
 10     172 to 185
@@ -226,19 +225,22 @@ is powered down.
 =============================
 
 The table gives every row of the specification (the first nineteen) and of
-the project, as the CI run of commit 51f8fd6 (``.ci/run`` on a fresh clone)
-measured them. Typical is the value at tt, worst is the value nearest its
-limit over the four corners, and margin is the worst value's distance to the
-limit in the row's unit, negative where the row is missed. For
-null_residual both figures are taken over the mismatch samples (sample 2 at
-tt). supply_power and function_typical are judged at tt alone. The decoder
-rows have no typical value, because the bench and reset test are logic
-simulations without corners and the flow times the slow and fast Liberty
-corners (section 7). The view names what was simulated. Extracted means the
-extracted pa_core with the other leaves as schematics, schematic means a
-block bench on the leaf's schematic, model means the model of section 8,
-logic means the decoder's RTL in Icarus Verilog, and flow means the decoder
-placed and routed by the stock OpenROAD flow.
+the project, as the sign-off run of this landing's sources measured them
+(``signoff run`` on the working tree, and ``signoff sim`` for the agreement
+bench, whose plan changed after that run; section 8). Typical is the value
+at tt, worst is the value nearest its limit over the four corners, and
+margin is the worst value's distance to the limit in the row's unit,
+negative where the row is missed. For null_residual and evm both figures
+are taken over the mismatch samples. supply_power, function_typical and
+evm_typical are judged at tt alone. The decoder rows have no typical value,
+because the bench and reset test are logic simulations without corners and
+the flow times the slow and fast Liberty corners (section 7). The view
+names what was simulated. Extracted means the extracted pa_core with the
+other leaves as schematics, schematic means a block bench on the leaf's
+schematic, model means the model of section 8 fitted to the extracted core
+with the other leaves as schematics, logic means the decoder's RTL in
+Icarus Verilog, and flow means the decoder placed and routed by the stock
+OpenROAD flow.
 
 ============================  ================  =======  =======  =================  =======  =========  ======================
 Row                           Limit             Typical  Worst    Worst corner       Margin   View       Result
@@ -249,71 +251,77 @@ backoff_efficiency_ratio      min 50 %          58.3     57.7     ss_hot        
 supply_power                  max 60 mW         39.1     39.1     tt                 20.9     extracted  met
 null_residual                 max -30 dBc       -34.5    -32.8    ss_hot, sample 2   2.78     extracted  met
 test_pin_separation           min 5 mV          16.9     3.84     ss_hot             -1.16    extracted  **missed**
-function_typical              max 1 dB          0.478    0.478    tt                 0.522    extracted  met
-function                      max 1 dB          0.478    0.719    ss_hot             0.281    extracted  met
+function_typical              max 1 dB          0.745    0.745    tt                 0.255    extracted  met
+function                      max 1 dB          0.745    0.799    ff_cold            0.201    extracted  met
 buffer_phase_margin           min 45 deg        60.4     60.4     tt                 15.4     schematic  met
-buffer_startup                max 100 ns        0        0        all                100      schematic  met
-evm                           max 4 %                                                         model      not measured
-average_efficiency            min 25 %                                                        model      not measured (stretch)
-model_agreement               max 0.5 dB                                                      model      not measured
+buffer_startup                max 100 ns        0        0        tt                 100      schematic  met
+evm                           max 4 %           4.97     12.1     ff_cold, sample 7  -8.12    model      **missed**
+average_efficiency            min 25 %          31.7     25.4     ss_hot             0.383    model      met (stretch)
+model_agreement               max 0.5 dB        1.35     1.78     ss_cold            -1.28    model      **missed**
 decoder_bench                 max 0 failures             0        none               0        logic      met
 decoder_reset                 max 0 unknown              0        none               0        logic      met
 decoder_route                 max 0 violations           0        none               0        flow       met
-decoder_setup_slack           min 0 ns                   5.36     slow               5.36     flow       met
-decoder_hold_slack            min 0 ns                   0.105    fast               0.105    flow       met
+decoder_setup_slack           min 0 ns                   5.23     slow               5.23     flow       met
+decoder_hold_slack            min 0 ns                   0.104    fast               0.104    flow       met
 decoder_clock_period          max 10 ns                  10       none               0        flow       met
-drain_tuning                  max 0.1           0.00440  0.0758   ss_hot             0.0242   extracted  met
+drain_tuning                  max 0.1           0.0044   0.0758   ss_hot             0.0242   extracted  met
 drain_minimum                 max 0.35 V        0.324    0.573    ff_cold            -0.223   extracted  **missed**
 null_nominal                  max -45 dBc       -59.9    -57.2    ss_hot             12.2     extracted  met
-swing_phase_margin            min 45 deg        60.5     52.1     ff_cold            7.10     schematic  met
-swing_startup                 max 100 ns        0        32.3     ss_hot             67.8     schematic  met
+swing_phase_margin            min 45 deg        60.5     52.1     ff_cold            7.1      schematic  met
+swing_startup                 max 100 ns        0        32.2     ss_hot             67.8     schematic  met
 gate_settling_peak            -10 to 10 mV      1.72     11.8     ss_cold            -1.79    extracted  **missed**
-gate_settling_function        -10 to 10 mV      1.20     -18.9    ss_cold            -8.89    extracted  **missed**
-detector_settling             max 30 ns         20.9     29.9     ss_hot             0.0730   schematic  met
-cascode_stress_null           max 3 V           2.40     2.62     ff_cold            0.384    extracted  met
+gate_settling_function        -10 to 10 mV      1.29     -18.8    ss_cold            -8.83    extracted  **missed**
+detector_settling             max 30 ns         20.9     29.9     ss_hot             0.073    schematic  met
+cascode_stress_null           max 3 V           2.4      2.62     ff_cold            0.384    extracted  met
 cascode_gate_stress_null      max 3 V           1.86     1.98     ff_cold            1.02     extracted  met
-thin_stress_null              max 1.6 V         1.07     1.20     ff_cold            0.397    extracted  met
-cascode_stress_peak           max 3 V           2.45     2.45     ff_cold            0.549    extracted  met
-thin_stress_peak              max 1.6 V         1.07     1.20     ff_cold            0.397    extracted  met
+thin_stress_null              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
+cascode_stress_peak           max 3 V           2.44     2.44     ff_cold            0.561    extracted  met
+thin_stress_peak              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
 bank_stress_null              max 3 V           2.38     2.56     ff_cold            0.436    extracted  met
 bank_gate_stress_null         max 3 V           2.09     2.26     ff_cold            0.737    extracted  met
 bank_switch_stress            max 3 V           2.73     2.84     ff_cold            0.158    schematic  met
 bank_switch_gate_stress       max 3 V           2.35     2.44     ff_cold            0.556    schematic  met
+evm_typical                   max 4 %           2.36     2.36     tt                 1.64     model      met
 drain_capacitance             max 1.5 pF        1.67     1.73     ss_hot             -0.231   extracted  **missed**
-drain_fundamental_tracking    max 10 %          32.2     38.1     ss_hot             -28.1    extracted  **missed**
-drain_phase_tracking          max 10 deg        40.7     43.7     ss_cold            -33.7    extracted  **missed**
-thin_stress_function          max 1.6 V         1.16     1.30     ff_cold            0.299    extracted  met
-cascode_stress_function       max 3 V           2.22     2.29     ss_cold            0.707    extracted  met
-cascode_gate_stress_function  max 3 V           1.53     1.53     tt                 1.47     extracted  met
+drain_fundamental_tracking    max 10 %          25.8     30.5     ss_hot             -20.5    extracted  **missed**
+drain_phase_tracking          max 10 deg        57.9     57.9     tt                 -47.9    extracted  **missed**
+thin_stress_function          max 1.6 V         1.15     1.3      ff_cold            0.297    extracted  met
+cascode_stress_function       max 3 V           2.3      2.3      tt                 0.7      extracted  met
+cascode_gate_stress_function  max 3 V           1.54     1.54     tt                 1.46     extracted  met
 ============================  ================  =======  =======  =================  =======  =========  ======================
 
-evm, average_efficiency and model_agreement are not measured in that run.
-The model describes one source a branch at one unit count, and its parameter
-transient on the unit groups runs 5 units in the probe and null segments and
-16 in the peak segment, so its fit refuses the plan before the transient
-runs (section 8). average_efficiency is a stretch row, which is printed and
-gates nothing. The run's own table marks every row of the analog benches "on
-the schematic", because four of the five leaves have no layout yet,
-although pa_core ran extracted in every whole-IP bench.
+The evm row is the EVM of bare 16-QAM through the model fitted to each
+mismatch sample's transistors. Without mismatch it is 2.0 to 3.3 % over the
+corners (evm_typical, 2.36 % at tt), and 26 of the 32 samples are within
+4 %. The worst samples miss because the inner ring (code 85, 7 units)
+turns by up to 32 deg with branch mismatch at those units, while the same
+samples null at -47 dBc with all 16 units on. The model agrees with the
+transistors within 1.35 to 1.78 dB over the corners, worst at codes 128,
+224 and 32, so model_agreement is missed. average_efficiency is a stretch
+row, which is printed and gates nothing. The run's own table marks every
+row of the analog benches "on the schematic", because four of the five
+leaves have no layout yet, although pa_core ran extracted in every
+whole-IP bench.
 
 supply_power is the power drawn from vdd and vdrain by the analog IP at code
 255. The whole-IP benches run the decoder as logic, so its power is not part
-of that figure. The flow gives the decoder 0.166 mW at the fast corner with
+of that figure. The flow gives the decoder 0.168 mW at the fast corner with
 the flow's default switching activities.
 
-Seven rows are missed in that run, one of the specification and six of the
-project. The test-pin separation misses at ss_hot alone, where the detector
-chain's gain is lowest. The drain minimum misses at ff_cold, where vswing is
-held at 0.75 V so that the function row is met there, and at ss_hot
-(0.400 V), where the cascodes leave the stage current-limited at code 255.
-Both gate settling rows miss at ss_cold. The gate mean follows the swing
-regulator's settling after the enables, and a group turned on within a
-segment settles its gates through feed-node switches that sit near
-threshold at vdd 1.08 V. The drain capacitance misses at every corner (1.61
-to 1.73 pF). Both drain tracking rows miss at every corner, because the bank
-step saturates at d = 15 from code 102 to code 233, so the compensation is
-short over most of the range. The attempts on these rows are recorded in
-the deskew_outphaser design notes, Sections 3.4 and 6.
+Nine rows are missed in that run, three of the specification and six of
+the project. The test-pin separation misses at ss_hot alone, where the
+detector chain's gain is lowest. evm and model_agreement miss as described
+above. The drain minimum misses at ff_cold, where vswing is held at 0.75 V
+so that the function row is met there, and at ss_hot (0.400 V), where the
+cascodes leave the stage current-limited at code 255. Both gate settling
+rows miss at ss_cold. The gate mean follows the swing regulator's settling
+after the enables, and a group turned on within a segment settles its gates
+through feed-node switches that sit near threshold at vdd 1.08 V. The drain
+capacitance misses at every corner (1.61 to 1.73 pF). Both drain tracking
+rows miss at every corner, because the bank step saturates at d = 15 from
+code 102 to code 233, so the compensation is short over most of the range.
+The attempts on these rows are recorded in the deskew_outphaser design
+notes, Sections 3.4, 6 and 7.
 
 The back-off ratio is met at every corner (57.7 to 60.0 %). Code 128 runs 7
 units, and its drains swing less than at code 255, so the chokes take less.
@@ -325,9 +333,7 @@ input power over the drain supply power less the chokes' loss, banks
 included. The source resistance fit is the full array's R_S for which the
 encoding's own relation (R_S 16/k with the units on, and the measured
 residual) best fits the function bench's amplitudes, so a stage that
-follows the table reads 9 ohm. Its row was recomputed by the committed
-fit from that run's function amplitudes, because the bench's printed
-figure there still fitted a relation without the units.
+follows the table reads 9 ohm.
 
 =========================================  =====  =======  ======  =======
 Figure                                     tt     ss_cold  ss_hot  ff_cold
@@ -341,11 +347,11 @@ Drain A fundamental at code 255, V         1.21   1.12     0.921   1.13
 Drain A fundamental at code 128, V         1.10   0.972    0.817   1.10
 Drain B fundamental at code 128, V         0.895  0.777    0.657   0.892
 vswing in normal mode, V                   0.874  0.957    0.965   0.746
-Source resistance fit (function), ohm      6.43   15.4     9.70    2.12
+Source resistance fit (function), ohm      2.43   14.0     13.8    1.01
 =========================================  =====  =======  ======  =======
 
 The drawn core also has its own sign-off configuration, whose results in the
-same CI run are given below. Its one row simulates pa_core alone on the
+CI run of commit 51f8fd6 are given below (the core is unchanged since). Its one row simulates pa_core alone on the
 chokes and combiner of section 6.2, each gate group driven through its
 share of 50 ohm and of a 4 pF coupling capacitor as the drivers would, at
 tt.
@@ -370,12 +376,12 @@ The modulator drives rf_a and rf_b with constant-envelope square waves at
 2.44 GHz whose phases follow the code. For an outphasing angle phi, drive A
 leads by 90 deg - phi and drive B lags by 90 deg - phi, so the drives are in
 phase at code 255 and in antiphase at code 0. On top of that angle the
-modulator leads both drives by 60 deg times 1 - (code/255)^2, which is
-zero at code 255 and 60 deg at code 0. This common lead is the drains'
-AM-PM angle that the model fitted at the typical corner on the 16-unit stage
-of the previous landing, and it has not been fitted again for the unit
-groups. The angle phi, the bank step d and the unit count k of each code
-come from the same encoding as the decoder's tables (section 7). The table
+modulator leads both drives by a common angle that one table gives for
+every corner, interpolated in code: the middle of the four corners' range
+of the output's turn against code 255, measured on the extracted core with
+the units following the code (design notes, section 7.3). The angle phi,
+the bank step d, the unit count k and the common lead of each code come
+from the same encoding as the decoder's tables (section 7). The table
 gives the drives at a few codes, including the three amplitudes of 16-QAM
 (85, 190 and 255).
 
@@ -383,12 +389,12 @@ gives the drives at a few codes, including the three amplitudes of 16-QAM
 Code  phi, deg  d   Units  Common lead, deg  Drive A lead, deg  Drive B lead, deg
 ====  ========  ==  =====  ================  =================  =================
 255   90.0      0   16     0.0               0.0                0.0
-224   64.3      15  14     13.7              39.4               -12.0
-190   54.7      15  11     26.7              62.0               -8.6
-128   30.6      15  7      44.9              104.3              -14.6
-85    16.0      12  5      53.3              127.3              -20.7
-32    5.3       4   5      59.1              143.7              -25.6
-0     0.0       0   5      60.0              150.0              -30.0
+224   64.3      15  14     2.3               28.0               -23.4
+190   49.6      15  11     9.6               50.0               -30.8
+128   30.6      15  7      14.0              73.4               -45.4
+85    12.8      9   7      38.7              115.9              -38.5
+32    4.4       3   7      44.0              129.6              -41.6
+0     0.0       0   7      44.0              134.0              -46.0
 ====  ========  ==  =====  ================  =================  =================
 
 6.2 Combiner and chokes
@@ -436,7 +442,7 @@ reading is taken as follows.
    less RF off.
 
 The reading falls as the residual grows, at every corner and for a skew of
-either sign, a gain error, or both (Figure 3, CI run of commit 51f8fd6,
+either sign, a gain error, or both (Figure 3, sign-off run of this landing,
 extracted pa_core). The reading itself depends on the corner. It lies between -153 and -108 mV at ff_cold and between 78 and 110 mV at
 ss_cold, so readings are compared on the same part rather than against a
 fixed threshold.
@@ -523,8 +529,8 @@ Icarus Verilog. The stock OpenROAD flow synthesizes, places and routes the
 decoder on its own and times it at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with 5 % derates on cells and nets.
 Synthesis ties word_a4 high and merges word_b0 with word_a0, which are
-always equal, so 15 flip-flops remain, in 2077 um^2 of standard cells.
-Every decoder row of section 5 is met in the CI run of commit 51f8fd6, with
+always equal, so 15 flip-flops remain, in 2315 um^2 of standard cells.
+Every decoder row of section 5 is met in the sign-off run of this landing, with
 the worst setup slack at the slow corner and the worst hold slack at the
 fast corner. The routed decoder is not yet part of the IP's layout.
 
@@ -533,48 +539,43 @@ fast corner. The routed decoder is not yet part of the IP's layout.
 ========
 
 The behavioural model gives the output phasor, the output power and the
-drain efficiency at every code, and from them the EVM and average efficiency
-of 16-QAM. Each branch is a voltage E behind a real source resistance R_S,
-the source of The Outphasing RF Power Amplifier, Section III-B, with the
-drain's own capacitance tuned out by its choke at words 16. Each bank adds
-its measured admittance step at its word, the two drains are coupled by a
-measured transadmittance, and each source turns by its own AM-PM angle
-times 1 - (code/255)^2. The chokes, pads and lumped combiner of section 6.2
-are solved at 2.44 GHz, and the drain supply power is fitted as
-P_0 + P_rf / eta_1, where P_rf is the RF power out of both drains.
+drain efficiency at every code from 0 to 255, and from them the EVM and
+average efficiency of 16-QAM. Each branch is a Norton source at the number
+of units that the code turns on, the source of The Outphasing RF Power
+Amplifier, Section III-B: a current that turns with its drive's lead,
+beside an own admittance that both branches share at that unit count.
+Sources are measured at some unit counts and interpolated linearly in k
+between them. Each bank adds the admittance of the bits that its word
+sets, composed from one measured admittance a bit, and the two drains are
+coupled by a measured transadmittance. The chokes, pads and lumped
+combiner of section 6.2 are solved at 2.44 GHz, and the drain supply power
+is fitted at each unit count as P_0 + s P_rf, where P_rf is the RF power
+out of both drains. The code sets the drive phases, the bank words and the
+units through the same encoding, correction table and unit table as the
+drives and the decoder.
 
-The parameters come from one transient of the whole IP at each corner, and
-in the model bench at each of the 8 mismatch samples too. Probe segments
-with the drives held low give the idle drains' admittance, their coupling
-and the bank steps, and a peak segment at code 255 and a null segment give
-each branch's E, R_S and AM-PM angle and the supply fit. The model bench
-prints the EVM and the average efficiency, and the agreement bench compares
-the model with the transistors at codes 255 down to 32.
-
-The model holds one source a branch at one unit count. On the unit groups
-its transient runs 5 units in the probe and null segments (6 in the highest
-probes) and 16 in the peak segment, so the fit refuses the plan before the
-transient runs, and evm, average_efficiency and model_agreement are not
-measured in the CI run of commit 51f8fd6. A model of the scaled stage is
-not built. On the 16-unit stage of the previous landing (CI run of commit
-5a7962c) the model gave an EVM of 3.74 % at tt without mismatch and
-9.11 % at the worst sample (ss_cold, sample 1), an average efficiency of
-22.5 to 26.4 % over the corners, and a model agreement of 1.41 dB at worst
-(ss_cold), so evm and model_agreement missed their limits there. Figures 5
-and 6 are of that stage and that run, and do not describe the unit groups.
-The attempts on both rows are recorded in the deskew_outphaser design notes,
-Section 5.3.
-
+The parameters come from one transient of the whole IP at each corner and
+mismatch sample. Probe segments with the drives held low give the idle
+drains' admittance, their coupling and every bank bit, through the decoder
+and the bus. Drive segments at the rings of 16-QAM (codes 255, 190 and 85,
+with 16, 11 and 7 units) and null segments at 16 and 7 units give each
+source, so every sample's rings carry their own units' mismatch. The model
+bench prints the EVM of bare 16-QAM, the average efficiency as the mean of
+eq. (26) of the same paper and as total output power over total drain
+power, and the AM-PM spread over codes 85 to 255. The agreement bench adds
+a fit code at each unit count of its sweep and compares the model with the
+transistors at nine codes from 32 to 250, the rings included.
 
 9. Figures
 ==========
 
-Figures 2 to 4 are drawn by ``make plots`` from the run folder of the CI run
-of commit 51f8fd6. Figures 5 and 6 were drawn the same way from the CI run
-of commit 5a7962c, on the 16-unit stage, and can't be drawn again until the
-model measures the unit groups. Figure 1 is drawn by ``make
-layout-picture`` from the GDS of the drawn core as landed, which the CI run
-of commit 51f8fd6 passed through DRC and LVS (section 5).
+Figures 2 to 7 are drawn by ``make plots`` from the folder of the sign-off
+run of this landing's sources, in which the agreement bench's folder is
+that of its ``signoff sim`` run at the four corners (section 5). Figure 1
+is drawn by ``make layout-picture`` from the GDS of the drawn core as
+landed, which the CI run of commit 51f8fd6 passed through DRC and LVS
+(section 5). Every figure except Figure 1 is of the extracted pa_core with
+the other leaves as schematics, and Figures 6 and 7 add the model.
 
 .. figure:: pa_core_layout.png
    :width: 100%
@@ -586,34 +587,37 @@ of commit 51f8fd6 passed through DRC and LVS (section 5).
 
    Figure 2. Null residual at code 255 (16 units) of each of the 8 mismatch
    samples and of the core without mismatch at every corner, against the
-   -30 dBc limit of null_residual. Extracted pa_core with the other leaves
-   as schematics, CI run of commit 51f8fd6.
+   -30 dBc limit of null_residual. Extracted view.
 
 .. figure:: testpin_shift.png
 
    Figure 3. Test-pin reading (RF on less RF off) against the null residual,
    for residuals trimmed to -30 and -40 dBc by a skew of drive B of either
-   sign, a gain error from a shunt on drain B, and both. Extracted pa_core
-   with the other leaves as schematics, CI run of commit 51f8fd6.
+   sign, a gain error from a shunt on drain B, and both. Extracted view.
 
-.. figure:: peak_codes.png
+.. figure:: code_sweep.png
 
-   Figure 4. Output power and drain efficiency at codes 128 (7 units) and
-   255 (16 units) at every corner (peak bench). Extracted pa_core with the
-   other leaves as schematics, CI run of commit 51f8fd6.
+   Figure 4. Output power and drain efficiency against code at every corner,
+   with the units on a branch at each code on the top axis (agreement
+   bench's sweep, and code 255 from the peak bench). Extracted view.
+
+.. figure:: backoff_efficiency.png
+
+   Figure 5. Drain efficiency against the normalised amplitude at every
+   corner, beside eq. (25) of The Outphasing RF Power Amplifier with its
+   stage efficiency set so that the curve passes through the measured peak.
+   G_loss is 2.5 mS, the chokes' and combiner's 2.24 mS that the peak bench
+   measures at tt plus the banks' 0.27 mS. Extracted view.
 
 .. figure:: agreement_power.png
 
-   Figure 5. Output power and drain efficiency against code at every corner
-   (agreement bench) on the 16-unit stage of the previous landing. The
-   solid curves are the transistors, extracted pa_core with the other leaves
-   as schematics, and the dashed curves are the model fitted to the same
-   transient. CI run of commit 5a7962c.
+   Figure 6. Output power and drain efficiency against code at every corner
+   (agreement bench). The solid curves are the transistors, and the dashed
+   curves are the model fitted to the same transient at codes 255, 190 and
+   85. Extracted view and model.
 
 .. figure:: agreement_error.png
 
-   Figure 6. Output power of the model less that of the transistors at every
-   code and corner (agreement bench) on the 16-unit stage of the previous
-   landing, against the 0.5 dB limit of model_agreement. Model against
-   extracted pa_core with the other leaves as schematics, CI run of commit
-   5a7962c.
+   Figure 7. Output power of the model less that of the transistors at every
+   swept code and corner, against the 0.5 dB limit of model_agreement.
+   Model against the extracted view.

@@ -1171,3 +1171,182 @@ drain and 1.20 V on a thin pair at ff_cold (2.26, 1.59 and 1.00 V at
 ss_cold), within the kit's limits, and a nominal residual of -67 dBc. In
 normal mode the function bench holds every stress row while it steps
 through 5 to 16 units at all four corners.
+
+7. The model of the scaled stage
+================================
+
+7.1 Model and parameter transient
+---------------------------------
+
+Each branch is a Norton source at the number of units k that the code turns
+on: a current that turns with its drive's lead, beside the branch's own
+admittance Y_k at words 16. Y_k is complex. Its imaginary part is the
+drain's large-signal capacitance, 1.64 to 1.77 pF at 7 units and 1.92 to
+2.15 pF at 16, and its real part came out slightly negative at every
+corner and sample (a series R_S of -3.4 to 0 ohm), because the compressed
+drain barely swings wider into a lighter load. Both branches share Y_k, as
+their units are alike, so the ratio of their Norton currents carries the
+branch mismatch at that k. Sources are measured at some unit counts and
+interpolated linearly in k between them. Each bank adds the admittance of
+the bits that its word sets, composed from one measured admittance a bit.
+The drain supply is fitted at each k as P_0 + s P_rf.
+
+``benches/model_bench.py`` takes every parameter from one transient of the
+whole IP at each corner and sample, in this order:
+
+1. Drives held low, a 1 mA f0 probe into both drains in phase at code 0
+   (20 ns, from the operating point), then at the lowest code of steps 1,
+   2, 4, 8 and the largest step at 7 units (10 ns each), then in
+   antiphase (20 ns). One least-squares fit over all seven segments gives
+   each pin's idle admittance, the pins' coupling (1.9 mS) and the bits of
+   both banks through the decoder and the bus.
+2. Drives on, unit counts falling, so that no group is enabled after the
+   first segment: code 255 (30 ns), code 255 in null test mode, codes 190
+   and 85 (the rings of 16-QAM) and code 0 in normal mode (20 ns each).
+   Codes 255 and 0 give Y_16 and Y_7 from a loaded and a null segment
+   each, code 190 takes Y_11 from them, and each ring's Norton current
+   comes from its own segment, so the model gives back the rings exactly.
+
+The model bench's transient is 200 ns long and took 87 to 163 s of CPU in
+the sign-off run (0.18 to 0.33 s an RF period with eight runs side by
+side). The agreement bench fits the same model from the same segments and
+then sweeps codes 250, 224, 199, 160, 128, 104, 64, 48 and 32 on the
+transistors (380 ns, 182 to 228 s), so it checks the model that the EVM
+uses at codes that the model was not fitted at. The bank-bus fault is
+aimed at evm_typical, the EVM row at tt without mismatch, which takes one
+run where the evm row takes 32; the reversed bus gave 42.4 % there.
+
+7.2 Failures met
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The parameter file was refused at 5 units: no positive source
+       conductance.
+     - A compressed drain swings about as wide into the null as into the
+       ring's load, so the fitted parallel conductance is slightly
+       negative. It is a fitted figure, not a fault.
+     - The check was dropped; a parameter file needs finite numbers and a
+       positive supply fit only where it is evaluated.
+   * - The supply fit P_dc = P_0 + P_rf / eta failed at 5 units.
+     - At few units the null draws as much drain power as code 85 (8.27
+       against 8.22 mW at tt), so eta came out negative.
+     - P_dc = P_0 + s P_rf with s of either sign.
+   * - Bit 0 read 19 fF on bank B and 26 fF on bank A.
+     - The first in-phase probe followed the antiphase one, and the drains'
+       differential ring-down (Q near 16) was still 5 deg off after 10 ns.
+     - The antiphase probe comes last, and one fit takes the idle
+       admittance, coupling and bits from all probes together.
+   * - The null at 5 units swung 0.994 V in null test mode against 1.115 V
+       in normal mode at code 0.
+     - det_en powers the detector in the test modes, and its taps load the
+       drains.
+     - The null at the fewest units is code 0 in normal mode; at 16 units
+       only the test mode gives one.
+   * - Each branch's own fit gave a mismatch of 90 % at 5 units (ss_hot).
+     - With one admittance a branch, two segments barely separate it from
+       the Norton current.
+     - One admittance for both branches at each k.
+   * - The model's drains at its fit segments were 1 to 5 % off.
+     - The fit used the measured pin currents and the prediction the
+       model's network, which differ by about 1 %.
+     - The fit takes the pin currents from the model's network too, and
+       the bench prints network_error_pct beside it.
+
+7.3 EVM
+-------
+
+Each attempt below is the model bench at the four corners, first without
+mismatch and then, where named, with the 8 fixed-seed samples of each
+corner, on the working tree (extracted core, other leaves as schematics).
+The EVM is that of the rings as the transistors gave them, through the
+model, and the bench prints both (they agree within 0.15 %).
+
+1. Unit floor of 5, so the inner ring (code 85) runs 5 units, and the
+   drives' AM-PM correction refitted from 60 (1 - (code/255)^2) deg to a
+   table, the middle of the four corners' output phase at each function
+   code. Without mismatch: 1.5 % at tt, 2.3 % at ss_cold, 3.4 % at
+   ss_hot and 6.4 % at ff_cold. The inner ring turned by +14.7 deg against
+   code 255 at ff_cold and by -2.7 deg at ss_cold, a spread that no fixed
+   table can take out. The 16-unit stage's correction would have left
+   about 19 % (the function bench's phases through the same sum).
+2. Unit floor of 7, so codes 0 to 138 run 7 units, with the encoding's
+   residual and the AM-PM table fitted again at codes 64, 85, 96 and 190.
+   The inner ring's phase over the corners narrowed to -6.9 to -12.7 deg
+   before the new table, and without mismatch the EVM came to 2.5, 2.2,
+   4.0 and 2.5 % (tt, ss_cold, ss_hot, ff_cold). At ss_hot the middle ring
+   sat 0.63 dB low. A floor of 9 (tried with samples) put the worst sample
+   at 8.7 %, and no fixed correction brought it below 6.2 %.
+3. Floor of 7, the middle ring aimed 0.5 dB lower (its output hardly rises
+   with the angle while the bank step is saturated, and aiming higher
+   lowered it), and the inner ring held at d = 9, because at these codes
+   one step of d moves the output by about 0.7 dB. Without mismatch: 2.4,
+   2.0, 3.3 and 3.1 %. With mismatch 26 of the 32 samples are within 4 %,
+   and the worst read 12.1 % (ff_cold sample 7), 7.3 % (ff_cold sample 5)
+   and 5.0 % (tt sample 7).
+
+Floors of 6 and 9 units were run with the same tables and samples (not
+refitted): 14.4 % (ff_cold sample 7) and 8.7 % (ss_hot sample 7). A floor
+of 9 also puts 9 units on at code 128, which the back-off row was built
+without.
+
+The corners now hold the rings within about +-0.5 dB and +-3 deg of each
+other, and the miss comes from mismatch at the inner ring's unit count. In
+ff_cold sample 7 the inner ring turns by 31.9 deg against 2.6 deg without
+mismatch, while the same sample's null at 16 units reads -47 dBc. At code
+85 the output is the small difference of two drains about 13 deg from
+antiphase, so a branch skew of delta turns it by about 2.2 delta, and the
+turn above means about 13 deg (15 ps) of skew between the branches' 7
+units. The same sample turns the inner ring by 27.6 deg with 6 units on
+and by 19.6 deg with 9, so the skew falls as more units share the drive.
+With 7 units on, groups 0, 2 and 3 drive (1, 2 and 4 units), each through
+a last stage sized for its units, so the smallest last stages set the
+skew. The best fixed correction over all 36 runs of attempt 3 (each ring's
+level and phase chosen to minimise the worst sample) leaves 8.2 %, and
+6.2 % with 9 units, so no table reaches 4 %. The lever is the drivers'
+branch mismatch at the inner ring's unit count, which the driver-mismatch
+rows already hold open at 16 units (1.94 ps and 1.64 % sigma at tt against
+1.0 ps and 1.4 %). The AM-PM spread that the model bench prints, the
+model's output phase over every code from 85 to 255 after the fixed
+correction, is 10 to 32 deg peak to peak, against the plan's 2 deg: the
+table has nine points, and between them the unit count and the bank step
+move in whole steps.
+
+7.4 Model agreement
+-------------------
+
+Each attempt is the agreement bench on the working tree, the model fitted
+to its own transient and compared at its nine sweep codes.
+
+1. One admittance a branch from a loaded and a null-test-mode segment at
+   16 and 5 units, floor of 5: 0.68 dB at tt (code 48), 0.81 dB with probe
+   segments of 20 ns.
+2. One admittance for both branches, the null at the fewest units taken
+   at code 0 in normal mode, floor of 5, four corners: 1.31 dB (ff_cold)
+   to 1.96 dB (ss_cold), each at code 32.
+3. Floor of 7, a fit segment at the top code of each unit count of the
+   sweep: 1.16 dB (ff_cold) to 2.73 dB (ss_cold). With a null segment at
+   every fitted unit count as well: 1.04 to 2.92 dB.
+4. The model bench's own fit (codes 255, 190 and 85 and the two nulls),
+   each swept code's source interpolated in k, the encoding as landed:
+   1.35 dB at tt (code 32), 1.78 dB at ss_cold and 1.46 dB at ff_cold
+   (code 128) and 1.42 dB at ss_hot (code 32). This is the bench as
+   landed.
+
+With 7 units from code 0 to 138, one source spans the inner ring and the
+deep back-off codes, and the linear source holds the drains' AM-PM only
+between its two segments. Attempt 3 read codes 85 and 96 about 1 dB high
+and code 32 1.2 to 2.9 dB low, and attempt 4 reads code 128 1.2 to 1.8 dB
+low at three corners, where the source of 7 units is extrapolated from
+code 85 and the null. At code 32 the load sees about 0.14 V, the
+difference of two drains of about 1 V, so 1 deg of error in one drain's
+phase moves the output by about 1 dB. At code 250, between the two
+segments of 16 units, the model still reads 0.24 to 0.82 dB high (0.39
+to 0.82 dB in attempt 4), which
+points at the banks' steps at the large swing (d = 8) rather than at the
+source. The row stays open.

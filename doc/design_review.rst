@@ -360,9 +360,12 @@ core, other leaves as schematics) unless they name another run.
        can't evaluate any other code.
      - medium
      - Bank words from measured bit admittances at any code.
-     - Not built here. The model of the scaled stage refuses a parameter
-       transient whose segments run different unit counts, so evm and
-       model_agreement stay on the pending list.
+     - ``tests/test_outphasing.py`` evaluates every code from 0 to 255 on a
+       model with sources at three unit counts and composes unmeasured
+       words from fitted bits; ``tests/test_model_bench.py`` fits a known
+       model back from synthetic readings of both benches. The agreement
+       bench compares nine codes from 32 to 250 (model_agreement, unmet,
+       design notes, section 7.4).
    * - 29
      - Sizing notes disagreed with the devices (cascodes, thin units, the
        driver's coupling capacitor, the gate feed).
@@ -410,7 +413,9 @@ core, other leaves as schematics) unless they name another run.
      - medium
      - CI wall time is the budget; the new fault is aimed at one run.
      - CPU per period and CI wall time in the README. group_enables_swapped
-       is aimed at function_typical.
+       is aimed at function_typical and bank_bus_reversed at evm_typical,
+       one run each. Each model sample steps through 16, 11 and 7 units in
+       one transient.
    * - 34
      - The swing regulator's load steps about 5:1 with k, and its margin
        was shown at 16 units only.
@@ -425,8 +430,10 @@ core, other leaves as schematics) unless they name another run.
      - low
      - In the test modes the code sets the unit count.
      - ``decoder_tb`` checks every code in every test state with the unit
-       word; the null and test-pin benches hold code 255. The model's
-       per-ring segments are not built.
+       word; the null and test-pin benches hold code 255. The model bench
+       fits each sample's sources at 16, 11 and 7 units, so each ring
+       carries its own units' mismatch. The evm row's worst samples miss
+       through the mismatch at 7 units (design notes, section 7.3).
    * - 36
      - The compensation at code 128 was short: the table gave d = 10
        where the drains wanted 15.

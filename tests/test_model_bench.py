@@ -223,7 +223,7 @@ def test_probe_codes_are_the_lowest_of_each_step_at_the_fewest_units():
 # ----------------------------------------------------------------------------
 
 def fit_codes(bench):
-    return model_bench.AGREEMENT_FIT_CODES if bench == "agreement" else model_bench.RING_CODES
+    return model_bench.RING_CODES
 
 
 @pytest.mark.parametrize("bench", ["model", "agreement"])
@@ -287,10 +287,9 @@ PAIRS = [("fit", 255), ("null", 255), ("fit", 85), ("null", 0)]
     ([("fit", 255), ("null", 255), ("null", 0)], "no fit segment beside it"),
     ([("fit", 255), ("null", 255), ("null", 190), ("sweep", 199), ("fit", 85), ("null", 0)],
      "no fit segment beside it"),
-    ([*PAIRS[:2], ("sweep", 190), *PAIRS[2:]], "no fit segment at its"),
     ([("fit", 255), ("null", 255), ("fit", 190), ("null", 190), ("fit", 85)], "outside"),
     ([("fit", 255), ("null", 255), ("fit", 190), ("null", 190), ("sweep", 128)], "outside"),
-], ids=["rising", "one_pair", "null_without_fit", "sweep_beside_a_lone_null", "sweep_without_fit",
+], ids=["rising", "one_pair", "null_without_fit", "sweep_beside_a_lone_null",
         "fit_below_pairs", "sweep_below_pairs"])
 def test_plan_the_fit_cannot_use_is_refused(labels, message):
     with pytest.raises(MeasureError, match=message):
@@ -300,6 +299,11 @@ def test_plan_the_fit_cannot_use_is_refused(labels, message):
 def test_plan_the_fit_can_use_passes():
     model_bench.check_plan([*PROBES, *PAIRS[:2], ("fit", 190), ("sweep", 199), *PAIRS[2:],
                             ("sweep", 32)])
+
+
+def test_sweep_between_paired_counts_needs_no_fit_of_its_own():
+    # 14 units at code 224: its source is interpolated between 16 and 7
+    model_bench.check_plan([*PROBES, *PAIRS[:2], ("sweep", 224), *PAIRS[2:]])
 
 
 def test_run_refuses_the_plan_before_simulating(monkeypatch, tmp_path):

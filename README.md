@@ -54,35 +54,42 @@ opens the divider's lower leg and vswing falls by about 8 %.
 
 The unit count k follows the code as 16 (2 a^2/R + G_loss)/(2/R + G_loss)
 rounded up, with a = code/255, R = 200 ohm, G_loss = 2.5 mS and a floor of
-5 units, so code 255 runs 16 units, code 128 runs 7 and codes below about
-90 run 5. The unit word is k - 1, one bit a group. An off group's last stage
-rests low behind its open header and its gates rest at 0 V, because
-bias_replica pulls that group's feed node to vss. The encoding treats a
-branch with k units on as the full array's source behind R_S 16/k (R_S =
-9 ohm), and aims each code lower by the mean output error that the
-function bench measured over the four corners at the function codes. The
-bank step is d = 1.45 x 15 sin(2 phi), saturated at 15, because the drains
-stand further apart than the drives' angle, and the words are 16 + d and
-16 - d. The drains' phase turns against the drives as the code falls
-(AM-PM), so the encoding also leads both drives by 60 degrees times
-1 - (code/255)^2, the angle that the model fitted at tt for the 16-unit
-stage.
+7 units, so code 255 runs 16 units and codes 0 to 138 run 7. The floor
+holds the inner ring of 16-QAM (code 85) at a phase that one table can
+follow over the corners (design notes, section 7.3). The unit word is
+k - 1, one bit a group. An off group's last stage rests low behind its open
+header and its gates rest at 0 V, because bias_replica pulls that group's
+feed node to vss. The encoding treats a branch with k units on as the full
+array's source behind R_S 16/k (R_S = 9 ohm), and aims each code lower by
+the output error that the function and model benches measured at the
+middle of the four corners' range. The bank step is d = 1.45 x 15
+sin(2 phi), saturated at 15, because the drains stand further apart than
+the drives' angle, and the words are 16 + d and 16 - d. The drains' phase
+turns against the drives as the code falls (AM-PM), so both drives lead by
+a common angle that one table gives for every corner (44 deg at code 64,
+38.7 deg at code 85, 9.6 deg at code 190, none at code 255), the middle of
+the four corners' measured turn.
+
+The model (`model/outphasing.py`) holds each branch as a Norton source at
+the unit counts that it measured, interpolated in k between them, each
+bank as five measured bit admittances, the pins' coupling and the bench
+network, and evaluates any code from 0 to 255 through the same encoding,
+unit table and drive correction as the decoder and the drives.
+`benches/model_bench.py` fits it from one transient at each corner and
+mismatch sample (design notes, section 7.1).
 
 ## 2. Results
 
 The table gives each row of `signoff/outphaser.toml` at the typical corner
 and at its worst corner over tt, ss_cold, ss_hot and ff_cold (the null
-residual over 8 fixed-seed mismatch samples at each). Every figure is from
-the CI run of this landing (section 4), with pa_core simulated as its
-extracted netlist and the other leaves as schematics. The schematic view
+residual and the EVM over 8 fixed-seed mismatch samples at each). Every
+figure is from the CI run of this landing (section 4), with pa_core
+simulated as its extracted netlist and the other leaves as schematics; the
+model's rows are the model fitted to those transistors. The schematic view
 was not run for this landing. The first nineteen rows are the
-specification's and the rest are the project's own. The model's rows (evm,
-average_efficiency and model_agreement) were not measured, because the
-model describes one source a branch and its parameter transient now runs
-5 units in its probe and null segments and 16 in its peak segment, so its
-fit refuses the plan before simulating. The decoder's rows come from
-Icarus and the stock OpenROAD flow. Rows not met stand in `signoff/pending`
-with their reasons.
+specification's and the rest are the project's own. The decoder's rows come
+from Icarus and the stock OpenROAD flow. Rows not met stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | Worst |
 |---|---|---|---|
@@ -92,42 +99,43 @@ with their reasons.
 | supply_power | at most 60 mW | 39.1 | 39.1 (tt) |
 | null_residual | at most -30 dBc | -34.5 (sample 2) | -32.8 (ss_hot sample 2) |
 | test_pin_separation | at least 5 mV | 16.9 | 3.84 (ss_hot), unmet |
-| function_typical | at most 1 dB | 0.478 | 0.478 (tt) |
-| function | at most 1 dB | 0.478 | 0.719 (ss_hot) |
+| function_typical | at most 1 dB | 0.745 | 0.745 (tt) |
+| function | at most 1 dB | 0.745 | 0.799 (ff_cold) |
 | buffer_phase_margin | at least 45 deg | 60.4 | 60.4 (tt) |
 | buffer_startup | at most 100 ns | 0 | 0 (tt) |
-| evm | at most 4 % | not measured | not measured, unmet |
-| average_efficiency (stretch) | at least 25 % | not measured | not measured |
-| model_agreement | at most 0.5 dB | not measured | not measured, unmet |
+| evm | at most 4 % | 4.97 (sample 7; 2.36 without mismatch) | 12.1 (ff_cold sample 7), unmet |
+| average_efficiency (stretch) | at least 25 % | 31.7 | 25.4 (ss_hot) |
+| model_agreement | at most 0.5 dB | 1.35 | 1.78 (ss_cold), unmet |
 | decoder_bench | at most 0 | 0 (Icarus) | 0 |
 | decoder_reset | at most 0 | 0 (Icarus) | 0 |
 | decoder_route | at most 0 | 0 (flow) | 0 |
-| decoder_setup_slack | at least 0 ns | 5.36 (slow corner, flow) | 5.36 |
-| decoder_hold_slack | at least 0 ns | 0.105 (fast corner, flow) | 0.105 |
+| decoder_setup_slack | at least 0 ns | 5.23 (slow corner, flow) | 5.23 |
+| decoder_hold_slack | at least 0 ns | 0.104 (fast corner, flow) | 0.104 |
 | decoder_clock_period | at most 10 ns | 10 | 10 |
 | drain_tuning | at most 0.1 | 0.0044 | 0.0758 (ss_hot) |
 | drain_minimum | at most 0.35 V | 0.324 | 0.573 (ff_cold), unmet |
 | null_nominal | at most -45 dBc | -59.9 | -57.2 (ss_hot) |
 | swing_phase_margin | at least 45 deg | 60.5 | 52.1 (ff_cold) |
-| swing_startup | at most 100 ns | 0 | 32.3 (ss_hot) |
+| swing_startup | at most 100 ns | 0 | 32.2 (ss_hot) |
 | gate_settling_peak | -10 to 10 mV | 1.72 | 11.8 (ss_cold), unmet |
-| gate_settling_function | -10 to 10 mV | 1.20 | -18.9 (ss_cold), unmet |
+| gate_settling_function | -10 to 10 mV | 1.29 | -18.8 (ss_cold), unmet |
 | detector_settling | at most 30 ns | 20.9 | 29.9 (ss_hot) |
-| cascode_stress_null | at most 3 V | 2.40 | 2.62 (ff_cold) |
+| cascode_stress_null | at most 3 V | 2.4 | 2.62 (ff_cold) |
 | cascode_gate_stress_null | at most 3 V | 1.86 | 1.98 (ff_cold) |
-| thin_stress_null | at most 1.6 V | 1.07 | 1.20 (ff_cold) |
-| cascode_stress_peak | at most 3 V | 2.45 | 2.45 (ff_cold) |
-| thin_stress_peak | at most 1.6 V | 1.07 | 1.20 (ff_cold) |
+| thin_stress_null | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
+| cascode_stress_peak | at most 3 V | 2.44 | 2.44 (ff_cold) |
+| thin_stress_peak | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
 | bank_stress_null | at most 3 V | 2.38 | 2.56 (ff_cold) |
 | bank_gate_stress_null | at most 3 V | 2.09 | 2.26 (ff_cold) |
 | bank_switch_stress | at most 3 V | 2.73 | 2.84 (ff_cold) |
 | bank_switch_gate_stress | at most 3 V | 2.35 | 2.44 (ff_cold) |
+| evm_typical | at most 4 % | 2.36 | 2.36 (tt) |
 | drain_capacitance | at most 1.5 pF | 1.67 | 1.73 (ss_hot), unmet |
-| drain_fundamental_tracking | at most 10 % | 32.2 | 38.1 (ss_hot), unmet |
-| drain_phase_tracking | at most 10 deg | 40.7 | 43.7 (ss_cold), unmet |
-| thin_stress_function | at most 1.6 V | 1.16 | 1.30 (ff_cold) |
-| cascode_stress_function | at most 3 V | 2.22 | 2.29 (ss_cold) |
-| cascode_gate_stress_function | at most 3 V | 1.53 | 1.53 (tt) |
+| drain_fundamental_tracking | at most 10 % | 25.8 | 30.5 (ss_hot), unmet |
+| drain_phase_tracking | at most 10 deg | 57.9 | 57.9 (tt), unmet |
+| thin_stress_function | at most 1.6 V | 1.15 | 1.3 (ff_cold) |
+| cascode_stress_function | at most 3 V | 2.3 | 2.3 (tt) |
+| cascode_gate_stress_function | at most 3 V | 1.54 | 1.54 (tt) |
 
 The block benches (stability, startup, swing_stability, swing_startup,
 detector, bank) hold no core, so their figures are of the schematic leaves.
@@ -139,13 +147,21 @@ with no errors, LVS matched, and a core-alone null residual of -53.5 dBc at
 worst over 8 samples at tt (the CI run of this landing). The locked row
 names no corners, so `signoff run` simulates its samples at tt alone.
 
+The model bench prints, beside the EVM, the rings as the transistors gave
+them and the AM-PM spread over codes 85 to 255. Without mismatch the EVM is
+2.0 to 3.3 % over the corners, and 26 of the 32 samples are within 4 %. The
+worst samples miss because the inner ring (code 85, 7 units) turns by up
+to 32 deg with branch mismatch at those units (design notes, section 7.3).
+The reversed bank bus (the planted fault) takes evm_typical to 42.4 %.
+
 At tt the peak bench also prints the loss split and the mechanism of the
 back-off. At code 128 the stage runs 7 units, the drains swing 1.10 and
 0.98 V against 1.22 V at code 255, and the stage with its banks turns the
 drain supply into fundamental at 33.5 % against 51.6 % at code 255 (a
-ratio of 0.65). Each drain turns 20 to 47 deg against its own gate below
-code 255, because the bank step saturates at d = 15 from code 102 to 233.
-The design notes (`doc/design_notes.rst`, sections 3 and 6) keep the
+ratio of 0.65). Each drain turns by up to 58 deg against its own gate
+below code 255 (function bench, tt), because the bank step saturates at
+d = 15 from code 102 to 233 and codes 64 and 96 run the floor's 7 units.
+The design notes (`doc/design_notes.rst`, sections 3, 6 and 7) keep the
 attempts on every missed row.
 
 ![pa_core layout](doc/pa_core_layout.png)
