@@ -46,7 +46,8 @@ from measure import (R_OUT, MeasureError, phasor, power_dbm,  # noqa: E402
 
 PERIODS     = 10
 FIRST       = 30e-9        # first drive segment: enables and gate settling
-STEP        = 20e-9        # drive and null segments: the drains ring with Q near 16
+STEP        = 20e-9        # drive segments, the first probe and the antiphase one
+NULL_STEP   = 10e-9        # a null after its own unit count's loaded segment
 PROBE_STEP  = 10e-9        # in-phase probes after the first: loaded, Q near 3
 PROBE_AMPS  = 1e-3
 PROBE_STEPS = (1, 2, 4, 8)  # and the largest step at K_PROBE
@@ -122,7 +123,7 @@ def plan(bench):
     for index, (kind, code) in enumerate(drive):
         segments.append((code, NULL_TESTS[code], 0.0, 0.0) if kind == "null" else (code, 0, None, 0.0))
         labels.append((kind, code))
-        lengths.append(FIRST if index == 0 else STEP)
+        lengths.append(FIRST if index == 0 else NULL_STEP if kind == "null" else STEP)
     check_plan(labels)
     return segments, lengths, labels
 
@@ -419,7 +420,7 @@ def agreement_figures(model, readings):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run(folder, bench, steps="relaxed"):
+def run(folder, bench, steps="model"):
     segments, lengths, labels = plan(bench)
     stops = segment_stops(lengths)
     antiphase = next(index for index, label in enumerate(labels) if label[0] == "antiphase")

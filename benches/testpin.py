@@ -51,6 +51,7 @@ VECTORS  = ["v(out)", "v(test_pin)", TAP, *GATES.values()]
 # near 16 and the 2f0 at the tap sets the detector's offset.
 STEPS = {
     "relaxed": ("set xtrtol=7", "0 20p"),
+    "model":   ("set xtrtol=15", "0 20p"),
     "tight":   ("", ""),
 }
 

@@ -251,9 +251,14 @@ def test_plan_puts_the_probes_first_and_the_units_fall(bench):
         assert segment == ((code, test, 0.0, 0.0) if kind == "null" else (code, 0, None, 0.0))
         assert model_bench.segment_test((kind, code)) == test
 
-    assert lengths[probes:] == [model_bench.FIRST, *[model_bench.STEP] * (driven - 1)]
-    expected = (2 * model_bench.STEP + len(codes) * model_bench.PROBE_STEP
-                + model_bench.FIRST + (driven - 1) * model_bench.STEP)
+    # the nulls follow a loaded segment at their own unit count, so they are short
+    nulls = len(model_bench.NULL_TESTS)
+    assert lengths[probes:] == [model_bench.FIRST if index == 0 else
+                                model_bench.NULL_STEP if kind == "null" else model_bench.STEP
+                                for index, (kind, _) in enumerate(labels[probes:])]
+    assert lengths[probes] == model_bench.FIRST and labels[probes][0] == "fit"
+    expected = (2 * model_bench.STEP + len(codes) * model_bench.PROBE_STEP + model_bench.FIRST
+                + nulls * model_bench.NULL_STEP + (driven - 1 - nulls) * model_bench.STEP)
     assert model_bench.segment_stops(lengths)[-1] == pytest.approx(expected, rel=1e-12)
 
 

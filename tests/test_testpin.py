@@ -143,7 +143,9 @@ def test_step_settings_in_the_deck(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     relaxed = testpin.deck_text("trial", STOP, "relaxed")
     tight = testpin.deck_text("trial", STOP, "tight")
+    model = testpin.deck_text("trial", STOP, "model")
     assert "set xtrtol=7" in relaxed and "0 20p" in relaxed
+    assert "set xtrtol=15" in model and "0 20p" in model and "xtrtol=7" not in model
     assert "xtrtol" not in tight and "0 20p" not in tight
     assert ".param rshunt_b  = 500" in testpin.deck_text("trial", STOP, "tight", {"rshunt_b": 500})
 
