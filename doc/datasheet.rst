@@ -27,7 +27,7 @@ mismatch on one DC test pin.
 
 At the typical corner the IP gives 11.2 dBm into 50 ohm at 44.7 % drain
 efficiency from 39.1 mW of supply power, and at code 128 it keeps 58.3 % of
-that efficiency (sign-off run of this landing, extracted pa_core). The block
+that efficiency (CI run of commit 24e561f, extracted pa_core). The block
 diagram is shown below.
 
 ::
@@ -225,9 +225,8 @@ is powered down.
 =============================
 
 The table gives every row of the specification (the first nineteen) and of
-the project, as the sign-off run of this landing's sources measured them
-(``signoff run`` on the working tree, and ``signoff sim`` for the agreement
-bench, whose plan changed after that run; section 8). Typical is the value
+the project, as the CI run of commit 24e561f (``.ci/run`` on a fresh clone)
+measured them. Typical is the value
 at tt, worst is the value nearest its limit over the four corners, and
 margin is the worst value's distance to the limit in the row's unit,
 negative where the row is missed. For null_residual and evm both figures
@@ -255,9 +254,9 @@ function_typical              max 1 dB          0.745    0.745    tt            
 function                      max 1 dB          0.745    0.799    ff_cold            0.201    extracted  met
 buffer_phase_margin           min 45 deg        60.4     60.4     tt                 15.4     schematic  met
 buffer_startup                max 100 ns        0        0        tt                 100      schematic  met
-evm                           max 4 %           4.97     12.1     ff_cold, sample 7  -8.12    model      **missed**
-average_efficiency            min 25 %          31.7     25.4     ss_hot             0.383    model      met (stretch)
-model_agreement               max 0.5 dB        1.35     1.78     ss_cold            -1.28    model      **missed**
+evm                           max 4 %           4.62     11.8     ff_cold, sample 7  -7.83    model      **missed**
+average_efficiency            min 25 %          31.6     25.5     ss_hot             0.457    model      met (stretch)
+model_agreement               max 0.5 dB        1.34     1.53     ff_cold            -1.03    model      **missed**
 decoder_bench                 max 0 failures             0        none               0        logic      met
 decoder_reset                 max 0 unknown              0        none               0        logic      met
 decoder_route                 max 0 violations           0        none               0        flow       met
@@ -281,7 +280,7 @@ bank_stress_null              max 3 V           2.38     2.56     ff_cold       
 bank_gate_stress_null         max 3 V           2.09     2.26     ff_cold            0.737    extracted  met
 bank_switch_stress            max 3 V           2.73     2.84     ff_cold            0.158    schematic  met
 bank_switch_gate_stress       max 3 V           2.35     2.44     ff_cold            0.556    schematic  met
-evm_typical                   max 4 %           2.36     2.36     tt                 1.64     model      met
+evm_typical                   max 4 %           2.65     2.65     tt                 1.35     model      met
 drain_capacitance             max 1.5 pF        1.67     1.73     ss_hot             -0.231   extracted  **missed**
 drain_fundamental_tracking    max 10 %          25.8     30.5     ss_hot             -20.5    extracted  **missed**
 drain_phase_tracking          max 10 deg        57.9     57.9     tt                 -47.9    extracted  **missed**
@@ -291,17 +290,16 @@ cascode_gate_stress_function  max 3 V           1.54     1.54     tt            
 ============================  ================  =======  =======  =================  =======  =========  ======================
 
 The evm row is the EVM of bare 16-QAM through the model fitted to each
-mismatch sample's transistors. Without mismatch it is 2.0 to 3.3 % over the
-corners (evm_typical, 2.36 % at tt), and 26 of the 32 samples are within
-4 %. The worst samples miss because the inner ring (code 85, 7 units)
-turns by up to 32 deg with branch mismatch at those units, while the same
-samples null at -47 dBc with all 16 units on. The model agrees with the
-transistors within 1.35 to 1.78 dB over the corners, worst at codes 128,
-224 and 32, so model_agreement is missed. average_efficiency is a stretch
-row, which is printed and gates nothing. The run's own table marks every
-row of the analog benches "on the schematic", because four of the five
-leaves have no layout yet, although pa_core ran extracted in every
-whole-IP bench.
+mismatch sample's transistors. Without mismatch it is 2.5 to 3.1 % over the
+corners (evm_typical, 2.65 % at tt), and 23 of the 32 samples are within
+4 %. The worst samples miss because the inner ring (code 85, 7 units) turns
+by up to 31 deg with branch mismatch at those units, while the same sample
+nulls at -48 dBc with all 16 units on. The model agrees with the
+transistors within 1.05 to 1.53 dB over the corners, worst at codes 128
+and 32, so model_agreement is missed. average_efficiency is a stretch row,
+which is printed and gates nothing. The run's own table marks every row of
+the analog benches "on the schematic", because four of the five leaves have
+no layout yet, although pa_core ran extracted in every whole-IP bench.
 
 supply_power is the power drawn from vdd and vdrain by the analog IP at code
 255. The whole-IP benches run the decoder as logic, so its power is not part
@@ -351,7 +349,7 @@ Source resistance fit (function), ohm      2.43   14.0     13.8    1.01
 =========================================  =====  =======  ======  =======
 
 The drawn core also has its own sign-off configuration, whose results in the
-CI run of commit 51f8fd6 are given below (the core is unchanged since). Its one row simulates pa_core alone on the
+same CI run are given below. Its one row simulates pa_core alone on the
 chokes and combiner of section 6.2, each gate group driven through its
 share of 50 ohm and of a 4 pF coupling capacitor as the drivers would, at
 tt.
@@ -442,7 +440,7 @@ reading is taken as follows.
    less RF off.
 
 The reading falls as the residual grows, at every corner and for a skew of
-either sign, a gain error, or both (Figure 3, sign-off run of this landing,
+either sign, a gain error, or both (Figure 3, CI run of commit 24e561f,
 extracted pa_core). The reading itself depends on the corner. It lies between -153 and -108 mV at ff_cold and between 78 and 110 mV at
 ss_cold, so readings are compared on the same part rather than against a
 fixed threshold.
@@ -530,7 +528,7 @@ decoder on its own and times it at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with 5 % derates on cells and nets.
 Synthesis ties word_a4 high and merges word_b0 with word_a0, which are
 always equal, so 15 flip-flops remain, in 2315 um^2 of standard cells.
-Every decoder row of section 5 is met in the sign-off run of this landing, with
+Every decoder row of section 5 is met in the CI run of commit 24e561f, with
 the worst setup slack at the slow corner and the worst hold slack at the
 fast corner. The routed decoder is not yet part of the IP's layout.
 
@@ -562,20 +560,19 @@ with 16, 11 and 7 units) and null segments at 16 and 7 units give each
 source, so every sample's rings carry their own units' mismatch. The model
 bench prints the EVM of bare 16-QAM, the average efficiency as the mean of
 eq. (26) of the same paper and as total output power over total drain
-power, and the AM-PM spread over codes 85 to 255. The agreement bench adds
-a fit code at each unit count of its sweep and compares the model with the
-transistors at nine codes from 32 to 250, the rings included.
+power, and the AM-PM spread over codes 85 to 255. The agreement bench fits
+the same model from the same segments and compares it with the
+transistors at nine other codes from 32 to 250.
 
 9. Figures
 ==========
 
-Figures 2 to 7 are drawn by ``make plots`` from the folder of the sign-off
-run of this landing's sources, in which the agreement bench's folder is
-that of its ``signoff sim`` run at the four corners (section 5). Figure 1
-is drawn by ``make layout-picture`` from the GDS of the drawn core as
-landed, which the CI run of commit 51f8fd6 passed through DRC and LVS
-(section 5). Every figure except Figure 1 is of the extracted pa_core with
-the other leaves as schematics, and Figures 6 and 7 add the model.
+Figures 2 to 7 are drawn by ``make plots`` from the run folder of the CI
+run of commit 24e561f. Figure 1 is drawn by ``make layout-picture`` from
+the GDS of the drawn core as landed, which the same run passed through DRC
+and LVS (section 5). Every figure except Figure 1 is of the extracted
+pa_core with the other leaves as schematics, and Figures 6 and 7 add the
+model.
 
 .. figure:: pa_core_layout.png
    :width: 100%
@@ -614,7 +611,7 @@ the other leaves as schematics, and Figures 6 and 7 add the model.
    Figure 6. Output power and drain efficiency against code at every corner
    (agreement bench). The solid curves are the transistors, and the dashed
    curves are the model fitted to the same transient at codes 255, 190 and
-   85. Extracted view and model.
+   85 and the two nulls. Extracted view and model.
 
 .. figure:: agreement_error.png
 

@@ -983,8 +983,8 @@ the drives' correction applied in the model.
 
 The angle is spread by the corners (51 to 70 deg) and by mismatch (ss_cold
 sample 1 turns 70 deg where its nominal corner turns 49 deg), and one fixed
-correction can't follow both. The drives carry 60 deg (``AM_PM_DEG`` in
-``model/encoding.py``), the model bench's angle at tt. The CI run of commit
+correction can't follow both. The drives carried 60 deg, the model bench's
+angle at tt, until the table of section 7.3 replaced it. The CI run of commit
 5a7962c, with that correction in the drives, gives 9.11 % at ss_cold
 sample 1, 6.69 % at ff_cold, 5.68 % at tt and 4.68 % at ss_hot (worst of 8
 samples), and 3.74 % at tt without mismatch. With the bank bus reversed (the
@@ -1207,14 +1207,16 @@ whole IP at each corner and sample, in this order:
    each, code 190 takes Y_11 from them, and each ring's Norton current
    comes from its own segment, so the model gives back the rings exactly.
 
-The model bench's transient is 200 ns long and took 87 to 163 s of CPU in
-the sign-off run (0.18 to 0.33 s an RF period with eight runs side by
-side). The agreement bench fits the same model from the same segments and
-then sweeps codes 250, 224, 199, 160, 128, 104, 64, 48 and 32 on the
-transistors (380 ns, 182 to 228 s), so it checks the model that the EVM
-uses at codes that the model was not fitted at. The bank-bus fault is
-aimed at evm_typical, the EVM row at tt without mismatch, which takes one
-run where the evm row takes 32; the reversed bus gave 42.4 % there.
+The null segments are 10 ns long, and the model and agreement benches run
+with ``xtrtol`` 15 (section 7.5). The model bench's transient is then
+180 ns long and took 56 to 96 s of CPU a run in the CI run of commit
+24e561f (0.13 to 0.22 s an RF period with eight runs side by side). The
+agreement bench fits the same model from the same segments and then sweeps
+codes 250, 224, 199, 160, 128, 104, 64, 48 and 32 on the transistors
+(360 ns, 159 to 179 s), so it checks the model that the EVM uses at codes
+that the model was not fitted at. The bank-bus fault is aimed at
+evm_typical, the EVM row at tt without mismatch, which takes one run where
+the evm row takes 32; the reversed bus gives 42.8 % there.
 
 7.2 Failures met
 ----------------
@@ -1288,7 +1290,9 @@ model, and the bench prints both (they agree within 0.15 %).
    one step of d moves the output by about 0.7 dB. Without mismatch: 2.4,
    2.0, 3.3 and 3.1 %. With mismatch 26 of the 32 samples are within 4 %,
    and the worst read 12.1 % (ff_cold sample 7), 7.3 % (ff_cold sample 5)
-   and 5.0 % (tt sample 7).
+   and 5.0 % (tt sample 7). With the landed step settings (section 7.5)
+   the CI run of commit 24e561f reads 2.5 to 3.1 % without mismatch and
+   11.8 % at ff_cold sample 7, with 23 of 32 samples within 4 %.
 
 Floors of 6 and 9 units were run with the same tables and samples (not
 refitted): 14.4 % (ff_cold sample 7) and 8.7 % (ss_hot sample 7). A floor
@@ -1335,8 +1339,9 @@ to its own transient and compared at its nine sweep codes.
 4. The model bench's own fit (codes 255, 190 and 85 and the two nulls),
    each swept code's source interpolated in k, the encoding as landed:
    1.35 dB at tt (code 32), 1.78 dB at ss_cold and 1.46 dB at ff_cold
-   (code 128) and 1.42 dB at ss_hot (code 32). This is the bench as
-   landed.
+   (code 128) and 1.42 dB at ss_hot (code 32). The same plan with the
+   landed step settings (section 7.5) gives 1.34, 1.09, 1.05 and 1.53 dB
+   at tt, ss_cold, ss_hot and ff_cold in the CI run of commit 24e561f.
 
 With 7 units from code 0 to 138, one source spans the inner ring and the
 deep back-off codes, and the linear source holds the drains' AM-PM only
@@ -1350,3 +1355,31 @@ segments of 16 units, the model still reads 0.24 to 0.82 dB high (0.39
 to 0.82 dB in attempt 4), which
 points at the banks' steps at the large swing (d = 8) rather than at the
 source. The row stays open.
+
+7.5 Simulation cost
+-------------------
+
+The model's two benches took the CI run of commit 9fd1ff3 to 1863 s on
+eight cores, past the aim of 30 minutes, with the spec check at 1602 s
+against about 1200 s in the previous landing. ngspice's CPU time over the
+spec check's benches was 3832 s for the 36 model runs (32 samples and the
+four corners without mismatch), 3916 s for the test-pin bench, 1377 s for
+the 36 null runs, 1118 s for the agreement bench, 875 s for the function
+bench and 146 s for the peak bench. A whole-IP RF period costs 0.18 to
+0.33 s of CPU with eight runs side by side, against about 0.10 s on the
+16-unit stage, and the model bench's transient held 488 periods, so one
+sample costs about three times what it did.
+
+Three cuts were tried on a copy of the model deck at tt. ``option klu``
+changed nothing (72.0 against 72.3 s over the first 140 ns). ``xtrtol`` of
+15 and 30 saved 14 and 20 % of the CPU and moved the rings by up to
+0.55 deg and 0.07 dB, within the spread between the two settings
+themselves, so the model and agreement benches run with ``xtrtol`` 15
+(the ``model`` step setting of ``benches/testpin.py``). The null segments
+follow a loaded segment at their own unit count and were cut from 20 to
+10 ns, which leaves about 6 % of the drains' step in the window at their
+2.1 ns time constant in null mode; the nulls set only the sources'
+admittance, not the rings, so the EVM does not see it. The bank-bus fault
+runs one model transient instead of 32 (evm_typical). The figures of
+sections 7.3 and 7.4 were taken before these cuts, with ``xtrtol`` 7 and
+20 ns nulls; README and datasheet give the landed benches' figures.

@@ -103,9 +103,9 @@ from Icarus and the stock OpenROAD flow. Rows not met stand in
 | function | at most 1 dB | 0.745 | 0.799 (ff_cold) |
 | buffer_phase_margin | at least 45 deg | 60.4 | 60.4 (tt) |
 | buffer_startup | at most 100 ns | 0 | 0 (tt) |
-| evm | at most 4 % | 4.97 (sample 7; 2.36 without mismatch) | 12.1 (ff_cold sample 7), unmet |
-| average_efficiency (stretch) | at least 25 % | 31.7 | 25.4 (ss_hot) |
-| model_agreement | at most 0.5 dB | 1.35 | 1.78 (ss_cold), unmet |
+| evm | at most 4 % | 4.62 (sample 7; 2.65 without mismatch) | 11.8 (ff_cold sample 7), unmet |
+| average_efficiency (stretch) | at least 25 % | 31.6 | 25.5 (ss_hot) |
+| model_agreement | at most 0.5 dB | 1.34 | 1.53 (ff_cold), unmet |
 | decoder_bench | at most 0 | 0 (Icarus) | 0 |
 | decoder_reset | at most 0 | 0 (Icarus) | 0 |
 | decoder_route | at most 0 | 0 (flow) | 0 |
@@ -129,7 +129,7 @@ from Icarus and the stock OpenROAD flow. Rows not met stand in
 | bank_gate_stress_null | at most 3 V | 2.09 | 2.26 (ff_cold) |
 | bank_switch_stress | at most 3 V | 2.73 | 2.84 (ff_cold) |
 | bank_switch_gate_stress | at most 3 V | 2.35 | 2.44 (ff_cold) |
-| evm_typical | at most 4 % | 2.36 | 2.36 (tt) |
+| evm_typical | at most 4 % | 2.65 | 2.65 (tt) |
 | drain_capacitance | at most 1.5 pF | 1.67 | 1.73 (ss_hot), unmet |
 | drain_fundamental_tracking | at most 10 % | 25.8 | 30.5 (ss_hot), unmet |
 | drain_phase_tracking | at most 10 deg | 57.9 | 57.9 (tt), unmet |
@@ -148,11 +148,13 @@ worst over 8 samples at tt (the CI run of this landing). The locked row
 names no corners, so `signoff run` simulates its samples at tt alone.
 
 The model bench prints, beside the EVM, the rings as the transistors gave
-them and the AM-PM spread over codes 85 to 255. Without mismatch the EVM is
-2.0 to 3.3 % over the corners, and 26 of the 32 samples are within 4 %. The
-worst samples miss because the inner ring (code 85, 7 units) turns by up
-to 32 deg with branch mismatch at those units (design notes, section 7.3).
-The reversed bank bus (the planted fault) takes evm_typical to 42.4 %.
+them and the AM-PM spread over codes 85 to 255 (9.0 to 35 deg peak to
+peak, against the plan's 2 deg). Without mismatch the EVM is 2.5 to 3.1 %
+over the corners, and 23 of the 32 samples are within 4 %. The worst
+samples miss because the inner ring (code 85, 7 units) turns by up to
+31 deg with branch mismatch at those units, where the same sample's null
+at 16 units reads -48 dBc (design notes, section 7.3). The reversed bank
+bus (the planted fault) takes evm_typical to 42.8 %.
 
 At tt the peak bench also prints the loss split and the mechanism of the
 back-off. At code 128 the stage runs 7 units, the drains swing 1.10 and
@@ -217,35 +219,41 @@ test and flow on their own.
 
 ## 4. Simulation cost
 
-The CI run of `.ci/run` for this landing (commit 51f8fd6), on a fresh clone
-with an empty HOME, took 24 minutes (1462 s) on eight cores, within the aim
-of 30 minutes. The spec check of `signoff/outphaser.toml` took 1200 s of
-that, the planted faults 201 s and the drawn core's configuration under a
-minute. The previous landing's run took 1609 s; the unit groups add about
-60 PSP devices (about 241 now, 66 of them in the merged core and 50 in the
-two banks), while the model benches now stop before their transients.
+The CI run of `.ci/run` for this landing (commit 24e561f), on a fresh clone
+with an empty HOME, took 25 minutes (1524 s) on eight cores, within the aim
+of 30 minutes. The spec check of `signoff/outphaser.toml` took 1276 s of
+that, the planted faults 182 s and the drawn core's configuration under a
+minute. The run before it, of commit 9fd1ff3, took 1863 s with the model
+benches at `xtrtol` 7 and 20 ns null segments, so the model and agreement
+benches now run at `xtrtol` 15 with 10 ns nulls (design notes, section
+7.5). The previous landing's run took 1462 s, with the model benches
+stopping before their transients.
 
-In that run, with eight simulations side by side, the peak bench measured
-0.31 to 0.38 s of CPU per RF period over the four corners, the function
-bench 0.25 to 0.33 s and the null bench 0.19 to 0.32 s, against a budget of
-0.35 s and a ceiling of 0.5 s (0.20 to 0.27 s in the previous landing's
-run, whose figures were measured the same way). The peak bench's worst
-corner is over the budget and under the ceiling. The peak, function and
-null decks run with `set xtrtol=7` and a 20 ps maximum step, checked
-against the tight settings (design notes, section 3.1).
+In that run, with eight simulations side by side, ngspice's CPU time over
+the spec check's benches was 9090 s. The model bench measured 0.13 to
+0.22 s of CPU per RF period over its 36 runs, the peak bench 0.28 to
+0.37 s, the function bench 0.30 to 0.42 s and the null bench 0.19 to
+0.40 s, against a budget of 0.35 s and a ceiling of 0.5 s. The peak,
+function and null benches run with `set xtrtol=7` and a 20 ps maximum step
+(checked against the tight settings, design notes, section 3.1). Their
+worst corners are over the budget and under the ceiling.
 
 | Part | Cost in the CI run |
 |---|---|
-| testpin | 881 to 994 s of CPU a corner, one ngspice at a time, the long pole of the spec check |
-| model, agreement | stop before their transients (the fit refuses the plan), under a second each |
+| testpin | 3374 s of CPU over four corners, one ngspice at a time, the long pole of the spec check |
+| model | 2477 s over 36 runs (32 samples and four corners without mismatch), 56 to 96 s a run, 180 ns each |
+| null | 1650 s over 36 runs |
+| function | 737 s over four corners |
+| agreement | 666 s over four corners, 159 to 179 s a run, 360 ns each |
 | decoder_tb, decoder_reset | about 2 s each (Icarus) |
-| faults | 201 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm, which stops at once) |
+| faults | 182 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm_typical, one model run) |
 
 The test-pin bench keeps the tight step settings, because the relaxed ones
 moved its pin shift by 11 mV, and its trim search takes about 19 transients
-of 40 ns a corner. From the CPU time of the run, a machine with two
-cores would need about four times the spec check's wall time, about 80
-minutes, within CI's 120 minutes. That is an estimate and was not run.
+of 40 ns a corner. From the CPU time of the run, a machine with two cores
+would need about 9100 s / 2 of ngspice alone plus the flow, extraction and
+tests, about 85 minutes, within CI's 120 minutes. That is an estimate and
+was not run.
 
 The decoder's own power, from the flow's final report at the fast corner
 (1.32 V, -40 C) with the flow's default switching activities, is 0.121 mW
