@@ -1199,7 +1199,13 @@ whole IP at each corner and sample, in this order:
    2, 4, 8 and the largest step at 7 units (10 ns each), then in
    antiphase (20 ns). One least-squares fit over all seven segments gives
    each pin's idle admittance, the pins' coupling (1.9 mS) and the bits of
-   both banks through the decoder and the bus.
+   both banks through the decoder and the bus. The bits are read at the
+   floor's 7 units only, not at every unit count that the rings use,
+   because a bit is a capacitor and its switch on the pin, and what changes
+   with the unit count (an off unit keeps an on unit's drain capacitance
+   within 2 fF at the peak swing, section 6.5) sits in each source's own
+   admittance, measured at 7 and 16 units. That was not checked by probing
+   at another unit count.
 2. Drives on, unit counts falling, so that no group is enabled after the
    first segment: code 255 (30 ns), code 255 in null test mode, codes 190
    and 85 (the rings of 16-QAM) and code 0 in normal mode (20 ns each).

@@ -223,7 +223,9 @@ The CI run of `.ci/run` for this landing (commit 24e561f), on a fresh clone
 with an empty HOME, took 25 minutes (1524 s) on eight cores, within the aim
 of 30 minutes. The spec check of `signoff/outphaser.toml` took 1276 s of
 that, the planted faults 182 s and the drawn core's configuration under a
-minute. The run before it, of commit 9fd1ff3, took 1863 s with the model
+minute. A second run, of commit 2b32f28 (docs, plots and pending text
+only), took 1363 s and gave the same figures. The run before these, of
+commit 9fd1ff3, took 1863 s with the model
 benches at `xtrtol` 7 and 20 ns null segments, so the model and agreement
 benches now run at `xtrtol` 15 with 10 ns nulls (design notes, section
 7.5). The previous landing's run took 1462 s, with the model benches
