@@ -62,7 +62,6 @@ RING_CODES  = (255, 190, 85)
 NULL_TESTS  = {255: 1, 0: 0}
 SWEEP_CODES = (250, 224, 199, 160, 128, 104, 64, 48, 32)
 AM_PM_LOW   = 85
-NETWORK     = outphasing.Network().matrices()[0]
 
 VECTORS = ["v(out)", "v(drain_a)", "v(drain_b)", "i(vsense_a)", "i(vsense_b)",
            "v(vdrain)", "i(vsupply_vdrain)", "v(vdd)", *UNIT_BITS]
@@ -218,24 +217,22 @@ def probe_fit(readings):
     fit's largest misfit in S."""
     segments = [(label, reading) for label, reading in readings.items()
                 if label[0] in ("probe", "antiphase")]
-    words = [encoding.code_words(label[1])[:2] for label, _ in segments]
+    changes = [[outphasing.bit_changes(word) for word in encoding.code_words(label[1])[:2]]
+               for label, _ in segments]
     used = {branch: [bit for bit in range(outphasing.BITS)
-                     if any(outphasing.word_bits(pair[index])[bit] != outphasing.word_bits(encoding.MID_WORD)[bit]
-                            for pair in words)]
+                     if any(pair[index][bit] for pair in changes)]
             for index, branch in enumerate("ab")}
     columns = 3 + len(used["a"]) + len(used["b"])
     rows, values, scales = [], [], []
-    for (label, reading), pair in zip(segments, words):
+    for (label, reading), pair in zip(segments, changes):
         voltage, current = vectors(reading)
         for index, branch in enumerate("ab"):
             row = np.zeros(columns, dtype=complex)
             row[index] = voltage[index]
             row[2] = voltage[1 - index]
             offset = 3 if branch == "a" else 3 + len(used["a"])
-            bits = outphasing.word_bits(pair[index])
             for column, bit in enumerate(used[branch]):
-                row[offset + column] = (bits[bit] - outphasing.word_bits(encoding.MID_WORD)[bit]) \
-                    * voltage[index]
+                row[offset + column] = pair[index][bit] * voltage[index]
             rows.append(row)
             values.append(-current[index])
             scales.append(abs(voltage[index]))
@@ -261,7 +258,7 @@ def leads(label):
     return tuple(math.radians(lead) for lead in drives.lead_angles(segment_code(label), phi, 0.0))
 
 
-def source_terms(label, reading, banks, coupling):
+def source_terms(label, reading, banks, coupling, network):
     """(lead, v, rest) of each branch in one driven segment, with rest the
     current that the source gives besides its own admittance's."""
     word_a, word_b, _ = encoding.code_words(segment_code(label), segment_test(label))
@@ -269,7 +266,7 @@ def source_terms(label, reading, banks, coupling):
 
     # the pins' currents are the model network's, so that the model gives
     # back the drains of every segment that it was fitted on
-    current = NETWORK @ voltage
+    current = network.matrices()[0] @ voltage
     terms = {}
     for index, (branch, word) in enumerate((("a", word_a), ("b", word_b))):
         rest = current[index] + banks[branch].step(word) * voltage[index] \
@@ -282,6 +279,7 @@ def fit(readings):
     """Model from the labelled segment readings, and the fit's own figures."""
     check_units(readings)
     _, _, coupling, banks, misfit = probe_fit(readings)
+    network = outphasing.Network()
 
     driven = {}
     for label, reading in readings.items():
@@ -292,7 +290,8 @@ def fit(readings):
     supply, misfits = {}, {}
     for k, kinds in driven.items():
         if "null" in kinds:
-            loaded, null = (source_terms(*kinds[kind], banks, coupling) for kind in ("fit", "null"))
+            loaded, null = (source_terms(*kinds[kind], banks, coupling, network)
+                            for kind in ("fit", "null"))
             pair, misfits[k] = outphasing.shared_sources(loaded, null)
             for branch in "ab":
                 sources[branch][k] = pair[branch]
@@ -301,7 +300,7 @@ def fit(readings):
     paired = dict(supply)
     for k, kinds in driven.items():
         if "null" not in kinds:
-            terms = source_terms(*kinds["fit"], banks, coupling)
+            terms = source_terms(*kinds["fit"], banks, coupling, network)
             admittance = outphasing.interpolate({count: sources["a"][count].admittance
                                                  for count in paired}, k)
             for branch in "ab":
@@ -311,7 +310,7 @@ def fit(readings):
             supply[k] = (offset, (reading["supply"] - offset) / rf_power(reading))
 
     model = outphasing.Model(outphasing.Branch(sources["a"], banks["a"]),
-                             outphasing.Branch(sources["b"], banks["b"]), supply, coupling)
+                             outphasing.Branch(sources["b"], banks["b"]), supply, coupling, network)
     figures = {"probe_misfit_us": 1e6 * misfit}
     for k, value in misfits.items():
         figures[f"null_misfit_k{k}_pct"] = 100 * value
@@ -357,9 +356,6 @@ def source_figures(model, readings):
             voltage, current = vectors(reading)
             errors.append(np.max(np.abs(admittance @ voltage - current) / np.abs(current)))
     figures["network_error_pct"] = 100 * max(errors)
-
-    full = abs(readings[("fit", encoding.FULL_SCALE)]["out"])
-    figures["null_residual_dbc"] = ratio_db(abs(readings[("null", encoding.FULL_SCALE)]["out"]), full)
     return figures
 
 

@@ -166,6 +166,12 @@ def word_bits(word):
     return [(int(word) >> bit) & 1 for bit in range(BITS)]
 
 
+def bit_changes(word, reference=encoding.MID_WORD):
+    """+1, -1 or 0 for each bit that `word` sets, clears or keeps against
+    the reference word."""
+    return [new - old for new, old in zip(word_bits(word), word_bits(reference))]
+
+
 @dataclass
 class Bank:
     """Admittance that each bit adds across the pin when it is set, in S;
@@ -176,50 +182,12 @@ class Bank:
         """Admittance of `word` less that of the reference word: the bits in
         which the two differ, each with its sign."""
         total = 0j
-        for bit, (new, old) in enumerate(zip(word_bits(word), word_bits(reference))):
-            if new != old:
+        for bit, change in enumerate(bit_changes(word, reference)):
+            if change:
                 if self.bits[bit] is None:
                     raise ModelError(f"bank word {word} needs bit {bit}, which was not measured")
-                total += (new - old) * self.bits[bit]
+                total += change * self.bits[bit]
         return total
-
-
-def solve_bits(steps, reference=encoding.MID_WORD):
-    """Bank from measured steps, a map of word to its admittance over the
-    reference word, by least squares over the bits that the words touch. A
-    bit that no word touches stays None."""
-    words = sorted(steps)
-    if not words:
-        raise ModelError("no measured bank word")
-    base = word_bits(reference)
-    rows = np.array([[new - old for new, old in zip(word_bits(word), base)] for word in words],
-                    dtype=float)
-    used = [bit for bit in range(BITS) if np.any(rows[:, bit])]
-    matrix = rows[:, used]
-    if np.linalg.matrix_rank(matrix) < len(used):
-        raise ModelError(f"the measured words {words} do not separate bits {used}")
-    values = np.array([steps[word] for word in words], dtype=complex)
-    solution = np.linalg.lstsq(matrix.astype(complex), values, rcond=None)[0]
-    bits = [None] * BITS
-    for bit, value in zip(used, solution):
-        bits[bit] = complex(value)
-    return Bank(bits)
-
-
-def fit_bank(steps, reference=encoding.MID_WORD):
-    """Bank whose composed steps best match the measured ones, and the
-    largest error, in S, of a measured word composed from the bits that the
-    other words give; None where no word can be left out."""
-    bank = solve_bits(steps, reference)
-    errors = []
-    for word in steps:
-        others = {other: step for other, step in steps.items() if other != word}
-        try:
-            composed = solve_bits(others, reference).step(word, reference)
-        except ModelError:
-            continue
-        errors.append(abs(composed - steps[word]))
-    return bank, max(errors) if errors else None
 
 
 # ----------------------------------------------------------------------------

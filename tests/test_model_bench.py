@@ -83,7 +83,7 @@ def probe_reading(model, label):
     word_a, word_b, k = encoding.code_words(label[1])
     own = IDLE + np.diag([model.a.bank.step(word_a), model.b.bank.step(word_b)])
     probe = ANTIPHASE if label[0] == "antiphase" else IN_PHASE
-    voltage = np.linalg.solve(model_bench.NETWORK + own, probe)
+    voltage = np.linalg.solve(outphasing.Network().matrices()[0] + own, probe)
     return reading(*voltage, *(-own @ voltage), out=0j, supply=0.02, units=k)
 
 
@@ -391,7 +391,7 @@ def test_source_terms_take_the_network_currents_not_the_measured_ones():
     banks = {"a": known.a.bank, "b": known.b.bank}
     for label in (("fit", encoding.FULL_SCALE), ("null", encoding.FULL_SCALE)):
         measured = dict(readings[label], i_a=0j, i_b=0j)
-        terms = model_bench.source_terms(label, measured, banks, COUPLING)
+        terms = model_bench.source_terms(label, measured, banks, COUPLING, outphasing.Network())
         k = encoding.unit_count(label[1])
         for index, branch in enumerate("ab"):
             source = getattr(known, branch).sources[k]
@@ -606,4 +606,4 @@ def test_network_error_is_the_worst_pin_of_the_driven_segments(errors):
                 ("antiphase", 110): reading(*voltage, *(0.5 * current))}
     figures = model_bench.source_figures(model, readings)
     assert figures["network_error_pct"] == pytest.approx(3.0, rel=1e-9)
-    assert figures["null_residual_dbc"] == pytest.approx(-40.0, rel=1e-9)
+    assert "null_residual_dbc" not in figures

@@ -151,104 +151,41 @@ def test_symbol_evm_refuses_a_garbled_or_missing_ring():
 B0, B1, B2, B3, B4 = (1e-6 + 0.135e-3j, 2e-6 + 0.270e-3j, 4e-6 + 0.547e-3j,
                       8e-6 + 1.091e-3j, 15e-6 + 2.180e-3j)
 
-# probe words of branch A (above 16) and branch B (below), over words 16
-STEPS_A = {17: B0, 18: B1, 20: B2, 24: B3, 29: B0 + B2 + B3}
-STEPS_B = {15: B0 + B1 + B2 + B3 - B4, 14: B1 + B2 + B3 - B4, 12: B2 + B3 - B4,
-           8: B3 - B4, 4: B2 - B4}
+
+@pytest.mark.parametrize("word, reference, changes", [
+    (31, 16, [1, 1, 1, 1, 0]), (1, 16, [1, 0, 0, 0, -1]), (16, 16, [0, 0, 0, 0, 0]),
+    (24, 17, [-1, 0, 0, 1, 0]), (17, 24, [1, 0, 0, -1, 0])])
+def test_bit_changes_of_a_word_against_its_reference(word, reference, changes):
+    assert outphasing.bit_changes(word, reference) == changes
 
 
-def test_bank_fit_recovers_the_bits_and_composes_other_words():
-    bank, _ = outphasing.fit_bank(STEPS_A)
-    assert bank.bits[:4] == pytest.approx([B0, B1, B2, B3], rel=1e-12)
-    assert bank.bits[4] is None
+def test_bank_composes_any_word_from_its_bits():
+    bank = outphasing.Bank([B0, B1, B2, B3, B4])
     assert bank.step(31) == pytest.approx(B0 + B1 + B2 + B3, rel=1e-12)
     assert bank.step(19) == pytest.approx(B0 + B1, rel=1e-12)
     assert bank.step(16) == 0
-
-    bank, _ = outphasing.fit_bank(STEPS_B)
-    assert bank.bits == pytest.approx([B0, B1, B2, B3, B4], rel=1e-12)
     assert bank.step(1) == pytest.approx(B0 - B4, rel=1e-12)
     assert bank.step(10) == pytest.approx(B1 + B3 - B4, rel=1e-12)
     assert bank.step(0) == pytest.approx(-B4, rel=1e-12)
 
 
-def test_solve_bits_is_the_plain_least_squares_bank():
-    # an error e on word 29 alone: the fit moves bits 0, 2 and 3 by e / 4
-    # each, which leaves each of the four words that carry them e / 4 off
-    error = 4e-6 + 8e-6j
-    steps = dict(STEPS_A)
-    steps[29] += error
-    bank = outphasing.solve_bits(steps)
-    assert bank.bits[1] == pytest.approx(B1, rel=1e-12)
-    for bit, value in ((0, B0), (2, B2), (3, B3)):
-        assert bank.bits[bit] == pytest.approx(value + error / 4, rel=1e-9)
-    assert bank.bits[4] is None
-    assert outphasing.fit_bank(steps)[0].bits[:4] == pytest.approx(bank.bits[:4], rel=1e-12)
-
-
 def test_composed_word_against_a_measured_word():
-    bank, _ = outphasing.fit_bank(STEPS_A)
-    assert bank.step(29) == pytest.approx(STEPS_A[29], rel=1e-12)
+    # a measured step over word 16 and the same word composed from the bits
+    # that other measured words gave
+    bank = outphasing.Bank([B0, B1, B2, B3, None])
+    measured_29 = B0 + B2 + B3
+    assert bank.step(29) == pytest.approx(measured_29, rel=1e-12)
     assert bank.step(31, reference=29) == pytest.approx(B1, rel=1e-12)
     assert bank.step(17, reference=24) == pytest.approx(B0 - B3, rel=1e-12)
+    assert bank.step(24, reference=17) == pytest.approx(B3 - B0, rel=1e-12)
 
 
 def test_word_that_needs_an_unmeasured_bit_fails():
-    bank, _ = outphasing.fit_bank(STEPS_A)
+    bank = outphasing.Bank([B0, B1, B2, B3, None])
     with pytest.raises(outphasing.ModelError, match="bit 4"):
         bank.step(15)
     with pytest.raises(outphasing.ModelError):
         bank.step(32)
-
-
-@pytest.mark.parametrize("steps", [{19: B0 + B1}, {17: B0, 19: B0 + B1, 28: B2 + B3}, {}],
-                         ids=["one_word_two_bits", "bits_2_and_3_together", "no_word"])
-def test_words_that_do_not_separate_the_bits_fail(steps):
-    with pytest.raises(outphasing.ModelError):
-        outphasing.fit_bank(steps)
-    with pytest.raises(outphasing.ModelError):
-        outphasing.solve_bits(steps)
-
-
-def test_consistent_words_leave_no_misfit():
-    assert outphasing.fit_bank(STEPS_A)[1] == pytest.approx(0.0, abs=1e-15)
-
-
-@pytest.mark.parametrize("word", [29, 17, 24])
-def test_misfit_reads_a_planted_error(word):
-    # words 17, 20, 24 and 29 check one another, so the planted word read
-    # from the other three misses by the whole error, and so does any of
-    # the three read from a set that holds it
-    error = 3e-6 + 4e-6j
-    steps = dict(STEPS_A)
-    steps[word] += error
-    _, misfit = outphasing.fit_bank(steps)
-    assert misfit == pytest.approx(abs(error), rel=1e-9)
-
-
-def test_error_on_a_word_that_no_other_word_checks_reads_zero():
-    # word 18 alone carries bit 1
-    steps = dict(STEPS_A)
-    steps[18] += 3e-6 + 4e-6j
-    assert outphasing.fit_bank(steps)[1] == pytest.approx(0.0, abs=1e-15)
-
-
-@pytest.mark.parametrize("steps", [{17: B0, 18: B1, 20: B2, 24: B3}, STEPS_B, {24: B3}],
-                         ids=["one_word_a_bit", "five_words_five_bits", "one_word"])
-def test_misfit_is_none_when_no_word_can_be_left_out(steps):
-    bank, misfit = outphasing.fit_bank(steps)
-    assert misfit is None
-    assert bank.step(24) == pytest.approx(B3, rel=1e-12)
-
-
-@pytest.mark.parametrize("errors", [(2e-6, 7e-6), (7e-6, 2e-6)])
-def test_misfit_is_the_worst_word(errors):
-    # words 17, 18, 19 and 20, 24, 28 check bits 0-1 and 2-3 apart, so each
-    # group reads its own planted error
-    steps = {17: B0, 18: B1, 19: B0 + B1, 20: B2, 24: B3, 28: B2 + B3}
-    steps[19] += errors[0]
-    steps[28] += 1j * errors[1]
-    assert outphasing.fit_bank(steps)[1] == pytest.approx(max(errors), rel=1e-9)
 
 # ----------------------------------------------------------------------------
 # Sources and supply
