@@ -127,13 +127,16 @@ CROSSED  = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ss_hot_drain_high,ff_c
 
 # every block's shortest bench and the short whole-IP benches at the crossed
 # corners of runs/crossed_corners.toml; the rows' verdicts are printed and
-# left in build/runs/crossed*/spec/table.md
+# left in build/runs/crossed*/spec/table.md. The core-alone run goes ahead
+# when a whole-IP row misses, and the target fails if either run failed.
 crossed: netlists build/decoder.vvp $(DRIVES) layout
+	status=0; \
 	signoff sim runs/crossed.toml stability swing_stability startup swing_startup \
 	  bank detector tuning peak null function --samples 0 --corner $(CROSSED) \
-	  -j $(JOBS) --out build/runs/crossed
+	  -j $(JOBS) --out build/runs/crossed || status=1; \
 	signoff sim runs/crossed_core.toml core_null --corner $(CROSSED) \
-	  -j $(JOBS) --out build/runs/crossed_core
+	  -j $(JOBS) --out build/runs/crossed_core || status=1; \
+	exit $$status
 
 # design review runs on the whole IP with the extracted core, each in its
 # own folder under build/runs
@@ -151,7 +154,8 @@ review-runs: netlists build/decoder.vvp layout
 
 .PHONY: driver-mismatch
 
-# branch delay and gain mismatch of the drivers, 30 samples at three corners
+# branch delay and gain mismatch of the drivers, 30 samples at three corners,
+# with all 16 units on and with the inner ring's 7 (unit word 6)
 driver-mismatch: netlists layout
 	signoff run -j $(JOBS) runs/driver_mismatch.toml
 

@@ -65,6 +65,8 @@ alter vac_a ac = 0
 
 alter isense_ac ac = 1u
 ac dec 1 1k 1k
+* gain is the difference stage alone, gain_to_pin the whole chain from
+* follower less replica to test_pin
 let gain = real((v(xdet.stage_b) - v(xdet.stage_a))/(v(xdet.follower) - v(xdet.replica)))
 let gain_to_pin = real(v(test_pin)/(v(xdet.follower) - v(xdet.replica)))
 set gain_to_pin = "$&gain_to_pin"
@@ -98,7 +100,10 @@ echo "pin_disabled_mv = $&v(test_pin)"
 let node_tolerance = 1e-3/abs($gain_to_pin)
 set node_tolerance = "$&node_tolerance"
 save test_pin xdet.follower xdet.replica xdet.gate_low xdet.gate_high xdet.drive xdet.level
+save @n.xdet.xmcore_p1.nsg13_lv_pmos[ids] @n.xdet.xmref_p.nsg13_lv_pmos[ids]
 tran 5p 45n 0
+meas tran core_end avg @n.xdet.xmcore_p1.nsg13_lv_pmos[ids] from=43n to=45n
+meas tran tail_end avg @n.xdet.xmref_p.nsg13_lv_pmos[ids] from=43n to=45n
 meas tran pin_off  avg v(test_pin)      from=43n to=45n
 meas tran fol_off  avg v(xdet.follower) from=43n to=45n
 meas tran rep_off  avg v(xdet.replica)  from=43n to=45n
@@ -117,6 +122,11 @@ let late = time*(abs(v(xdet.gate_low) - gate_off) gt $node_tolerance)
 let gate_settle_ns = (vecmax(late) - 1n)*1e9
 let late = time*(abs(v(xdet.gate_high) - high_off) gt $node_tolerance)
 let gate_high_settle_ns = (vecmax(late) - 1n)*1e9
+* reference currents after power-up, near zero if the core failed to start
+let reference_ua = core_end*1e6
+let tail_reference_ua = tail_end*1e6
+echo "reference_ua = $&reference_ua"
+echo "tail_reference_ua = $&tail_reference_ua"
 echo "pin_off_v = $pin_off"
 echo "pin_settle_off_ns = $&pin_settle_off_ns"
 echo "follower_settle_ns = $&follower_settle_ns"

@@ -30,18 +30,24 @@ ven_a     en_a   0 {vdd}
 ven_b     en_b   0 {vdd}
 vdet_en   det_en 0 0
 
-* all 16 units on, each bit from a logic level through 50 ohm and its
-* estimated route
-vunit3    unit3_src 0 {vdd}
+* unit word, 15 for all 16 units and 6 for the inner ring's 7 (groups 0, 2
+* and 3), each bit from a logic level through 50 ohm and its estimated route
+.param unit_word = 15
+.param unit_bit0 = {unit_word - 2*floor(unit_word/2)}
+.param unit_bit1 = {floor(unit_word/2) - 2*floor(unit_word/4)}
+.param unit_bit2 = {floor(unit_word/4) - 2*floor(unit_word/8)}
+.param unit_bit3 = {floor(unit_word/8)}
+
+vunit3    unit3_src 0 {vdd*unit_bit3}
 runit3    unit3_src unit3 50
 cunit3    unit3     0 20f
-vunit2    unit2_src 0 {vdd}
+vunit2    unit2_src 0 {vdd*unit_bit2}
 runit2    unit2_src unit2 50
 cunit2    unit2     0 20f
-vunit1    unit1_src 0 {vdd}
+vunit1    unit1_src 0 {vdd*unit_bit1}
 runit1    unit1_src unit1 50
 cunit1    unit1     0 20f
-vunit0    unit0_src 0 {vdd}
+vunit0    unit0_src 0 {vdd*unit_bit0}
 runit0    unit0_src unit0 50
 cunit0    unit0     0 20f
 
@@ -64,9 +70,12 @@ xbias     iref vbias vcas vdd vdrain 0 det_en vswing unit0 unit1 unit2 unit3
 +         gbias1 gbias2 gbias3 gbias4 unit0_n unit1_n unit2_n unit3_n bias_replica
 
 * Every group's gate is kept, because each group has its own last stage
-* and the figures weigh the groups by their units.
+* and the figures weigh the groups that are on by their units. The unit
+* bits tell the figures which groups are on, and the drive gives each
+* gate's phase.
 .save v(gate_a0) v(gate_a1) v(gate_a2) v(gate_a3) v(gate_a4)
 +     v(gate_b0) v(gate_b1) v(gate_b2) v(gate_b3) v(gate_b4) v(vswing)
++     v(unit0) v(unit1) v(unit2) v(unit3) v(vdd) v(drive)
 
 .control
 set wr_singlescale
@@ -78,7 +87,7 @@ option numdgt=8
 * step, while 5 ps agreed within 0.01 ps.
 tran 5p 40n 0 5p
 rusage trantime
-wrdata driver_mismatch.dat v(gate_a0) v(gate_a1) v(gate_a2) v(gate_a3) v(gate_a4) v(gate_b0) v(gate_b1) v(gate_b2) v(gate_b3) v(gate_b4) v(vswing)
+wrdata driver_mismatch.dat v(gate_a0) v(gate_a1) v(gate_a2) v(gate_a3) v(gate_a4) v(gate_b0) v(gate_b1) v(gate_b2) v(gate_b3) v(gate_b4) v(vswing) v(unit0) v(unit1) v(unit2) v(unit3) v(vdd) v(drive)
 .endc
 
 .end

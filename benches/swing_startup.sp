@@ -62,6 +62,9 @@ foreach k 16 3
       tran 0.1n 1.5u 0 0.5n
 
       meas tran swing_final find v(vswing) at=1.5u
+      if $start = 0
+        echo "vswing_k{$k}_mode{$mode}_v = $&swing_final"
+      end
 
       * last time outside 10 mV after the ramp
       let outside = abs(v(vswing) - swing_final) gt 0.01

@@ -99,14 +99,14 @@ T {29 pF: 2.2 ohm at 2.44 GHz between the gate feeds} 1130 -320 0 0 0.2 0.2 {}
 T {Group bias switches} 800 -200 0 0 0.3 0.3 {}
 T {Each unit group's gate feed in both drivers hangs on gbias. An off group's gbias is pulled to vss, so its gates sit below threshold and draw no quiescent current; no DC flows from vbias either way.} 800 -170 0 0 0.2 0.2 {}
 T {Group 1, 1 unit a branch} 3200 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MGON1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MGON1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=10.32p ad=9.12p ps=61.16u pd=52.56u}
 C {lab_pin.sym} 3220 -430 0 0 {name=l201 lab=vbias}
 C {lab_pin.sym} 3220 -370 0 0 {name=l202 lab=gbias1}
 C {lab_pin.sym} 3180 -400 0 0 {name=l203 lab=unit0}
 C {lab_pin.sym} 3220 -400 0 0 {name=l204 lab=vss}
-T {8u a unit: near threshold at ss_cold (vdd 1.08 V, vbias 0.52 V), so it is wide enough to settle gbias within 10 ns} 3260 -420 0 0 0.2 0.2 {}
+T {48u for 1.6 pF: near threshold at ss_cold (vdd 1.08 V, vbias 0.52 V), so each pass pair has about 30 um for every pF on its gbias (CGB and both drivers' feeds) and settles it within the window} 3260 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -240 0 0 {name=MGOFF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 3220 -270 0 0 {name=l205 lab=gbias1}
 C {lab_pin.sym} 3220 -210 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} 3180 -240 0 0 {name=l207 lab=unit0_n}
 C {lab_pin.sym} 3220 -240 0 0 {name=l208 lab=vss}
-T {as MGON, gate below threshold within 3 ns} 3260 -260 0 0 0.2 0.2 {}
+T {2u a unit, gate below threshold within 3 ns} 3260 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -80 0 0 {name=MGIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -131,13 +131,14 @@ C {lab_pin.sym} 3220 110 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 3180 80 0 0 {name=l215 lab=unit0}
 C {lab_pin.sym} 3220 80 0 0 {name=l216 lab=vss}
 T {Group 2, 2 units a branch} 3700 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -400 0 0 {name=MGON2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -400 0 0 {name=MGON2 l=0.13u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=14.88p ad=13.68p ps=87.44u pd=78.84u}
 C {lab_pin.sym} 3720 -430 0 0 {name=l219 lab=vbias}
 C {lab_pin.sym} 3720 -370 0 0 {name=l220 lab=gbias2}
 C {lab_pin.sym} 3680 -400 0 0 {name=l221 lab=unit1}
 C {lab_pin.sym} 3720 -400 0 0 {name=l222 lab=vss}
+T {72u for 2.2 pF} 3760 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -240 0 0 {name=MGOFF2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -160,13 +161,14 @@ C {lab_pin.sym} 3720 110 0 0 {name=l232 lab=vss}
 C {lab_pin.sym} 3680 80 0 0 {name=l233 lab=unit1}
 C {lab_pin.sym} 3720 80 0 0 {name=l234 lab=vss}
 T {Group 3, 4 units a branch} 4200 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MGON3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MGON3 l=0.13u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28p ad=6.08p ps=43.64u pd=35.04u}
+as=22.48p ad=21.28p ps=131.2u pd=122.6u}
 C {lab_pin.sym} 4220 -430 0 0 {name=l237 lab=vbias}
 C {lab_pin.sym} 4220 -370 0 0 {name=l238 lab=gbias3}
 C {lab_pin.sym} 4180 -400 0 0 {name=l239 lab=unit2}
 C {lab_pin.sym} 4220 -400 0 0 {name=l240 lab=vss}
+T {112u for 3.4 pF} 4260 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -240 0 0 {name=MGOFF3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
@@ -189,13 +191,14 @@ C {lab_pin.sym} 4220 110 0 0 {name=l250 lab=vss}
 C {lab_pin.sym} 4180 80 0 0 {name=l251 lab=unit2}
 C {lab_pin.sym} 4220 80 0 0 {name=l252 lab=vss}
 T {Group 4, 8 units a branch} 4700 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -400 0 0 {name=MGON4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -400 0 0 {name=MGON4 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.36p ad=12.16p ps=78.68u pd=70.08u}
+as=37.68p ad=36.48p ps=218.8u pd=210.2u}
 C {lab_pin.sym} 4720 -430 0 0 {name=l255 lab=vbias}
 C {lab_pin.sym} 4720 -370 0 0 {name=l256 lab=gbias4}
 C {lab_pin.sym} 4680 -400 0 0 {name=l257 lab=unit3}
 C {lab_pin.sym} 4720 -400 0 0 {name=l258 lab=vss}
+T {192u for 5.8 pF} 4760 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -240 0 0 {name=MGOFF4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
@@ -288,10 +291,14 @@ C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=CSW model=cap_cmim w=115e-6 l=115e
 C {lab_pin.sym} 1600 470 0 0 {name=l_CSW_a lab=vswing}
 C {lab_pin.sym} 1600 530 0 0 {name=l_CSW_b lab=vss}
 T {20 pF holds vswing through each edge} 1630 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCOMP model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CCOMP model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l_CCOMP_a lab=swing_gate}
-C {lab_pin.sym} 2000 330 0 0 {name=l_CCOMP_b lab=vswing}
-T {Miller, unity gain near 20 MHz} 2030 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 330 0 0 {name=l_CCOMP_b lab=swing_zero}
+T {Miller, 4 pF: with RZERO the loop crosses at 22 to 57 MHz with at least 69 deg (8 pF alone: 10 to 18 MHz)} 2030 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RZERO w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 70 0 0 {name=l_RZERO_a lab=vswing}
+C {lab_pin.sym} 2000 130 0 0 {name=l_RZERO_b lab=swing_zero}
+T {1 kohm: zero near 40 MHz, which holds the margin at the light loads with the smaller CCOMP} 2030 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 500 0 0 {name=RTOP w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 470 0 0 {name=l_RTOP_a lab=vswing}
 C {lab_pin.sym} 2000 530 0 0 {name=l_RTOP_b lab=swing_fb}
@@ -332,21 +339,21 @@ C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RBLEED w=1e-6 l=9e-6 model=rppd body=v
 C {lab_pin.sym} 2000 870 0 0 {name=l_RBLEED_a lab=vswing}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RBLEED_b lab=vss}
 T {2.4 kohm keeps the loop closed with the chains held low} 2030 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -160 0 0 {name=MGONP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -160 0 0 {name=MGONP1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=10.32p ad=9.12p ps=61.16u pd=52.56u}
 C {lab_pin.sym} 3470 -190 0 0 {name=l401 lab=vbias}
 C {lab_pin.sym} 3470 -130 0 0 {name=l402 lab=gbias1}
 C {lab_pin.sym} 3430 -160 0 0 {name=l403 lab=unit0_n}
 C {lab_pin.sym} 3470 -160 0 0 {name=l404 lab=vdd}
-T {pmos half of the gate: conducts while gbias rides above vbias, so the f0 on gbias is not rectified upward} 3510 -180 0 0 0.2 0.2 {}
+T {pmos half of the gate, as wide as MGON: conducts while gbias rides above vbias, so the f0 on gbias is not rectified upward} 3510 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3450 -320 0 0 {name=CGB1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 -350 0 0 {name=l405 lab=gbias1}
 C {lab_pin.sym} 3450 -290 0 0 {name=l406 lab=vss}
 T {1 pF holds gbias against the f0 of the gates behind its feeds} 3510 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3950 -160 0 0 {name=MGONP2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3950 -160 0 0 {name=MGONP2 l=0.13u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=14.88p ad=13.68p ps=87.44u pd=78.84u}
 C {lab_pin.sym} 3970 -190 0 0 {name=l407 lab=vbias}
 C {lab_pin.sym} 3970 -130 0 0 {name=l408 lab=gbias2}
 C {lab_pin.sym} 3930 -160 0 0 {name=l409 lab=unit1_n}
@@ -354,9 +361,9 @@ C {lab_pin.sym} 3970 -160 0 0 {name=l410 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 3950 -320 0 0 {name=CGB2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3950 -350 0 0 {name=l411 lab=gbias2}
 C {lab_pin.sym} 3950 -290 0 0 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -160 0 0 {name=MGONP3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -160 0 0 {name=MGONP3 l=0.13u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28p ad=6.08p ps=43.64u pd=35.04u}
+as=22.48p ad=21.28p ps=131.2u pd=122.6u}
 C {lab_pin.sym} 4470 -190 0 0 {name=l413 lab=vbias}
 C {lab_pin.sym} 4470 -130 0 0 {name=l414 lab=gbias3}
 C {lab_pin.sym} 4430 -160 0 0 {name=l415 lab=unit2_n}
@@ -364,9 +371,9 @@ C {lab_pin.sym} 4470 -160 0 0 {name=l416 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 4450 -320 0 0 {name=CGB3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4450 -350 0 0 {name=l417 lab=gbias3}
 C {lab_pin.sym} 4450 -290 0 0 {name=l418 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4950 -160 0 0 {name=MGONP4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4950 -160 0 0 {name=MGONP4 l=0.13u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.36p ad=12.16p ps=78.68u pd=70.08u}
+as=37.68p ad=36.48p ps=218.8u pd=210.2u}
 C {lab_pin.sym} 4970 -190 0 0 {name=l419 lab=vbias}
 C {lab_pin.sym} 4970 -130 0 0 {name=l420 lab=gbias4}
 C {lab_pin.sym} 4930 -160 0 0 {name=l421 lab=unit3_n}

@@ -96,26 +96,22 @@ C {lab_pin.sym} 540 -430 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -460 0 0 {name=l39 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 -460 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {20 uA diode for the sinks} 480 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -460 0 0 {name=Mref_p w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -460 0 0 {name=Mref_p w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 760 -430 0 0 {name=l41 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 760 -490 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -460 0 0 {name=l43 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 760 -460 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {20 uA diode for the tails} 700 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 -460 0 0 {name=Rref_p w=0.5u l=57.42u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 -490 0 0 {name=l45 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 960 -430 0 0 {name=l46 sig_type=std_logic lab=enable}
-T {sets the tail reference from vdd} 920 -410 0 0 0.15 0.15 {}
+T {14 uA diode for the tails, W/L 12 so tails saturate at 1.08 V} 700 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -460 0 0 {name=Menable w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1200 -490 0 0 {name=l47 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 1200 -430 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 -460 0 0 {name=l49 sig_type=std_logic lab=det_en}
 C {lab_pin.sym} 1200 -460 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {enable switch, Ron small against Rref_p} 1140 -410 0 0 0.15 0.15 {}
+T {inverter with Minvert, enable is det_en low} 1140 -410 0 0 0.15 0.15 {}
 T {Difference stage} 300 -230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -140 0 0 {name=Mtail_1 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -140 0 0 {name=Mtail_1 w=12u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -110 0 0 {name=l51 sig_type=std_logic lab=tail_1}
 C {lab_pin.sym} 320 -170 0 0 {name=l52 sig_type=std_logic lab=vdd}
@@ -145,7 +141,7 @@ C {lab_pin.sym} 1180 -170 0 0 {name=l65 sig_type=std_logic lab=stage_b}
 C {lab_pin.sym} 1180 -110 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {matches Rload_a} 1140 -90 0 0 0.15 0.15 {}
 T {Middle stage} 300 90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=Mtail_mid w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=Mtail_mid w=12u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 210 0 0 {name=l67 sig_type=std_logic lab=tail_mid}
 C {lab_pin.sym} 320 150 0 0 {name=l68 sig_type=std_logic lab=vdd}
@@ -166,16 +162,16 @@ C {lab_pin.sym} 760 150 0 0 {name=l76 sig_type=std_logic lab=tail_mid}
 C {lab_pin.sym} 720 180 0 0 {name=l77 sig_type=std_logic lab=stage_a}
 C {lab_pin.sym} 760 180 0 0 {name=l78 sig_type=std_logic lab=tail_mid}
 T {matches Mmid_a} 700 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 180 0 0 {name=Rmid_a w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 180 0 0 {name=Rmid_a w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 150 0 0 {name=l79 sig_type=std_logic lab=mid_a}
 C {lab_pin.sym} 960 210 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {14.5 k, gain about 3, output near 0.3 V} 920 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1180 180 0 0 {name=Rmid_b w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {29 k, gain about 5, output near 0.4 V} 920 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1180 180 0 0 {name=Rmid_b w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 150 0 0 {name=l81 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 1180 210 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {matches Rmid_a} 1140 230 0 0 0.15 0.15 {}
 T {Output gain stage} 300 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=Mtail_2 w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=Mtail_2 w=9u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X as=2.16p ad=2.16p ps=13.44u pd=13.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 530 0 0 {name=l83 sig_type=std_logic lab=tail_2}
 C {lab_pin.sym} 320 470 0 0 {name=l84 sig_type=std_logic lab=vdd}
@@ -201,20 +197,20 @@ C {lab_pin.sym} 960 470 0 0 {name=l95 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 960 530 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {31 k, stage gain about 2.5} 920 550 0 0 0.15 0.15 {}
 T {Pin driver} 300 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 820 0 0 {name=Mshift_source w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 820 0 0 {name=Mshift_source w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 850 0 0 {name=l97 sig_type=std_logic lab=level}
 C {lab_pin.sym} 320 790 0 0 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 820 0 0 {name=l99 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 820 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {reference current for the shifter} 260 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 820 0 0 {name=Mshift w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 820 0 0 {name=Mshift w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 850 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 790 0 0 {name=l102 sig_type=std_logic lab=level}
 C {lab_pin.sym} 500 820 0 0 {name=l103 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 540 820 0 0 {name=l104 sig_type=std_logic lab=level}
-T {lifts drive by one Vsg for the nmos} 480 870 0 0 0.15 0.15 {}
+T {lifts drive by one Vsg for the nmos, wide so level clears Mshift_source at ss_hot} 480 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 820 0 0 {name=Mpin_switch w=20u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 760 850 0 0 {name=l105 sig_type=std_logic lab=supply}
@@ -236,3 +232,90 @@ C {lab_pin.sym} 1200 850 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 820 0 0 {name=l115 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1200 820 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {8x reference, 160 uA, pin tau under 5 ns} 1140 870 0 0 0.15 0.15 {}
+T {Constant-gm reference} 300 1000 0 0 0.3 0.3 {}
+T {Mcore_p2 is four times Mcore_p1 at the same current, so I Rcore is near n U_T ln 4 and the pairs' gm tracks 1/Rcore.} 300 1045 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1150 0 0 {name=Mcore_p1 w=8u l=0.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1180 0 0 {name=l201 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 320 1120 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1150 0 0 {name=l203 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 320 1150 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {gm/id of Minput_a at every corner, short for a fast start} 260 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1150 0 0 {name=Mcore_p2 w=32u l=0.25u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=7.28p ad=6.08p ps=43.64u pd=35.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1180 0 0 {name=l205 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 540 1120 0 0 {name=l206 sig_type=std_logic lab=core_source}
+C {lab_pin.sym} 500 1150 0 0 {name=l207 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 540 1150 0 0 {name=l208 sig_type=std_logic lab=core_source}
+T {4x Mcore_p1, own well so ln 4 holds} 480 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 1150 0 0 {name=Rcore w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 740 1120 0 0 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1180 0 0 {name=l210 sig_type=std_logic lab=core_source}
+T {12.5 k, 6.9 uA at tt} 700 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1150 0 0 {name=Mcore_n1 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 1120 0 0 {name=l211 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 980 1180 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 1150 0 0 {name=l213 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 980 1150 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {1:1 mirror closing the loop} 920 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1150 0 0 {name=Mcore_n2 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1200 1120 0 0 {name=l215 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 1200 1180 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 1150 0 0 {name=l217 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 1200 1150 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {matches Mcore_n1} 1140 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1150 0 0 {name=Mcopy w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1120 0 0 {name=l219 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1420 1180 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1150 0 0 {name=l221 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 1420 1150 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {2x the core current into Mref_p} 1360 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=Mpower w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1430 0 0 {name=l223 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 320 1370 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1400 0 0 {name=l225 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 320 1400 0 0 {name=l226 sig_type=std_logic lab=vdd}
+T {holds pcore at vdd while det_en is low, minimum size} 260 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=Mground w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1370 0 0 {name=l227 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 540 1430 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1400 0 0 {name=l229 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 540 1400 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {holds ncore at vss while det_en is low, minimum size} 480 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1400 0 0 {name=Minvert w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 760 1430 0 0 {name=l231 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 760 1370 0 0 {name=l232 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1400 0 0 {name=l233 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 760 1400 0 0 {name=l234 sig_type=std_logic lab=vdd}
+T {pulls enable to vdd while det_en is low, minimum size} 700 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1400 0 0 {name=Mstart_up w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 1430 0 0 {name=l235 sig_type=std_logic lab=startx}
+C {lab_pin.sym} 980 1370 0 0 {name=l236 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 940 1400 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1400 0 0 {name=l238 sig_type=std_logic lab=vdd}
+T {1 to 3 uA from det_en, none when det_en is low} 920 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1180 1400 0 0 {name=Ckick model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 1370 0 0 {name=l239 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 1180 1430 0 0 {name=l240 sig_type=std_logic lab=startx}
+T {37 fF, lifts startx on the det_en edge} 1140 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=Mstart_sense w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 1370 0 0 {name=l241 sig_type=std_logic lab=startx}
+C {lab_pin.sym} 1420 1430 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1400 0 0 {name=l243 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 1420 1400 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {sinks 2x the core current, so startx falls once it runs} 1360 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1400 0 0 {name=Mstart w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1640 1370 0 0 {name=l245 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 1640 1430 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1400 0 0 {name=l247 sig_type=std_logic lab=startx}
+C {lab_pin.sym} 1640 1400 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {pulls pcore down until the core runs} 1580 1450 0 0 0.15 0.15 {}

@@ -19,11 +19,12 @@ from measure import F0, MeasureError                      # noqa: E402
 
 
 def gates(delay_a, delay_b, amplitude_a, amplitude_b, harmonics=False, stop=40e-9, points=60000,
-          group_delays_a=None, dead=None):
+          group_delays_a=None, dead=None, word=15, supply=1.2):
     """Every group's gate waveform on one uneven time grid, each a sine (or
     a squared-up wave with odd harmonics) delayed by its branch's time plus
-    its own extra time in group_delays_a (branch A only). The gate named
-    by dead stays flat."""
+    its own extra time in group_delays_a (branch A only), with the unit
+    bits of word, the supply and an undelayed drive. The gate named by dead
+    stays flat."""
     rng = np.random.default_rng(11)
     steps = rng.uniform(0.5, 1.5, points)
     time = np.concatenate([[0.0], np.cumsum(steps) / np.sum(steps) * stop])
@@ -42,6 +43,10 @@ def gates(delay_a, delay_b, amplitude_a, amplitude_b, harmonics=False, stop=40e-
         wave[f"v(gate_b{group})"] = gate(delay_b, amplitude_b)
     if dead:
         wave[f"v({dead})"] = np.full_like(time, 0.45)
+    for bit in range(4):
+        wave[f"v(unit{bit})"] = np.full_like(time, supply * (word >> bit & 1))
+    wave["v(vdd)"] = np.full_like(time, supply)
+    wave["v(drive)"] = 0.6 + 0.6 * np.sin(2 * math.pi * F0 * time)
     return wave
 
 
@@ -53,10 +58,12 @@ def write_wave(folder, wave):
     (folder / "driver_mismatch.dat").write_text("\n".join(lines) + "\n")
 
 
-def run_script(folder):
+def run_script(folder, word=None):
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    if word is not None:
+        environment["SIGNOFF_UNIT_WORD"] = word
     return subprocess.run([sys.executable, str(BENCHES / "driver_figures.py")],
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True)
+                          env=environment, capture_output=True, text=True)
 
 
 # ----------------------------------------------------------------------------
@@ -93,6 +100,34 @@ def test_groups_weigh_by_their_units(group, weighted):
     assert figures[f"delay_mismatch_g{other}_ps"] == pytest.approx(0.0, abs=0.005)
 
 
+@pytest.mark.parametrize("group, weighted", [(3, 4 / 7), (0, 1 / 7)])
+def test_inner_ring_weighs_only_its_groups(group, weighted):
+    extra = [0.0] * 5
+    extra[group] = 1.0e-12
+    extra[4] = 9.0e-12
+    figures = driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4, group_delays_a=extra, word=6,
+                                            dead="gate_a4"))
+    assert figures["units_on"] == 7
+    assert figures["delay_mismatch_ps"] == pytest.approx(weighted, abs=0.005)
+    assert "delay_mismatch_g4_ps" not in figures
+    assert "delay_mismatch_g1_ps" not in figures
+
+
+def test_inner_ring_gain_ignores_off_groups():
+    wave = gates(0.0, 0.0, 0.4, 0.4, word=6)
+    wave["v(gate_a4)"] = 0.45 + 2 * (wave["v(gate_a4)"] - 0.45)
+    figures = driver_figures.mismatch(wave)
+    assert figures["gain_mismatch_pct"] == pytest.approx(0.0, abs=0.005)
+    assert driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4))["units_on"] == 16
+
+
+@pytest.mark.parametrize("delay", [10e-12, -10e-12])
+def test_gate_phase_against_the_drive(delay):
+    figures = driver_figures.mismatch(gates(delay, 0.0, 0.4, 0.4))
+    assert figures["gate_a2_phase_deg"] == pytest.approx(-360 * F0 * delay, abs=0.02)
+    assert figures["gate_a2_v"] == pytest.approx(0.4, rel=1e-3)
+
+
 def test_long_delay_is_not_folded():
     figures = driver_figures.mismatch(gates(150e-12, 0.0, 0.4, 0.4))
     assert figures["delay_mismatch_ps"] == pytest.approx(150.0, abs=0.05)
@@ -125,15 +160,46 @@ def test_one_dead_group_fails(dead):
         driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4, dead=dead))
 
 
-def test_missing_group_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["gate_b2", "unit1", "drive"])
+def test_missing_column_fails(tmp_path, column):
     wave = gates(0.0, 0.0, 0.4, 0.4, points=20000)
-    del wave["v(gate_b2)"]
+    del wave[f"v({column})"]
     write_wave(tmp_path, wave)
     (tmp_path / "run.log").write_text("Transient analysis time = 14.64\n")
     result = run_script(tmp_path)
     assert result.returncode != 0
-    assert "gate_b2" in result.stderr
+    assert column in result.stderr
     assert result.stdout == ""
+
+
+def test_on_group_of_the_inner_ring_dead_fails():
+    with pytest.raises(MeasureError, match="gate_b3"):
+        driver_figures.mismatch(gates(0.0, 0.0, 0.4, 0.4, word=6, dead="gate_b3"))
+
+
+def test_unit_bit_at_mid_rail_fails():
+    wave = gates(0.0, 0.0, 0.4, 0.4)
+    wave["v(unit2)"] = np.full_like(wave["time"], 0.6)
+    with pytest.raises(MeasureError):
+        driver_figures.mismatch(wave)
+
+
+@pytest.mark.parametrize("word, stated", [(6, "15"), (15, "6.0"), (6, "six")])
+def test_word_other_than_the_run_fails(tmp_path, word, stated):
+    write_wave(tmp_path, gates(0.0, 0.0, 0.4, 0.4, points=20000, word=word))
+    (tmp_path / "run.log").write_text("Transient analysis time = 14.64\n")
+    result = run_script(tmp_path, stated)
+    assert result.returncode != 0
+    assert "word" in result.stderr
+    assert result.stdout == ""
+
+
+def test_word_of_the_run_passes(tmp_path):
+    write_wave(tmp_path, gates(0.0, 0.0, 0.4, 0.4, points=20000, word=6))
+    (tmp_path / "run.log").write_text("Transient analysis time = 14.64\n")
+    result = run_script(tmp_path, "6.0")
+    assert result.returncode == 0, result.stderr
+    assert "units_on = 7" in result.stdout
 
 
 def test_short_transient_fails():

@@ -14,6 +14,10 @@ spec = importlib.util.spec_from_file_location("stability", ROOT / "benches" / "s
 stability = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(stability)
 
+spec = importlib.util.spec_from_file_location("encoding", ROOT / "model" / "encoding.py")
+encoding = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(encoding)
+
 HEADER = " frequency v(buffer_out) v(buffer_out) v(loop_break) v(loop_break)"
 BREAK  = 0.8 + 0.3j
 
@@ -297,3 +301,13 @@ def test_swing_deck_idle_has_no_chains():
 def test_swing_loads_cover_both_ends_in_both_modes():
     loads = stability.LOOPS["swing"][4]
     assert {load for name, load in loads if name} >= {(16, 0), (16, 1), (3, 0), (3, 1)}
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_swing_loads_span_every_unit_count_in_both_modes(mode):
+    # A branch alone at the unit floor loads vswing with about half the
+    # chains' current at the floor, so the lightest load sits below that.
+    units = [load[0] for name, load in stability.LOOPS["swing"][4]
+             if name and load[0] is not None and load[1] == mode]
+    assert min(units) <= encoding.K_MIN / 2
+    assert max(units) == encoding.UNITS
