@@ -25,9 +25,9 @@ bias_replica sets, so the gate swing follows the corner instead of vdd. In
 null test mode a detector on a capacitive tap of both drains reads branch
 mismatch on one DC test pin.
 
-At the typical corner the IP gives 11.2 dBm into 50 ohm at 44.7 % drain
-efficiency from 39.1 mW of supply power, and at code 128 it keeps 58.3 % of
-that efficiency (CI run of commit 24e561f, extracted pa_core). The block
+At the typical corner the IP gives 11.1 dBm into 50 ohm at 44.5 % drain
+efficiency from 38.9 mW of supply power, and at code 128 it keeps 58.6 % of
+that efficiency (CI run of commit 85a991c, extracted pa_core). The block
 diagram is shown below.
 
 ::
@@ -92,7 +92,7 @@ test[1:0]         in         Test word (section 4), registered on clk  0 to vdd
 clk               in         Code clock, rising edge                   0 to vdd, 100 MHz at most
 rst_n             in         Asynchronous reset, active low            0 to vdd
 iref              in         Bias reference                            10 uA into the pin
-test_pin          out        Detector output, read with RF on and off  DC, 0.35 to 0.55 V with RF off
+test_pin          out        Detector output, read with RF on and off  DC, 0.22 to 0.36 V with RF off
 vdd               supply     Core supply                               1.2 V
 vdrain            supply     Drain supply, also fed to the drains      1.5 V
                              through the chokes
@@ -149,16 +149,15 @@ testpin benches hold code 255 in null test mode, so all 16 units of each
 branch are on. The block benches (stability, startup, swing_stability,
 swing_startup, bank and detector) hold one leaf each and no core, so they
 run on the schematic. The model and agreement benches fit the model of
-section 8 to transients of the same whole IP, and on the unit groups they
-stop before the transient (section 8). The decoder's bench and reset test
+section 8 to transients of the same whole IP. The decoder's bench and reset test
 run its RTL in Icarus Verilog, and its flow places, routes and times it on
 its own (section 7).
 
-Eight crossed corners inside the same ranges were run once outside CI on
-the 16-unit stage of the previous landing (deskew_outphaser design notes,
-Section 3.5), and not again on the unit groups. Three of them missed rows
-that the locked corners met. The worst was a fast NMOS with a slow PMOS at
--40 C and the high supplies, which gave 6.9 dBm of peak output power.
+Eight crossed corners inside the same ranges are run outside CI by ``make
+crossed`` (deskew_outphaser design notes, Sections 3.5 and 8.4). On this
+design three of them miss rows that the locked corners meet. The worst is
+a fast NMOS with a slow PMOS at -40 C and the high supplies, which gives
+5.30 dBm of peak output power.
 
 
 4. Modes
@@ -225,7 +224,7 @@ is powered down.
 =============================
 
 The table gives every row of the specification (the first nineteen) and of
-the project, as the CI run of commit 24e561f (``.ci/run`` on a fresh clone)
+the project, as the CI run of commit 85a991c (``.ci/run`` on a fresh clone)
 measured them. Typical is the value
 at tt, worst is the value nearest its limit over the four corners, and
 margin is the worst value's distance to the limit in the row's unit,
@@ -244,59 +243,59 @@ OpenROAD flow.
 ============================  ================  =======  =======  =================  =======  =========  ======================
 Row                           Limit             Typical  Worst    Worst corner       Margin   View       Result
 ============================  ================  =======  =======  =================  =======  =========  ======================
-peak_output_power             min 8 dBm         11.2     8.78     ss_hot             0.777    extracted  met
-peak_drain_efficiency         min 30 %          44.7     35.4     ss_hot             5.36     extracted  met
-backoff_efficiency_ratio      min 50 %          58.3     57.7     ss_hot             7.68     extracted  met
-supply_power                  max 60 mW         39.1     39.1     tt                 20.9     extracted  met
-null_residual                 max -30 dBc       -34.5    -32.8    ss_hot, sample 2   2.78     extracted  met
-test_pin_separation           min 5 mV          16.9     3.84     ss_hot             -1.16    extracted  **missed**
-function_typical              max 1 dB          0.745    0.745    tt                 0.255    extracted  met
-function                      max 1 dB          0.745    0.799    ff_cold            0.201    extracted  met
+peak_output_power             min 8 dBm         11.1     8.81     ss_hot             0.805    extracted  met
+peak_drain_efficiency         min 30 %          44.5     35.4     ss_hot             5.42     extracted  met
+backoff_efficiency_ratio      min 50 %          58.6     57.3     ss_hot             7.35     extracted  met
+supply_power                  max 60 mW         38.9     38.9     tt                 21.1     extracted  met
+null_residual                 max -30 dBc       -34.5    -32.8    ss_hot, sample 2   2.76     extracted  met
+test_pin_separation           min 5 mV          26.4     9.09     ss_hot             4.09     extracted  met
+function_typical              max 1 dB          0.753    0.753    tt                 0.247    extracted  met
+function                      max 1 dB          0.753    0.819    ff_cold            0.181    extracted  met
 buffer_phase_margin           min 45 deg        60.4     60.4     tt                 15.4     schematic  met
 buffer_startup                max 100 ns        0        0        tt                 100      schematic  met
-evm                           max 4 %           4.62     11.8     ff_cold, sample 7  -7.83    model      **missed**
-average_efficiency            min 25 %          31.6     25.5     ss_hot             0.457    model      met (stretch)
-model_agreement               max 0.5 dB        1.34     1.53     ff_cold            -1.03    model      **missed**
+evm                           max 4 %           4.36     11.9     ff_cold, sample 7  -7.89    model      **missed**
+average_efficiency            min 25 %          31.6     25.5     ss_hot             0.488    model      met (stretch)
+model_agreement               max 0.5 dB        1.31     1.39     ff_cold            -0.889   model      **missed**
 decoder_bench                 max 0 failures             0        none               0        logic      met
 decoder_reset                 max 0 unknown              0        none               0        logic      met
 decoder_route                 max 0 violations           0        none               0        flow       met
 decoder_setup_slack           min 0 ns                   5.23     slow               5.23     flow       met
 decoder_hold_slack            min 0 ns                   0.104    fast               0.104    flow       met
 decoder_clock_period          max 10 ns                  10       none               0        flow       met
-drain_tuning                  max 0.1           0.0044   0.0758   ss_hot             0.0242   extracted  met
-drain_minimum                 max 0.35 V        0.324    0.573    ff_cold            -0.223   extracted  **missed**
-null_nominal                  max -45 dBc       -59.9    -57.2    ss_hot             12.2     extracted  met
-swing_phase_margin            min 45 deg        60.5     52.1     ff_cold            7.1      schematic  met
-swing_startup                 max 100 ns        0        32.2     ss_hot             67.8     schematic  met
-gate_settling_peak            -10 to 10 mV      1.72     11.8     ss_cold            -1.79    extracted  **missed**
-gate_settling_function        -10 to 10 mV      1.29     -18.8    ss_cold            -8.83    extracted  **missed**
-detector_settling             max 30 ns         20.9     29.9     ss_hot             0.073    schematic  met
-cascode_stress_null           max 3 V           2.4      2.62     ff_cold            0.384    extracted  met
-cascode_gate_stress_null      max 3 V           1.86     1.98     ff_cold            1.02     extracted  met
+drain_tuning                  max 0.1           0.00438  0.0758   ss_hot             0.0242   extracted  met
+drain_minimum                 max 0.35 V        0.329    0.58     ff_cold            -0.23    extracted  **missed**
+null_nominal                  max -45 dBc       -58.9    -56.7    ss_cold            11.7     extracted  met
+swing_phase_margin            min 45 deg        77.1     69       ff_cold            24       schematic  met
+swing_startup                 max 100 ns        0        7.75     ss_hot             92.2     schematic  met
+gate_settling_peak            -10 to 10 mV      -1.45    4.27     ss_hot             5.73     extracted  met
+gate_settling_function        -10 to 10 mV      -1.08    4.73     ss_hot             5.27     extracted  met
+detector_settling             max 30 ns         25.9     29.5     ss_cold            0.545    schematic  met
+cascode_stress_null           max 3 V           2.41     2.65     ff_cold            0.35     extracted  met
+cascode_gate_stress_null      max 3 V           1.87     2.01     ff_cold            0.987    extracted  met
 thin_stress_null              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
-cascode_stress_peak           max 3 V           2.44     2.44     ff_cold            0.561    extracted  met
+cascode_stress_peak           max 3 V           2.44     2.46     ff_cold            0.543    extracted  met
 thin_stress_peak              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
-bank_stress_null              max 3 V           2.38     2.56     ff_cold            0.436    extracted  met
-bank_gate_stress_null         max 3 V           2.09     2.26     ff_cold            0.737    extracted  met
+bank_stress_null              max 3 V           2.39     2.59     ff_cold            0.412    extracted  met
+bank_gate_stress_null         max 3 V           2.1      2.28     ff_cold            0.719    extracted  met
 bank_switch_stress            max 3 V           2.73     2.84     ff_cold            0.158    schematic  met
 bank_switch_gate_stress       max 3 V           2.35     2.44     ff_cold            0.556    schematic  met
-evm_typical                   max 4 %           2.65     2.65     tt                 1.35     model      met
+evm_typical                   max 4 %           2.45     2.45     tt                 1.55     model      met
 drain_capacitance             max 1.5 pF        1.67     1.73     ss_hot             -0.231   extracted  **missed**
-drain_fundamental_tracking    max 10 %          25.8     30.5     ss_hot             -20.5    extracted  **missed**
+drain_fundamental_tracking    max 10 %          26       30.6     ss_hot             -20.6    extracted  **missed**
 drain_phase_tracking          max 10 deg        57.9     57.9     tt                 -47.9    extracted  **missed**
-thin_stress_function          max 1.6 V         1.15     1.3      ff_cold            0.297    extracted  met
-cascode_stress_function       max 3 V           2.3      2.3      tt                 0.7      extracted  met
-cascode_gate_stress_function  max 3 V           1.54     1.54     tt                 1.46     extracted  met
+thin_stress_function          max 1.6 V         1.15     1.3      ff_cold            0.302    extracted  met
+cascode_stress_function       max 3 V           2.3      2.3      tt                 0.701    extracted  met
+cascode_gate_stress_function  max 3 V           1.47     1.49     ss_cold            1.51     extracted  met
 ============================  ================  =======  =======  =================  =======  =========  ======================
 
 The evm row is the EVM of bare 16-QAM through the model fitted to each
-mismatch sample's transistors. Without mismatch it is 2.5 to 3.1 % over the
-corners (evm_typical, 2.65 % at tt), and 23 of the 32 samples are within
+mismatch sample's transistors. Without mismatch it is 1.5 to 3.2 % over the
+corners (evm_typical, 2.45 % at tt), and 23 of the 32 samples are within
 4 %. The worst samples miss because the inner ring (code 85, 7 units) turns
 by up to 31 deg with branch mismatch at those units, while the same sample
 nulls at -48 dBc with all 16 units on. The model agrees with the
-transistors within 1.05 to 1.53 dB over the corners, worst at codes 128
-and 32, so model_agreement is missed. average_efficiency is a stretch row,
+transistors within 1.00 to 1.39 dB over the corners, so model_agreement is
+missed. average_efficiency is a stretch row,
 which is printed and gates nothing. The run's own table marks every row of
 the analog benches "on the schematic", because four of the five leaves have
 no layout yet, although pa_core ran extracted in every whole-IP bench.
@@ -306,24 +305,20 @@ supply_power is the power drawn from vdd and vdrain by the analog IP at code
 of that figure. The flow gives the decoder 0.168 mW at the fast corner with
 the flow's default switching activities.
 
-Nine rows are missed in that run, three of the specification and six of
-the project. The test-pin separation misses at ss_hot alone, where the
-detector chain's gain is lowest. evm and model_agreement miss as described
-above. The drain minimum misses at ff_cold, where vswing is held at 0.75 V
-so that the function row is met there, and at ss_hot (0.400 V), where the
-cascodes leave the stage current-limited at code 255. Both gate settling
-rows miss at ss_cold. The gate mean follows the swing regulator's settling
-after the enables, and a group turned on within a segment settles its gates
-through feed-node switches that sit near threshold at vdd 1.08 V. The drain
-capacitance misses at every corner (1.61 to 1.73 pF). Both drain tracking
-rows miss at every corner, because the bank step saturates at d = 15 from
-code 102 to code 233, so the compensation is short over most of the range.
-The attempts on these rows are recorded in the deskew_outphaser design
-notes, Sections 3.4, 6 and 7.
+Six rows are missed in that run, two of the specification and four of
+the project. evm and model_agreement miss as described above. The drain
+minimum misses at ff_cold (0.580 V), where vswing is held at 0.75 V so that
+the function row is met there, and at ss_hot (0.399 V), where the cascodes
+leave the stage current-limited at code 255. The drain capacitance misses
+at every corner (1.61 to 1.73 pF). Both drain tracking rows miss at every
+corner, because the bank step saturates at d = 15 from code 102 to code
+233, so the compensation is short over most of the range. The attempts on
+these rows are recorded in the deskew_outphaser design notes, Sections
+3.4, 6, 7 and 8.
 
-The back-off ratio is met at every corner (57.7 to 60.0 %). Code 128 runs 7
+The back-off ratio is met at every corner (57.3 to 60.2 %). Code 128 runs 7
 units, and its drains swing less than at code 255, so the chokes take less.
-The stage efficiency at code 128 is 0.65 to 0.73 of its value at code 255.
+The stage efficiency at code 128 is 0.64 to 0.73 of its value at code 255.
 
 The peak and function benches also print the figures below, which no row
 judges (same run, extracted pa_core). Stage efficiency is the combiner's
@@ -336,16 +331,16 @@ follows the table reads 9 ohm.
 =========================================  =====  =======  ======  =======
 Figure                                     tt     ss_cold  ss_hot  ff_cold
 =========================================  =====  =======  ======  =======
-Output power at code 128, dBm              5.10   4.57     2.76    4.28
-Drain efficiency at code 128, %            26.1   26.9     20.4    23.8
-Stage efficiency at code 255, %            52.7   53.8     40.9    46.1
-Stage efficiency at code 128, %            35.4   35.4     26.5    33.5
-Supply power at code 255, mW               39.1   32.5     29.3    40.0
-Drain A fundamental at code 255, V         1.21   1.12     0.921   1.13
-Drain A fundamental at code 128, V         1.10   0.972    0.817   1.10
-Drain B fundamental at code 128, V         0.895  0.777    0.657   0.892
-vswing in normal mode, V                   0.874  0.957    0.965   0.746
-Source resistance fit (function), ohm      2.43   14.0     13.8    1.01
+Output power at code 128, dBm              5.12   4.61     2.72    4.28
+Drain efficiency at code 128, %            26.1   27.0     20.3    23.8
+Stage efficiency at code 255, %            52.5   53.5     41.0    45.9
+Stage efficiency at code 128, %            35.5   35.5     26.4    33.5
+Supply power at code 255, mW               38.9   32.0     29.5    39.9
+Drain A fundamental at code 255, V         1.20   1.10     0.924   1.12
+Drain A fundamental at code 128, V         1.10   0.976    0.813   1.10
+Drain B fundamental at code 128, V         0.896  0.781    0.653   0.889
+vswing in normal mode, V                   0.874  0.961    0.977   0.746
+Source resistance fit (function), ohm      2.04   13.0     13.6    0.58
 =========================================  =====  =======  ======  =======
 
 The drawn core also has its own sign-off configuration, whose results in the
@@ -440,8 +435,9 @@ reading is taken as follows.
    less RF off.
 
 The reading falls as the residual grows, at every corner and for a skew of
-either sign, a gain error, or both (Figure 3, CI run of commit 24e561f,
-extracted pa_core). The reading itself depends on the corner. It lies between -153 and -108 mV at ff_cold and between 78 and 110 mV at
+either sign, a gain error, or both (Figure 3, CI run of commit 85a991c,
+extracted pa_core). The reading itself depends on the corner. It lies
+between -151 and -111 mV at ff_cold and between 94 and 139 mV at
 ss_cold, so readings are compared on the same part rather than against a
 fixed threshold.
 
@@ -528,7 +524,7 @@ decoder on its own and times it at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with 5 % derates on cells and nets.
 Synthesis ties word_a4 high and merges word_b0 with word_a0, which are
 always equal, so 15 flip-flops remain, in 2315 um^2 of standard cells.
-Every decoder row of section 5 is met in the CI run of commit 24e561f, with
+Every decoder row of section 5 is met in the CI run of commit 85a991c, with
 the worst setup slack at the slow corner and the worst hold slack at the
 fast corner. The routed decoder is not yet part of the IP's layout.
 
@@ -568,7 +564,7 @@ transistors at nine other codes from 32 to 250.
 ==========
 
 Figures 2 to 7 are drawn by ``make plots`` from the run folder of the CI
-run of commit 24e561f. Figure 1 is drawn by ``make layout-picture`` from
+run of commit 85a991c. Figure 1 is drawn by ``make layout-picture`` from
 the GDS of the drawn core as landed, which the same run passed through DRC
 and LVS (section 5). Every figure except Figure 1 is of the extracted
 pa_core with the other leaves as schematics, and Figures 6 and 7 add the

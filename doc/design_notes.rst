@@ -282,7 +282,8 @@ showed them.
        (cdrain 1.93 pF).
    * - The swing regulator's loop crossed unity at only 6.8 MHz.
      - A 13 pF Miller capacitor.
-     - 4 pF, giving 20 to 60 MHz with 59 to 74 degrees of margin.
+     - 4 pF, giving 20 to 60 MHz with 59 to 74 degrees of margin (later
+       8 pF, section 3.4, and now 4 pF with a zero, section 8.1).
    * - The loop-break bench failed at ss_hot with a loop gain of 0.04.
      - The regulator is in dropout there with the chains running, so its
        amplifier is saturated and there is no loop.
@@ -471,8 +472,8 @@ misses.
 The chain after the followers has an open-loop gain that runs from about
 26 at ss_hot to 112 at ff_cold, because its tails are biased by
 (vdd - Vsg)/R and its gain goes as the drop over n U_T. At ss_hot the tap's
-f0 at -30 dBc is also about half that at tt. A constant-gm bias for the
-tails is the next step and would need its own start-up bench.
+f0 at -30 dBc is also about half that at tt. The tails now copy a constant-gm
+reference, which meets the row (section 8.2).
 
 **drain_minimum.** At ff_cold the swing regulator gives 0.75 V, where the
 drain falls only to 0.48 V (extracted core). A run with 0.80 V (schematic
@@ -500,7 +501,8 @@ under 3 nA at every corner). It follows the swing regulator's settling
 after the enables: at ss_hot the gates sit 81 mV above the replica at 8 ns,
 31 mV at 20 ns and 14 mV at 30 ns, while vswing is still rising from 0.93
 to 0.97 V, because the loop crosses unity at only 10 to 13 MHz at the slow
-corners.
+corners. Section 8.1 gives the cause in full and the mend, which meets both
+rows.
 
 3.5 Crossed corners
 -------------------
@@ -653,7 +655,7 @@ signoff/pending.
 drain_tuning reached 0.106 at fs_cold_high, where the drain swings little,
 and 0.102 at sf_hot_low with the MIM capacitors at their high corner.
 drain_minimum and the gate settling rows miss at the crossings as they do at
-the locked corners.
+the locked corners. Section 8.4 has the crossings on the scaled stage.
 
 3.6 Design review runs outside CI
 ---------------------------------
@@ -846,7 +848,8 @@ stage's pull-up does not reach vswing within a half period (0.81 V against
 0.87 V at tt), so its strength sets the gate amplitude. This is the same
 device that fails the crossed fs corner (section 3.5). Longer channels in
 the chain and a last stage that reaches vswing would both shrink the
-spread, and neither is built.
+spread. Section 8.5 has the runs at 16 and 7 units on the scaled stage and
+three attempts.
 
 
 4. Kit facts met
@@ -856,6 +859,19 @@ The kit's model cards give hv devices 1.6 V on VDB and VSB. Every hv drain
 on a drain node exceeds that by design (a 1.5 V supply with a swing of 1.2
 to 2.4 V), so the benches print the peak drain to bulk voltage and hold only
 VDS, VGS and VGD to 3.0 V.
+
+A single-finger sg13_lv_pmos wider than about 16 um carries far less
+current than its width gives. At tt, Vsg 0.55 V and L 0.5 um, one finger
+of 24 um passed 32 uA against 75 uA for the same width as two fingers,
+and fingers of 8, 16 and 20 um passed 3.2, 3.0 and 2.2 uA/um (op runs of a
+small deck on the kit's models). The drawn and schematic devices keep
+their fingers at 10 um or less.
+
+The kit draws each MOS instance's length with a sigma of 2 nm and its
+width with 4 nm whatever the size, and copies made with m share one draw,
+so a wide device drawn as one instance mismatches as much as a narrow one.
+Magic extracts one device a finger, and the driver's chain is drawn in
+the schematic as one instance a finger to match (section 8.5).
 
 
 5. Third cut: model, decoder and datasheet
@@ -1389,3 +1405,522 @@ admittance, not the rings, so the EVM does not see it. The bank-bus fault
 runs one model transient instead of 32 (evm_typical). The figures of
 sections 7.3 and 7.4 were taken before these cuts, with ``xtrtol`` 7 and
 20 ns nulls; README and datasheet give the landed benches' figures.
+
+
+8. Fifth cut: gate settling, detector bias, drivers' mismatch and crossed corners
+=================================================================================
+
+The figures of this section are from ``signoff sim`` runs on the working
+tree (extracted core, other leaves as schematics) unless a line says
+otherwise. Probe decks and trial netlists were hand copies of the run
+folders or of the built netlists, kept outside the repository. "Before"
+figures are from the CI run of commit adecde4.
+
+8.1 Gate settling
+-----------------
+
+Hand copies of the peak and function decks, each with one node held ideal,
+found two causes of the gate offset in the 30 ns windows.
+
+- At ss_hot in the peak bench vswing was still climbing at 1.6 mV/ns at
+  the window, because the regulator's loop has only 16 dB of DC gain there
+  (33 dB at ff_cold), and with 8 pF of Miller capacitance it recovered from
+  the enables in 15 to 18 ns. The chain outputs' mean climbed at 2.9 mV/ns
+  and coupled through the coupling capacitors onto the gates (8.4 to
+  8.7 mV). With vswing held ideal the worst group read 2.4 mV.
+- At ss_cold in the function bench the -18.8 mV was group 1 at code 224,
+  28 ns after it turned on, decaying with about 12 ns. At vdd 1.08 V and
+  vbias 0.518 V the gbias pass devices have 0.52 to 0.56 V of gate drive,
+  near threshold, and the 1 pF on each gbias made the small groups the
+  slowest. In the peak bench at ss_cold the same effect and the vswing ramp
+  added up (group 4 11.8 mV, gbias4 8.5 mV from vbias).
+
+The attempts, each on the schematic of bias_replica (probes are branch A's
+gates, margins the worst closed-loop load):
+
+1. gbias pass devices three times wider: peak 6.0 mV and function
+   -6.4 mV at ss_cold, swing margin 52.1 deg, start-up 32.3 ns.
+2. Miller capacitor 8 to 4 pF alone: margin 46.2, 45.9, 68.5 and 36.7 deg
+   (tt, ss_cold, ss_hot, ff_cold). Not kept.
+3. Error amplifier's devices and current doubled at the same density:
+   34.3, 33.3, 60.5 and 23.5 deg. Not kept.
+4. A 1 kohm zero resistor in series with the 8 pF, with attempt 1: peak
+   5.3 mV at ss_cold and 4.1 mV at ss_hot, 83.5 deg at ff_cold.
+5. 4 pF with a 2 kohm zero: 22.1 deg at ff_cold; 3 or 10 kohm with 8 pF:
+   1.5 and -22.8 deg. Not kept.
+6. Kept: 4 pF with a 995 ohm zero (near 40 MHz), and pass devices of about
+   30 um for each pF on their gbias node (48, 72, 112 and 192 um for groups
+   1 to 4).
+
+The regulator's DC loop is unchanged, so the settled vswing is the same to
+six digits in both modes (swing_startup now prints it for each load and
+mode). Because vswing settles sooner, its mean over the code-255 window
+rose by 0.6, 4.3, 12.1 and -0.3 mV (tt, ss_cold, ss_hot, ff_cold), and the
+code-128 window moved by at most 1.8 mV.
+
+.. list-table:: Gate settling before and after the regulator change alone (peak and function benches, ``--samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - Peak gate offset, mV
+     - Function gate offset, mV
+     - Peak power, dBm
+     - Function, dB
+     - Swing margin, deg
+     - Swing start-up, ns
+   * - tt
+     - 1.72 to -1.45
+     - 1.29 to -1.08
+     - 11.15 to 11.10
+     - 0.745 to 0.753
+     - 60.5 to 77.1
+     - 0 to 0
+   * - ss_cold
+     - 11.79 to -3.83
+     - -18.83 to -4.39
+     - 10.46 to 10.35
+     - 0.664 to 0.549
+     - 61.5 to 80.7
+     - 8.25 to 0
+   * - ss_hot
+     - 8.69 to 4.27
+     - 8.70 to 4.73
+     - 8.78 to 8.81
+     - 0.785 to 0.772
+     - 77.8 to 96.6
+     - 32.25 to 7.75
+   * - ff_cold
+     - -0.74 to -1.25
+     - -0.42 to -0.70
+     - 10.55 to 10.52
+     - 0.799 to 0.819
+     - 52.1 to 69.0
+     - 0 to 0
+
+The swing-stability bench breaks the loop at 16 and 3 units and idle, in
+both modes. One branch alone at the unit floor of 7 draws about 0.63 mA
+from vswing against 0.62 mA for the 3-unit load of ``chain_loads.spice``,
+so those loads span every unit count from 7 to 16. The load at 7 units is
+not measured on its own.
+
+8.2 Detector bias
+-----------------
+
+The tails of the difference and output stages were biased by a diode fed
+through a resistor from vdd, so their current, and with it the chain's
+gain, fell with vdd less the diode's Vsg: the chain (follower less replica
+to test_pin) read a gain of 26 at ss_hot against 112 at ff_cold. The tails
+now copy a constant-gm reference. Two lv PMOS devices of the same length,
+one four times the width of the other, run at the same current with
+12.5 kohm in the wide one's source, so the core's gm is set by the resistor
+at every corner. The core devices match the input pair's
+gm/id, so the chain's gain follows the resistor's ratios. A 0.5/10 um PMOS
+from det_en starts the core and a 37 fF capacitor kicks it on det_en's
+edge, and both are off while det_en is low. The detector bench prints the
+reference's current (reference_ua) beside the chain gain, so a core that
+failed to start shows.
+
+Each attempt below was a hand netlist with op, AC and detector-deck runs,
+except the last.
+
+1. Strong-inversion beta multiplier (4/1 um PMOS, ratio 4, 16 um of rppd)
+   in place of the resistor: chain gain 45 at tt, 65 at ss_cold, 14 at
+   ss_hot and 111 at ff_cold. The current rose about 60 % at ss_hot, which
+   put the tail and the input pair in triode at 1.08 V.
+2. Weak-inversion core with wide chain devices (tails at 1 um): gain 97,
+   92, 72 and 135, but the pin settled in 37 to 44 ns, because the core
+   took about 11 ns to start and 90 um^2 of tail gates slowed pbias.
+3. Resistor bias kept, tails three times wider, 74 um resistor: gain 67 at
+   ss_hot but 262 at ff_cold, a spread of 3.9, so ff_cold would clip on
+   the 2f0 offset. Not kept.
+4. Kept: the reference above, the tails at three times their W/L with
+   L 0.5 um, 29 kohm middle loads (stage gain about 5) and a wider level
+   shift. Chain gain 86.6, 71.7, 61.5 and 120.9 (tt, ss_cold, ss_hot,
+   ff_cold), a spread of 2.0 against 4.2.
+
+The test-pin bench (``signoff sim signoff/outphaser.toml testpin --corner
+ss_hot`` and then the other three, on the working tree) gave 8.97 mV at
+ss_hot, 26.9 mV at tt, 12.5 mV at ss_cold and 12.6 mV at ff_cold, where the
+last sign-off run read 3.84, 16.9, 9.05 and 14.0 mV. The row is met. The
+pin's usable range is nearly taken up at both ends: at ff_cold it falls
+to 0.19 V, near the output sink's knee (its separations fell by about
+10 % while the gain rose 8 %), and at ss_hot it rises to about 0.435 V,
+near the ceiling that the level shift's source sets. detector_settling
+reads 29.5 ns at ss_cold against 30 ns. The pin's DC level with RF off is
+now 0.22 to 0.36 V (0.35 to 0.55 V before), and the detector draws 191 to
+362 uA (217 to 426 uA before).
+
+The detector bench drives the tap with 207 to 212 mV of 2f0, more than
+the 96 to 156 mV that the whole IP puts there in null mode, so its own
+separation figures clip away from tt (they did before as well). They are
+printed for the bench's record only and no row reads them.
+
+8.3 Drain minimum
+-----------------
+
+Measured again on the scaled stage, the lowest drain at code 255 reads
+0.573 V at ff_cold and 0.400 V at ss_hot (CI run of commit adecde4), so the
+row misses at both. At ss_hot vswing is in dropout and the stage is
+current-limited, which the 1536 um cascodes of section 6.4 brought to
+0.365 V at the cost of 0.3 pF of drain capacitance. At ff_cold the
+regulator holds 0.75 V of swing. Each attempt is the peak bench, and the
+function bench where named.
+
+1. Second cut, 16-unit stage: 0.80 V of swing at ff_cold (a smaller RTOP)
+   gave 0.29 V, with an R_S of 23 ohm that took ff_cold's function past
+   1 dB (section 3.4).
+2. The regulator's law made flatter (RBOT open, RVDD 87.5 to 223.5 um), to
+   raise ff_cold's swing while holding tt's: ff_cold 0.342 V at 0.787 V of
+   swing and 12.29 dBm, but the feedback factor rose from 0.66 to 0.86 and
+   the loop's margin fell to 10.6 deg at ff_cold and 14.4 deg at tt, where
+   the swing fell to 0.827 V. Not kept.
+3. RTOP 38 to 24.3 um on the regulator of section 8.1, which raises the
+   swing 44 mV at ff_cold and 16 mV at tt (0.791 and 0.893 V, margin
+   68.5 deg): drain minimum 0.391 V at ff_cold and 0.301 V at tt, peak
+   12.13 and 11.38 dBm, but the function bench reads 1.28 dB at ff_cold
+   (codes 64 and 96 at -1.02 and -1.28 dB, R_S fit 0 ohm) and 0.80 dB at
+   tt.
+
+A swing that makes ff_cold voltage-limited makes its stage strong at the
+top codes while the codes at the unit floor of 7 rise less, so its
+function error at codes 64 and 96 goes negative by about 0.5 dB, beyond
+the margin that the one encoding table leaves the four corners. The unit
+table cannot separate the corners either, because it is the same at every
+corner. The row stays open: a voltage-limited ff_cold needs the encoding's
+residual to follow the corner, or a stage whose current at the floor
+rises with its swing as fast as at code 255.
+
+8.4 Crossed corners
+-------------------
+
+``make crossed`` was run three times on the scaled stage: on commit
+adecde4 before the mends of this section (``make crossed JOBS=2``), on
+the working tree with the chain split of section 8.5, attempt 3, and on
+the landed design (commit 85a991c, ``make crossed JOBS=8`` on a copy of
+the working tree). The first run stopped after its first ``signoff sim``
+because a row missed, so its core-alone run was started by hand; the
+target now runs both and fails at the end if either failed. In the landed
+run every block bench held its row at every crossing: the buffer's margin
+59.2 deg (ss_cold_high), the swing regulator's 66.5 deg (fs_cold_high)
+and its start-up 7.25 ns (ss_hot_drain_high), detector settling 29.5 ns
+(sf_hot_low), bank switch stress 2.94 V (ff_cold_wcs), and the core's null
+residual -51.4 dBc worst of 64 samples. Both gate settling rows are now
+met at every crossing (-8.0 mV worst, ss_cold_high), and drain_tuning
+reads 0.099 at worst (ff_cold_wcs), so the sf_hot_low miss of section 3.5
+(0.102 on the 16-unit stage) is gone. The table gives the whole-IP
+figures of the three runs (adecde4, split chain, landed).
+
+.. list-table:: Crossed corners on the scaled stage (peak, function and null benches)
+   :header-rows: 1
+
+   * - Corner
+     - Peak power, dBm
+     - Drain efficiency, %
+     - Drain minimum, V
+     - Function, dB
+     - Cascode VDS in null, V
+   * - ss_cold_high
+     - 11.69, 11.39, 11.55
+     - 45.5, 44.4, 45.0
+     - 0.342, 0.370, 0.353
+     - 0.60, 0.61, 0.63
+     - 3.107, 3.101, 3.083
+   * - ff_hot_low
+     - 10.23, 10.18, 10.23
+     - 41.2, 41.1, 41.2
+     - 0.323, 0.325, 0.324
+     - 1.11, 1.12, 1.11
+     - 2.19, 2.19, 2.20
+   * - ss_hot_bcs
+     - 8.58, 8.44, 8.60
+     - 34.1, 33.8, 34.1
+     - 0.453, 0.460, 0.452
+     - 0.29, 0.32, 0.28
+     - 2.16, 2.16, 2.16
+   * - ff_cold_wcs
+     - 10.59, 10.40, 10.48
+     - 40.1, 39.5, 39.8
+     - 0.502, 0.526, 0.513
+     - 0.69, 0.78, 0.72
+     - 2.84, 2.85, 2.86
+   * - ss_hot_drain_high
+     - 10.91, 10.78, 10.95
+     - 38.0, 37.7, 38.1
+     - 0.446, 0.457, 0.443
+     - 0.69, 0.71, 0.69
+     - 2.51, 2.44, 2.47
+   * - ff_cold_drain_low
+     - 8.15, 7.98, 8.07
+     - 37.2, 36.5, 36.9
+     - 0.514, 0.527, 0.524
+     - 0.53, 0.52, 0.49
+     - 2.23, 2.22, 2.21
+   * - sf_hot_low
+     - 9.93, 9.88, 9.88
+     - 38.2, 37.9, 38.0
+     - 0.316, 0.317, 0.321
+     - 0.40, 0.40, 0.38
+     - 2.22, 2.20, 2.21
+   * - fs_cold_high
+     - 5.41, 4.88, 5.30
+     - 21.8, 20.4, 21.5
+     - 1.031, 1.060, 1.036
+     - 1.77, 1.93, 1.69
+     - 2.90, 2.91, 2.89
+
+Three crossings still miss rows that the locked corners meet, each in
+signoff/pending: fs_cold_high (peak power, peak efficiency and function),
+ff_hot_low (function) and ss_cold_high (cascode stress in null, for about
+30 ps). The split chain took ff_cold_drain_low's peak to 7.98 dBm, below
+the 8 dBm row, one more reason it was not kept; the landed design reads
+8.07 dBm there. The 1024 um cascodes of the scaled stage made fs_cold_high
+weaker than on the 16-unit stage (6.9 dBm in section 3.5).
+
+**fs_cold_high and ff_hot_low.** A hand deck with both drivers, the
+extracted core and bias_replica (drains untuned, no banks) reproduces the
+gate drive of section 3.5 (0.163 V of fundamental on group 4 at
+fs_cold_high, against 0.346 V at tt, 0.247 V at ff_cold and 0.375 V at
+ff_hot_low). Forcing vswing showed that fs_cold_high needs about 0.85 V to
+drive like ff_cold, and ff_hot_low about 0.75 V to drive like a fast part.
+Each attempt below was a trial netlist run through ``signoff sim
+runs/crossed.toml peak --corner fs_cold_high,ff_hot_low --samples 0``,
+and through the locked corners where named.
+
+1. Every MP_LAST and header twice as wide: fs_cold_high 10.25 dBm, 39.1 %,
+   drain minimum 0.580 V; ff_hot_low 10.55 dBm. The deck puts the nominal
+   drive up by 1.1 to 2.4 dB at the locked corners (2.44 dB at ff_cold),
+   which the encoding was not fitted for, so it was not run there.
+2. A PMOS replica in the regulator's law: RVDD returned to a node one lv
+   PMOS Vsg below vdd (6/0.13 um diode at 30 uA) through 380 um of rppd,
+   with RVDD 72.9 um, so that tt holds 0.876 V. fs_cold_high fell to
+   3.41 dBm at 0.758 V. Holding tt's swing with that node below the
+   feedback voltage forces a larger vdd coefficient, and with the hv
+   replica and resistors alone any law that holds the four locked swings
+   within 6 to 10 mV moves fs_cold_high by about +18 mV at most.
+3. An NMOS beside each MP_LAST, from the header to the output with its gate
+   on the chain (0.5 um a unit), which pulls up without the PMOS's
+   threshold: fs_cold_high 9.99 dBm, 36.6 %, function 0.58 dB, every
+   locked vswing held and the locked peaks met (8.71 dBm at ss_hot), but
+   ff_cold's function went from 0.82 to 1.21 dB (R_S fit 0 ohm), because
+   the NMOS also strengthens ff_cold (+1.8 dB of drive), and ff_hot_low
+   stayed at 1.09 dB.
+
+fs_cold_high differs from ff_cold only in the PMOS, so a mend that does
+not sense the PMOS raises ff_cold by as much, as attempts 1 and 3 show.
+The regulator needs a replica PMOS's gate voltage with a gain near 1 V/V
+and a reference that does not lean on vdd (or an active level shift),
+which would also give ff_hot_low a vdd coefficient near zero. Neither is
+built, and both rows stay open.
+
+**ss_cold_high.** The cascode's drain to source voltage peaks in the
+first period after the drives step from code 255 to null mode, when drain
+B, whose drive jumps by half a period, overshoots to 3.97 V while its mid
+node sits at vcas less a threshold (0.86 V). Each attempt is the null
+bench at ss_cold_high (``signoff sim runs/crossed.toml null --corner
+ss_cold_high --samples 0``) on a trial netlist.
+
+1. The swing regulator of section 8.1: 3.083 V (3.107 V before).
+2. No test-mode swing step (the divider's lower leg held on): 3.083 V, so
+   vswing does not move within the first period and cannot help.
+3. A stiffer cascode bias (CCAS 20 to 40 pF, RCAS halved): 3.055 V, from
+   the 34 mV that vcas dipped at the step.
+
+The overshoot is the network's response to the drive's phase jump and
+ends within the first period, before any bias loop can act. The row stays
+open at this crossing, 0.06 to 0.1 V over the limit for about 30 ps.
+
+8.5 Branch mismatch of the drivers at 16 and 7 units
+----------------------------------------------------
+
+The driver-mismatch bench now takes the unit word (15 for 16 units, 6 for
+the inner ring's 7, groups 0, 2 and 3), and its figure script weighs only
+the groups whose bits are on, failing when a bit sits mid-rail or
+disagrees with the word it was given. Both rows are judged at both words.
+The first run was the design as it stood (``signoff sim
+runs/driver_mismatch.toml driver_mismatch --corner tt``, 30 samples): at tt
+1.80 ps and 1.24 % sigma with 16 units, 1.78 ps and 1.95 % with 7. The
+smaller groups' last stages carry a larger share of the gain spread at
+7 units.
+
+One-sigma steps of the kit's 2 nm length draw on each device of one driver
+(hand reruns of the tt deck) gave these delay and gain shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Delay, one instance
+     - Delay, one instance a finger
+     - Gain
+   * - MP1
+     - 0.67 ps
+     - 0.34 ps
+     - -0.53 % (-0.26 % as fingers)
+   * - MP2
+     - 0.64 ps
+     - 0.16 ps
+     - small
+   * - MPNA
+     - 0.44 ps
+     - 0.31 ps
+     - small
+   * - MPB
+     - 0.20 ps
+     - 0.10 ps
+     - small
+   * - MN2
+     - 0.15 ps
+     - 0.06 ps
+     - small
+   * - MP_LAST4
+     - 0.18 ps
+     - not split
+     - -0.52 %
+   * - MP_LAST3 (7 units)
+     - 0.18 ps
+     - not split
+     - -0.66 %
+
+The attempts, each on the tt deck unless named:
+
+1. Longer channels (MP1 and MP2 at 0.2 um, MPNA at 0.3 um, widths scaled):
+   the gate swing fell 15 %, MP1's gain step rose to 0.94 % and MPNA's
+   delay step to 0.50 ps. Not kept.
+2. The last stage at twice its width, so that it reaches vswing: MP_LAST4's
+   gain step fell from 0.52 to 0.16 %, but the gate swing rose 18 % and its
+   delay step went from 0.18 to 0.30 ps. Not kept, because the drive would
+   move at every corner.
+3. The chain's wide devices drawn as one instance a finger (MPB 4 x 6
+   um, MNB 2 x 6 um, MPNA 2 x 7 um, MP1 4 x 4 um, MN1 2 x 4 um, MP2 15 x
+   4 um, MN2 6 x 5 um), as the layout's extraction gives them, so each
+   finger draws its own length. The last stage was left as it was.
+
+The run of attempt 3 (``make driver-mismatch``, that is ``signoff run
+runs/driver_mismatch.toml``, 30 fixed-seed samples a corner and unit word,
+drivers and bias_replica as schematics, the extracted core):
+
+.. list-table:: Attempt 3, sigma, mean and worst sample over 30 samples
+   :header-rows: 1
+
+   * - Corner, units
+     - Delay sigma, ps
+     - Delay mean, worst, ps
+     - Gain sigma, %
+     - Gain mean, worst, %
+   * - tt, 16
+     - 0.98
+     - -0.05, -2.58
+     - 0.98
+     - 0.10, 2.02
+   * - tt, 7
+     - 1.00
+     - 0.01, -2.36
+     - 1.39
+     - -0.01, 3.44
+   * - ss_hot, 16
+     - 1.29
+     - -0.11, 2.92
+     - 1.08
+     - 0.15, 2.39
+   * - ss_hot, 7
+     - 1.30
+     - -0.05, 2.86
+     - 1.40
+     - -0.02, 3.49
+   * - ff_cold, 16
+     - 0.70
+     - 0.01, 1.90
+     - 1.41
+     - 0.13, -3.26
+   * - ff_cold, 7
+     - 0.75
+     - 0.02, -1.74
+     - 1.81
+     - 0.03, -4.73
+
+Even so, the delay row missed at ss_hot (1.30 ps) and the gain row at
+ff_cold (1.41 % with 16 units, 1.81 % with 7). In PSP a single-finger
+instance carries about 0.8 fF more gate and 0.4 fF more drain
+capacitance than a finger of a multi-finger instance, so the split chain
+was slower: with no mismatch the gates moved later by 12 to 22 ps over
+the corners, the same for every group and both unit counts, and their
+amplitude fell by 0.7 to 2.9 %. A delay common to both branches turns
+every code's output alike, which the EVM's best-fit gain and the function
+bench do not see.
+
+A whole sign-off run with attempt 3 and the changes of sections 8.1 and
+8.2 (``signoff run signoff/outphaser.toml -j 6`` on the working tree)
+gave a worst EVM of 6.87 % (ff_cold sample 4) with 28 of 32 samples
+within 4 %, and a worst null residual of -43.0 dBc (ss_hot sample 4),
+against 11.8 % and -33.8 dBc in the CI run of commit adecde4. Every row
+met before stayed met. The split was not kept, because it adds 56 MOS
+instances to the whole IP (225 to 292) and the ngspice CPU time of the
+spec check's whole-IP benches rose from 9598 s (CI run of commit adecde4)
+to 11401 s (19 %, that run, both with eight simulations side by side),
+which puts CI past its 30 minutes on eight cores (about 1600 s of spec
+check and 200 s of faults, estimated from the CPU time and not run). The landed chain is the one
+of commit adecde4, and the rows stay open with attempt 3 as their best
+figure. A coarser split, MP1 and MP2 in four or five instances each,
+would keep most of the gain at about a third of the added instances.
+What is left of the gain spread in attempt 3 is the last stage's
+pull-up, whose strength still sets the gate amplitude (attempt 2), and at
+7 units group 3's MP_LAST3 and the thresholds of MN1 (0.26 ps, 0.16 %)
+and MN_LAST3 (0.14 ps). The planted fault ``driver_b_half_width`` finds
+the last stage by its device names, so splitting the last stage needs
+that fault's build step changed with it.
+
+``make driver-mismatch`` on the landed chain (commit 85a991c, whose
+driver is that of commit adecde4, ``make driver-mismatch JOBS=3`` on a
+copy of the working tree) gave the figures below. The tt figures repeat
+the first run's to every printed digit.
+
+.. list-table:: Landed chain, sigma, mean and worst sample over 30 samples
+   :header-rows: 1
+
+   * - Corner, units
+     - Delay sigma, ps
+     - Delay mean, worst, ps
+     - Gain sigma, %
+     - Gain mean, worst, %
+   * - tt, 16
+     - 1.80
+     - 0.07, -3.90
+     - 1.24
+     - -0.09, -3.62
+   * - tt, 7
+     - 1.78
+     - 0.13, -3.93
+     - 1.95
+     - -0.18, 4.24
+   * - ss_hot, 16
+     - 1.98
+     - 0.07, -4.30
+     - 1.02
+     - 0.10, -2.96
+   * - ss_hot, 7
+     - 1.99
+     - 0.16, -4.26
+     - 1.33
+     - -0.03, 3.12
+   * - ff_cold, 16
+     - 1.35
+     - 0.09, -3.04
+     - 1.73
+     - -0.24, -4.59
+   * - ff_cold, 7
+     - 1.37
+     - 0.11, -3.14
+     - 2.73
+     - -0.32, -6.11
+
+The delay spread hardly depends on the unit count, since the shared chain
+carries most of it, while the gain spread grows from 16 to 7 units at every
+corner (1.24 to 1.95 % at tt, 1.73 to 2.73 % at ff_cold), because the
+small groups' last stages weigh more. Both rows stay open, with attempt 3
+as their best figures.
+
+Two finds of these runs are open. With no mismatch, group 0's gate at tt
+is 25 % smaller than group 4's (0.264 against 0.353 V) and 9.8 ps later,
+so a unit does not see the same edge in every group, which the inner ring
+(groups 0, 2 and 3) feels most. Off groups' gates carry 0.12 to 0.15 V of
+f0 at word 6, at 0 V bias, which keeps them off.

@@ -51,9 +51,12 @@ belongs to later work.
      - Gate feed time constant at most 3 ns, one register rank, windows
        7 time constants after the enables.
      - ``peak`` and ``function`` print gate_offset_mv (rows
-       gate_settling_peak and gate_settling_function, within 10 mV). The
-       150 ns peak run at ss_hot (``make review-runs``, long_peak): 14.0,
-       4.6 and 0.08 mV in the windows ending at 30, 50 and 150 ns.
+       gate_settling_peak and gate_settling_function, within 10 mV): 4.27
+       and 4.73 mV worst (ss_hot) in the CI run of commit 85a991c, after the
+       swing regulator's loop was made faster (design notes, section 8.1).
+       The 150 ns peak run at ss_hot (``make review-runs``, long_peak, on
+       the earlier regulator): 14.0, 4.6 and 0.08 mV in the windows ending
+       at 30, 50 and 150 ns.
    * - 4
      - At 1.4 ps and 2 % mismatch sigma the worst of 8 samples has a median
        of -32.7 dBc, and about one fixed seed in three fails at the worst
@@ -62,8 +65,10 @@ belongs to later work.
      - Branch mismatch budget of 1.0 ps and 1.4 %.
      - ``null`` bench, 8 fixed-seed samples at every corner, each printing
        residual_dbc (row null_residual). The drivers' block mismatch run
-       (``make driver-mismatch``, 30 samples): 1.94 ps and 1.64 % sigma at
-       tt, over the budget (design notes, section 3.7).
+       (``make driver-mismatch``, 30 samples, at 16 units and at the inner
+       ring's 7): 1.80 ps and 1.24 % sigma at tt with 16 units, 1.99 ps at
+       ss_hot and 2.73 % at ff_cold with 7, over the budget (design notes,
+       sections 3.7 and 8.5).
    * - 5
      - The detector budget used A^2/(4 n U_T), the drains' second harmonics
        add at the tap in null mode, and the tap swings 2.2 Vpp in normal
@@ -73,7 +78,10 @@ belongs to later work.
        the 2f0 term.
      - ``testpin`` command bench at every corner, skew of both signs,
        printing each shift and the tap's 2f0 amplitude (row
-       test_pin_separation). ``detector`` block bench.
+       test_pin_separation, 9.09 mV worst at ss_hot in the CI run of
+       commit 85a991c, with the chain's tails on a constant-gm reference,
+       design notes, section 8.2). ``detector`` block bench, which prints
+       the chain's gain and the reference's current.
    * - 6
      - A weak open-loop stage into 10 pF gives about 160 ns, so a 60 ns trim
        reads a quarter of the final value.

@@ -42,7 +42,7 @@ pa_core is also drawn.
 | pa_core | `cells/pa_core.sch`, `layout/pa_core.tcl` | 2 x 16 units in groups of 1, 1, 2, 4 and 8, sg13_lv_nmos 30/0.13 um under sg13_hv_nmos 64/0.45 um, drawn common-centroid by group with dummies |
 | comp_bank | `cells/comp_bank.sch` | 5 binary-weighted cap_cmim bits, hv switches gated from vdrain by an hv inverter fed straight from 1.2 V logic |
 | bias_replica | `cells/bias_replica.sch` | Unit replica for the gate bias (vbias, 400 uA), a switch pair for each group's feed node (vbias or vss), cascode bias on vdrain, swing regulator |
-| env_detector | `cells/env_detector.sch` | 123 fF taps, hv follower behind an RC low-pass against a replica behind a CR high-pass, three open-loop stages, pin driver |
+| env_detector | `cells/env_detector.sch` | 123 fF taps, hv follower behind an RC low-pass against a replica behind a CR high-pass, three open-loop stages whose tails copy a constant-gm reference, pin driver |
 | outphaser | `cells/outphaser.spice` | Top cell, with estimated wire loads of the undrawn leaves from `cells/wire_loads.spice` |
 | decoder | `rtl/decoder.sv` | Step table, unit table and common-mode table into one rank of output registers, four test modes |
 
@@ -50,7 +50,11 @@ The swing regulator holds the gate of an hv replica, at the cascode's
 current density of 10 uA/um, at a divided copy of vswing, so vswing is
 about 1.5 times that gate voltage less 0.43 vdd (0.88 V at tt, 0.96 V at
 ss_cold, 0.97 V at ss_hot, 0.75 V at ff_cold). In the test modes det_en
-opens the divider's lower leg and vswing falls by about 8 %.
+opens the divider's lower leg and vswing falls by about 8 %. Its Miller
+capacitor (4 pF) has a 1 kohm zero, so the loop settles after the enables
+within the benches' windows at the slow corners, and each group's feed
+node switches through pass devices of about 30 um for each pF on that
+node.
 
 The unit count k follows the code as 16 (2 a^2/R + G_loss)/(2/R + G_loss)
 rounded up, with a = code/255, R = 200 ohm, G_loss = 2.5 mS and a floor of
@@ -93,49 +97,49 @@ from Icarus and the stock OpenROAD flow. Rows not met stand in
 
 | Row | Limit | tt | Worst |
 |---|---|---|---|
-| peak_output_power | at least 8 dBm | 11.2 | 8.78 (ss_hot) |
-| peak_drain_efficiency | at least 30 % | 44.7 | 35.4 (ss_hot) |
-| backoff_efficiency_ratio | at least 50 % | 58.3 | 57.7 (ss_hot) |
-| supply_power | at most 60 mW | 39.1 | 39.1 (tt) |
+| peak_output_power | at least 8 dBm | 11.1 | 8.81 (ss_hot) |
+| peak_drain_efficiency | at least 30 % | 44.5 | 35.4 (ss_hot) |
+| backoff_efficiency_ratio | at least 50 % | 58.6 | 57.3 (ss_hot) |
+| supply_power | at most 60 mW | 38.9 | 38.9 (tt) |
 | null_residual | at most -30 dBc | -34.5 (sample 2) | -32.8 (ss_hot sample 2) |
-| test_pin_separation | at least 5 mV | 16.9 | 3.84 (ss_hot), unmet |
-| function_typical | at most 1 dB | 0.745 | 0.745 (tt) |
-| function | at most 1 dB | 0.745 | 0.799 (ff_cold) |
+| test_pin_separation | at least 5 mV | 26.4 | 9.09 (ss_hot) |
+| function_typical | at most 1 dB | 0.753 | 0.753 (tt) |
+| function | at most 1 dB | 0.753 | 0.819 (ff_cold) |
 | buffer_phase_margin | at least 45 deg | 60.4 | 60.4 (tt) |
 | buffer_startup | at most 100 ns | 0 | 0 (tt) |
-| evm | at most 4 % | 4.62 (sample 7; 2.65 without mismatch) | 11.8 (ff_cold sample 7), unmet |
-| average_efficiency (stretch) | at least 25 % | 31.6 | 25.5 (ss_hot) |
-| model_agreement | at most 0.5 dB | 1.34 | 1.53 (ff_cold), unmet |
-| decoder_bench | at most 0 | 0 (Icarus) | 0 |
-| decoder_reset | at most 0 | 0 (Icarus) | 0 |
-| decoder_route | at most 0 | 0 (flow) | 0 |
-| decoder_setup_slack | at least 0 ns | 5.23 (slow corner, flow) | 5.23 |
-| decoder_hold_slack | at least 0 ns | 0.104 (fast corner, flow) | 0.104 |
-| decoder_clock_period | at most 10 ns | 10 | 10 |
-| drain_tuning | at most 0.1 | 0.0044 | 0.0758 (ss_hot) |
-| drain_minimum | at most 0.35 V | 0.324 | 0.573 (ff_cold), unmet |
-| null_nominal | at most -45 dBc | -59.9 | -57.2 (ss_hot) |
-| swing_phase_margin | at least 45 deg | 60.5 | 52.1 (ff_cold) |
-| swing_startup | at most 100 ns | 0 | 32.2 (ss_hot) |
-| gate_settling_peak | -10 to 10 mV | 1.72 | 11.8 (ss_cold), unmet |
-| gate_settling_function | -10 to 10 mV | 1.29 | -18.8 (ss_cold), unmet |
-| detector_settling | at most 30 ns | 20.9 | 29.9 (ss_hot) |
-| cascode_stress_null | at most 3 V | 2.4 | 2.62 (ff_cold) |
-| cascode_gate_stress_null | at most 3 V | 1.86 | 1.98 (ff_cold) |
+| evm | at most 4 % | 4.36 (sample 7) | 11.9 (ff_cold sample 7), unmet |
+| average_efficiency | at least 25 % | 31.6 | 25.5 (ss_hot) |
+| model_agreement | at most 0.5 dB | 1.31 | 1.39 (ff_cold), unmet |
+| decoder_bench | at most 0  | 0 | 0 (tt) |
+| decoder_reset | at most 0  | 0 | 0 (tt) |
+| decoder_route | at most 0  | 0 | 0 (tt) |
+| decoder_setup_slack | at least 0 ns | 5.23 | 5.23 (tt) |
+| decoder_hold_slack | at least 0 ns | 0.104 | 0.104 (tt) |
+| decoder_clock_period | at most 10 ns | 10 | 10 (tt) |
+| drain_tuning | at most 0.1  | 0.00438 | 0.0758 (ss_hot) |
+| drain_minimum | at most 0.35 V | 0.329 | 0.58 (ff_cold), unmet |
+| null_nominal | at most -45 dBc | -58.9 | -56.7 (ss_cold) |
+| swing_phase_margin | at least 45 deg | 77.1 | 69 (ff_cold) |
+| swing_startup | at most 100 ns | 0 | 7.75 (ss_hot) |
+| gate_settling_peak | -10 to 10 mV | -1.45 | 4.27 (ss_hot) |
+| gate_settling_function | -10 to 10 mV | -1.08 | 4.73 (ss_hot) |
+| detector_settling | at most 30 ns | 25.9 | 29.5 (ss_cold) |
+| cascode_stress_null | at most 3 V | 2.41 | 2.65 (ff_cold) |
+| cascode_gate_stress_null | at most 3 V | 1.87 | 2.01 (ff_cold) |
 | thin_stress_null | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
-| cascode_stress_peak | at most 3 V | 2.44 | 2.44 (ff_cold) |
+| cascode_stress_peak | at most 3 V | 2.44 | 2.46 (ff_cold) |
 | thin_stress_peak | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
-| bank_stress_null | at most 3 V | 2.38 | 2.56 (ff_cold) |
-| bank_gate_stress_null | at most 3 V | 2.09 | 2.26 (ff_cold) |
+| bank_stress_null | at most 3 V | 2.39 | 2.59 (ff_cold) |
+| bank_gate_stress_null | at most 3 V | 2.1 | 2.28 (ff_cold) |
 | bank_switch_stress | at most 3 V | 2.73 | 2.84 (ff_cold) |
 | bank_switch_gate_stress | at most 3 V | 2.35 | 2.44 (ff_cold) |
-| evm_typical | at most 4 % | 2.65 | 2.65 (tt) |
+| evm_typical | at most 4 % | 2.45 | 2.45 (tt) |
 | drain_capacitance | at most 1.5 pF | 1.67 | 1.73 (ss_hot), unmet |
-| drain_fundamental_tracking | at most 10 % | 25.8 | 30.5 (ss_hot), unmet |
+| drain_fundamental_tracking | at most 10 % | 26 | 30.6 (ss_hot), unmet |
 | drain_phase_tracking | at most 10 deg | 57.9 | 57.9 (tt), unmet |
 | thin_stress_function | at most 1.6 V | 1.15 | 1.3 (ff_cold) |
 | cascode_stress_function | at most 3 V | 2.3 | 2.3 (tt) |
-| cascode_gate_stress_function | at most 3 V | 1.54 | 1.54 (tt) |
+| cascode_gate_stress_function | at most 3 V | 1.47 | 1.49 (ss_cold) |
 
 The block benches (stability, startup, swing_stability, swing_startup,
 detector, bank) hold no core, so their figures are of the schematic leaves.
@@ -148,19 +152,22 @@ worst over 8 samples at tt (the CI run of this landing). The locked row
 names no corners, so `signoff run` simulates its samples at tt alone.
 
 The model bench prints, beside the EVM, the rings as the transistors gave
-them and the AM-PM spread over codes 85 to 255 (9.0 to 35 deg peak to
-peak, against the plan's 2 deg). Without mismatch the EVM is 2.5 to 3.1 %
+them and the AM-PM spread over codes 85 to 255 (9.4 to 34 deg peak to
+peak, against the plan's 2 deg). Without mismatch the EVM is 1.5 to 3.2 %
 over the corners, and 23 of the 32 samples are within 4 %. The worst
 samples miss because the inner ring (code 85, 7 units) turns by up to
-31 deg with branch mismatch at those units, where the same sample's null
-at 16 units reads -48 dBc (design notes, section 7.3). The reversed bank
-bus (the planted fault) takes evm_typical to 42.8 %.
+31 deg with branch mismatch at those units (design notes, section 7.3).
+The drivers drawn with one instance a finger took the worst sample to
+6.9 % in a run on the working tree, and were not kept because they cost
+19 % more simulation time in every whole-IP bench (design notes, section
+8.5). The reversed bank bus (the planted fault) takes evm_typical far past
+its limit (42.8 %).
 
 At tt the peak bench also prints the loss split and the mechanism of the
 back-off. At code 128 the stage runs 7 units, the drains swing 1.10 and
-0.98 V against 1.22 V at code 255, and the stage with its banks turns the
-drain supply into fundamental at 33.5 % against 51.6 % at code 255 (a
-ratio of 0.65). Each drain turns by up to 58 deg against its own gate
+0.90 V against 1.20 V at code 255, and the stage with its banks turns the
+drain supply into fundamental at 35.5 % against 52.5 % at code 255 (a
+ratio of 0.68). Each drain turns by up to 58 deg against its own gate
 below code 255 (function bench, tt), because the bank step saturates at
 d = 15 from code 102 to 233 and codes 64 and 96 run the floor's 7 units.
 The design notes (`doc/design_notes.rst`, sections 3, 6 and 7) keep the
@@ -180,17 +187,16 @@ netlist of 748 devices is merged into 66.
 
 Three make targets run what is too long or too wide for CI. Their figures
 are recorded in the design notes (`doc/design_notes.rst`, sections 3.5 to
-3.7), each with the command that made it, on the extracted core with the
-other leaves as schematics. They were run on the 16-unit stage of the
-previous landing and not again on the unit groups, so the results below
-are that stage's. The decks run on the new ports (one sample of the
-drivers' mismatch deck was run at tt to show that it runs).
+3.7 and 8), each with the command that made it, on the extracted core with
+the other leaves as schematics. The driver-mismatch and crossed runs below
+are of this landing's design; the review runs are the 16-unit stage's and
+were not run again.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make crossed` | Every block bench, and the peak, null, function and core-alone benches, at eight corners that cross process, temperature, the two supplies and the passives inside the specified ranges | Blocks hold their rows. fs_cold_high misses peak power (6.9 dBm), peak efficiency (24.6 %) and function (2.93 dB), because the driver's last PMOS is too weak there; ff_hot_low misses function (1.48 dB); ss_cold_high puts 3.09 V on a cascode for about 30 ps as the mode steps into null |
+| `make crossed` | Every block bench, and the peak, null, function and core-alone benches, at eight corners that cross process, temperature, the two supplies and the passives inside the specified ranges | Blocks and both gate settling rows hold at every crossing. fs_cold_high misses peak power (5.30 dBm), peak efficiency (21.5 %) and function (1.69 dB), because the driver's last PMOS is too weak there; ff_hot_low misses function (1.11 dB); ss_cold_high puts 3.08 V on a cascode for about 30 ps as the mode steps into null |
 | `make review-runs` | A 150 ns peak run at ss_hot, branch-alone runs with one choke at Q 18, branch A alone at ff_cold, and a null pair on a sample of known mismatch | The gate mean settles from 14 mV at 30 ns to 0.08 mV at 150 ns; branch-alone readings follow the chokes and the pin sits at its floor; stress within the kit's limits; the pair gives the gain error, and the skew once a third reading fixes the scale |
-| `make driver-mismatch` | 30 mismatch samples of the two drivers at tt, ss_hot and ff_cold | 1.94 ps and 1.64 % sigma at tt, over the 1.0 ps and 1.4 % budget; the null residual row is still met |
+| `make driver-mismatch` | 30 mismatch samples of the two drivers at tt, ss_hot and ff_cold, with 16 units and with the inner ring's 7 | Delay sigma 1.35 to 1.99 ps and gain sigma 1.02 to 2.73 %, over the 1.0 ps budget at every corner and unit count, and over the 1.4 % budget at ff_cold and at tt with 7 units; the null residual row is still met |
 
 ## 3. Set-up
 
@@ -219,17 +225,18 @@ test and flow on their own.
 
 ## 4. Simulation cost
 
-The CI run of `.ci/run` for this landing (commit 24e561f), on a fresh clone
-with an empty HOME, took 25 minutes (1524 s) on eight cores, within the aim
-of 30 minutes. The spec check of `signoff/outphaser.toml` took 1276 s of
-that, the planted faults 182 s and the drawn core's configuration under a
-minute. A second run, of commit 2b32f28 (docs, plots and pending text
-only), took 1363 s and gave the same figures. The run before these, of
-commit 9fd1ff3, took 1863 s with the model
-benches at `xtrtol` 7 and 20 ns null segments, so the model and agreement
-benches now run at `xtrtol` 15 with 10 ns nulls (design notes, section
-7.5). The previous landing's run took 1462 s, with the model benches
-stopping before their transients.
+The CI run of `.ci/run` for this landing's design (commit 85a991c), on a
+fresh clone with an empty HOME, exited 0 in 2244 s, but it shared the
+eight cores with a driver-mismatch run of three more simulations, so its
+time says nothing about the 30 minutes (spec check 1949 s, planted faults
+218 s). The timing run is the CI run of this landing's last commit, which
+cannot be quoted in a file of that commit. The design adds 11 MOS devices
+to the whole IP (the detector's reference), against 225 before. The
+drivers drawn with one instance a finger would have added 56 and raised
+ngspice's CPU time over the spec check's whole-IP benches from 9598 s
+(CI run of commit adecde4) to 11401 s (a sign-off run of the working tree,
+also eight simulations side by side), about 31 minutes of CI, so they were not kept (design notes,
+section 8.5). The figures below are from the CI run of commit 24e561f.
 
 In that run, with eight simulations side by side, ngspice's CPU time over
 the spec check's benches was 9090 s. The model bench measured 0.13 to
