@@ -1503,6 +1503,12 @@ from vswing against 0.62 mA for the 3-unit load of ``chain_loads.spice``,
 so those loads span every unit count from 7 to 16. The load at 7 units is
 not measured on its own.
 
+One find of the probes is open. In the waveforms of the CI run of commit
+adecde4, group 0's enable step on its gate seemed to decay with about 4 ns
+at tt and 5.6 ns at ss_cold, above the feed's budget of 3 ns, but vbias
+moved at the same time, so the figure is not certain and was not measured
+on its own.
+
 8.2 Detector bias
 -----------------
 
