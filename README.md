@@ -87,7 +87,7 @@ mismatch sample (design notes, section 7.1).
 The table gives each row of `signoff/outphaser.toml` at the typical corner
 and at its worst corner over tt, ss_cold, ss_hot and ff_cold (the null
 residual and the EVM over 8 fixed-seed mismatch samples at each). Every
-figure is from the CI run of this landing (section 4), with pa_core
+figure is from the CI run of commit 85a991c (section 4), with pa_core
 simulated as its extracted netlist and the other leaves as schematics; the
 model's rows are the model fitted to those transistors. The schematic view
 was not run for this landing. The first nineteen rows are the
@@ -148,7 +148,7 @@ in both modes and with the chains held low.
 
 The drawn core alone has its own configuration, `signoff/pa_core.toml`: DRC
 with no errors, LVS matched, and a core-alone null residual of -53.5 dBc at
-worst over 8 samples at tt (the CI run of this landing). The locked row
+worst over 8 samples at tt (the CI run of commit 85a991c). The locked row
 names no corners, so `signoff run` simulates its samples at tt alone.
 
 The model bench prints, beside the EVM, the rings as the transistors gave
@@ -225,42 +225,45 @@ test and flow on their own.
 
 ## 4. Simulation cost
 
-The CI run of `.ci/run` for this landing's design (commit 85a991c), on a
-fresh clone with an empty HOME, exited 0 in 2244 s, but it shared the
-eight cores with a driver-mismatch run of three more simulations, so its
-time says nothing about the 30 minutes (spec check 1949 s, planted faults
-218 s). The timing run is the CI run of this landing's last commit, which
-cannot be quoted in a file of that commit. The design adds 11 MOS devices
+The CI run of `.ci/run` on a fresh clone of commit 6563858, with an empty
+HOME and nothing else on the machine, exited 0 in 1529 s (25.5 minutes) on
+eight cores, within the aim of 30 minutes: 1310 s for the spec check of
+`signoff/outphaser.toml`, 159 s for the planted faults and under a minute
+for the drawn core's configuration. Its figures are those of the CI run of
+commit 85a991c, which this landing's README and datasheet quote, to every
+printed digit. That earlier run took 2244 s because a driver-mismatch run
+of three more simulations shared the cores. The design adds 11 MOS devices
 to the whole IP (the detector's reference), against 225 before. The
 drivers drawn with one instance a finger would have added 56 and raised
-ngspice's CPU time over the spec check's whole-IP benches from 9598 s
-(CI run of commit adecde4) to 11401 s (a sign-off run of the working tree,
-also eight simulations side by side), about 31 minutes of CI, so they were not kept (design notes,
-section 8.5). The figures below are from the CI run of commit 24e561f.
+ngspice's CPU time over the spec check's whole-IP benches from 9598 s (CI
+run of commit adecde4) to 11401 s (a sign-off run of the working tree,
+also eight simulations side by side), about 31 minutes of CI, so they were
+not kept (design notes, section 8.5).
 
-In that run, with eight simulations side by side, ngspice's CPU time over
-the spec check's benches was 9090 s. The model bench measured 0.13 to
-0.22 s of CPU per RF period over its 36 runs, the peak bench 0.28 to
-0.37 s, the function bench 0.30 to 0.42 s and the null bench 0.19 to
-0.40 s, against a budget of 0.35 s and a ceiling of 0.5 s. The peak,
-function and null benches run with `set xtrtol=7` and a 20 ps maximum step
-(checked against the tight settings, design notes, section 3.1). Their
-worst corners are over the budget and under the ceiling.
+In the run of commit 6563858, with eight simulations side by side,
+ngspice's CPU time over the spec check's benches was 9018 s. The model
+bench measured 0.13 to 0.25 s of CPU per RF period over its 36 runs, the
+peak bench 0.20 to 0.26 s, the function bench 0.25 to 0.34 s and the null
+bench 0.18 to 0.31 s, against a budget of 0.35 s and a ceiling of 0.5 s.
+The peak, function and null benches run with `set xtrtol=7` and a 20 ps
+maximum step (checked against the tight settings, design notes, section
+3.1).
 
-| Part | Cost in the CI run |
+| Part | Cost in the CI run of commit 6563858 |
 |---|---|
-| testpin | 3374 s of CPU over four corners, one ngspice at a time, the long pole of the spec check |
-| model | 2477 s over 36 runs (32 samples and four corners without mismatch), 56 to 96 s a run, 180 ns each |
-| null | 1650 s over 36 runs |
-| function | 737 s over four corners |
-| agreement | 666 s over four corners, 159 to 179 s a run, 360 ns each |
+| testpin | 3541 s of CPU over four corners (843 to 929 s each), one ngspice at a time, the long pole of the spec check |
+| model | 2752 s over 36 runs (32 samples and four corners without mismatch), 58 to 108 s a run, 180 ns each |
+| null | 1206 s over 36 runs |
+| function | 589 s over four corners |
+| agreement | 798 s over four corners, 186 to 220 s a run, 360 ns each |
+| peak | 132 s over four corners |
 | decoder_tb, decoder_reset | about 2 s each (Icarus) |
-| faults | 182 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm_typical, one model run) |
+| faults | 159 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm_typical, one model run) |
 
 The test-pin bench keeps the tight step settings, because the relaxed ones
-moved its pin shift by 11 mV, and its trim search takes about 19 transients
+moved its pin shift by 11 mV, and its trim search takes about 17 transients
 of 40 ns a corner. From the CPU time of the run, a machine with two cores
-would need about 9100 s / 2 of ngspice alone plus the flow, extraction and
+would need about 9000 s / 2 of ngspice alone plus the flow, extraction and
 tests, about 85 minutes, within CI's 120 minutes. That is an estimate and
 was not run.
 
