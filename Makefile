@@ -152,6 +152,26 @@ review-runs: netlists build/decoder.vvp layout
 	signoff sim $(REVIEW) branch_stress --corner ff_cold --out build/runs/branch_stress
 	signoff sim $(REVIEW) null_pair --corner tt --out build/runs/null_pair
 
+.PHONY: drain-spectra
+
+# the drains' spectra that the detector's mismatch bench drives it with:
+# the test-pin bench's skew+ case on the nominal whole IP at four corners,
+# collected into benches/drain_spectra.json (commit it with the run's name)
+SPECTRA_RUN ?= sign-off run of the working tree
+drain-spectra: netlists build/decoder.vvp $(DRIVES) layout
+	signoff sim runs/drain_spectra.toml testpin_spectra --samples 0 \
+	  --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/runs/drain_spectra
+	python3 benches/drain_spectra.py build/runs/drain_spectra/spec/testpin_spectra \
+	  benches/drain_spectra.json "$(SPECTRA_RUN)"
+
+.PHONY: testpin-mismatch
+
+# the test-pin bench's skew+ case on the whole IP with mismatch in every
+# device, eight samples at ss_hot (about 600 s of CPU a sample)
+testpin-mismatch: netlists build/decoder.vvp $(DRIVES) layout
+	signoff sim runs/testpin_mismatch.toml testpin_skew --samples 8 -j $(JOBS) \
+	  --out build/runs/testpin_mismatch
+
 .PHONY: driver-mismatch
 
 # branch delay and gain mismatch of the drivers, 30 samples at three corners,

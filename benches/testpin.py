@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -45,6 +46,11 @@ DETECTOR = "v(xip.xdetector.{})"
 TAP      = DETECTOR.format("tap")
 GATES    = {"low": DETECTOR.format("gate_low"), "high": DETECTOR.format("gate_high")}
 VECTORS  = ["v(out)", "v(test_pin)", TAP, *GATES.values()]
+
+# drain spectra for the detector's mismatch bench (--spectra): DC and the
+# first HARMONICS harmonics of each drain over the trial's last PERIODS
+DRAINS    = {"drain_a": "v(drain_a)", "drain_b": "v(drain_b)"}
+HARMONICS = 5
 
 # Trials run tight (trtol 1, 5 ps step). The relaxed pair moved the pin shift
 # at tt by about 10 mV, because the null-mode drains ring with a loaded Q
@@ -176,14 +182,19 @@ def deck_text(name, stop, steps, params=None, vectors=VECTORS, extra="", sensed=
 {fixture}
 {extra}
 .include {name}.inc
-.save {saved}
+{transient_control(name, saved, f"tran 5p {stop:.6e} {limit}", option)}"""
+
+
+def transient_control(name, saved, tran, option=""):
+    """The deck's tail: saves, one transient and its columns in NAME.dat."""
+    return f""".save {saved}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 {option}
-tran 5p {stop:.6e} {limit}
+{tran}
 rusage trantime
 wrdata {name}.dat {saved}
 .endc
@@ -207,8 +218,14 @@ def simulate(folder, name, segment, stop, steps, params=None, vdrive=drives.VDRI
         raise TrialError(f"segment lengths add up to {sum(lengths):g} s, not {stop:g} s")
     drives.write("testpin", segments, folder / f"{name}.inc", vdrive=vdrive,
                  segment=lengths if lengths is not None else stop / len(segments))
-    (folder / f"{name}.sp").write_text(deck_text(name, stop, steps, params, vectors,
-                                                 extra, sensed))
+    return run_deck(folder, name, deck_text(name, stop, steps, params, vectors, extra, sensed),
+                    vectors)
+
+
+def run_deck(folder, name, text, vectors):
+    """Writes NAME.sp in `folder` and runs it; returns its columns and the
+    transient's CPU seconds."""
+    (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -257,6 +274,21 @@ def second_harmonics(wave, stop):
             for label, vector in nodes.items()}
 
 
+def drain_spectrum(wave, stop):
+    """DC and harmonics 1 to HARMONICS of each drain over the last PERIODS,
+    as [level in V, [amplitude in V, phase in deg] for each harmonic], the
+    phase that of cos(n w t) at t = 0."""
+    start, stop = window(wave["time"], stop, PERIODS)
+    spectrum = {}
+    for label, vector in DRAINS.items():
+        time, values = wave["time"], wave[vector]
+        tones = [phasor(time, values, start, stop, harmonic=n)
+                 for n in range(1, HARMONICS + 1)]
+        spectrum[label] = [mean(time, values, start, stop),
+                           [[abs(tone), math.degrees(np.angle(tone))] for tone in tones]]
+    return spectrum
+
+
 def separation(readings, off):
     """Size of the pin reading at -30 dBc less that at -40 dBc for each
     case, in V, both readings taken against RF off."""
@@ -281,18 +313,21 @@ def label_of(kind):
     return kind.replace("+", "_plus").replace("-", "_minus")
 
 
-def trim(folder, kind, target, full, calibration, scale, steps, points):
+def trim(folder, kind, target, full, calibration, scale, steps, points, spectra=False):
     tries = []
+    vectors = VECTORS + list(DRAINS.values()) if spectra else VECTORS
     for attempt in range(TRIES):
         skew, conductance = cause(kind, scale, calibration)
         name = f"{label_of(kind)}_{int(-target)}_{attempt}"
         wave, cpu = simulate(folder, name, (255, 1, 0.0, skew), TRIAL, steps,
-                             {"rshunt_b": shunt_ohms(conductance)})
+                             {"rshunt_b": shunt_ohms(conductance)}, vectors=vectors)
         residual = residual_phasor(wave, TRIAL, full)
         pin, slope = pin_reading(wave, TRIAL)
         tries.append({"residual": ratio_db(abs(residual), 1.0), "pin": pin, "slope": slope,
                       "scale": scale, "skew": skew, "conductance": conductance, "cpu": cpu,
                       **second_harmonics(wave, TRIAL)})
+        if spectra:
+            tries[-1]["spectrum"] = drain_spectrum(wave, TRIAL)
         points.append((scale, residual))
         if abs(tries[-1]["residual"] - target) <= TOLERANCE_DB:
             return tries[-1], tries
@@ -301,14 +336,19 @@ def trim(folder, kind, target, full, calibration, scale, steps, points):
                      f"{TRIES} tries: " + ", ".join(f"{t['residual']:.2f}" for t in tries))
 
 
-def measure_corner(folder, kinds=CASES, steps="tight"):
+def measure_corner(folder, kinds=CASES, steps="tight", spectra=None):
+    """Figures of one corner. With `spectra` (a file name), the drains'
+    spectra of RF off and of the landed skew+ trials are written to that
+    file in the run folder."""
     cpu_total = 0.0
+    vectors = VECTORS + list(DRAINS.values()) if spectra else VECTORS
     reference, cpu = simulate(folder, "reference", (255, 0, None, 0.0), REFERENCE, steps)
     cpu_total += cpu
     start, stop = window(reference["time"], REFERENCE, PERIODS)
     full = abs(phasor(reference["time"], reference["v(out)"], start, stop))
 
-    off_wave, cpu = simulate(folder, "rf_off", (255, 1, 0.0, 0.0), TRIAL, steps, vdrive=0.0)
+    off_wave, cpu = simulate(folder, "rf_off", (255, 1, 0.0, 0.0), TRIAL, steps, vdrive=0.0,
+                             vectors=vectors)
     cpu_total += cpu
     off, off_slope = pin_reading(off_wave, TRIAL)
 
@@ -320,7 +360,8 @@ def measure_corner(folder, kinds=CASES, steps="tight"):
         readings[kind] = {}
         scale, points = 1.0, []
         for target in TARGETS_DBC:
-            landed, tries = trim(folder, kind, target, full, calibration, scale, steps, points)
+            landed, tries = trim(folder, kind, target, full, calibration, scale, steps, points,
+                                 spectra=bool(spectra) and kind == "skew+")
             readings[kind][target] = landed
             trials += len(tries)
             cpu_total += sum(t["cpu"] for t in tries)
@@ -352,6 +393,13 @@ def measure_corner(folder, kinds=CASES, steps="tight"):
     figures["trials"]                  = trials + 2
     figures["cpu_s"]                   = cpu_total
     figures["separation_mv"]           = 1e3 * smallest(separations)
+    if spectra:
+        written = {"off": {"residual_dbc": None, **drain_spectrum(off_wave, TRIAL)}}
+        for target in TARGETS_DBC:
+            reading = readings["skew+"][target]
+            written[f"{int(-target)}"] = {"residual_dbc": reading["residual"],
+                                          **reading["spectrum"]}
+        (folder / spectra).write_text(json.dumps(written, indent=1) + "\n")
     return figures
 
 
@@ -377,13 +425,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="test-pin separation of one corner")
     parser.add_argument("--steps", choices=sorted(STEPS), default="tight")
     parser.add_argument("--cases", nargs="+", choices=CASES, default=list(CASES))
+    parser.add_argument("--spectra", metavar="FILE",
+                        help="write the drains' spectra of RF off and the skew+ landings")
     args = parser.parse_args(argv)
 
     if "mixed" in args.cases and not {"skew+", "gain"} <= set(args.cases):
         print("testpin.py: the mixed case needs skew+ and gain", file=sys.stderr)
         return 2
+    if args.spectra and "skew+" not in args.cases:
+        print("testpin.py: --spectra needs the skew+ case", file=sys.stderr)
+        return 2
     return run_command("testpin.py",
-                       lambda folder: measure_corner(folder, tuple(args.cases), args.steps))
+                       lambda folder: measure_corner(folder, tuple(args.cases), args.steps,
+                                                     args.spectra))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ E {}
 L 4 -40 -1640 2300 -1640 {}
 T {env_detector.sch  tap, filter pair and pin driver} -40 -1630 0 0 0.4 0.4 {}
 L 4 -40 -1590 2300 -1590 {}
-T {Both filter corners sit near 2f0, so the follower and the replica see equal 2f0 and their square-law offsets cancel.} -40 -1570 0 0 0.25 0.25 {}
+T {Both filter corners sit near 2f0, and the high-pass is set so the follower's and the replica's 2f0 shifts nearly cancel on the drains' spectra.} -40 -1570 0 0 0.25 0.25 {}
 T {The low-pass passes the f0 residual about twice as strongly as the high-pass, so the difference of the two reads the residual.} -40 -1545 0 0 0.25 0.25 {}
 T {Every stage is open loop with no feedback amplifier. det_en low removes every bias and opens the pin switch.} -40 -1520 0 0 0.25 0.25 {}
 C {ipin.sym} -20 -1480 0 0 {name=pdrain_a lab=drain_a}
@@ -39,51 +39,65 @@ C {sg13g2_pr/cap_cmim.sym} 520 -1100 0 0 {name=Clow model=cap_cmim w=3.6u l=3.6u
 C {lab_pin.sym} 520 -1130 0 0 {name=l9 sig_type=std_logic lab=gate_low}
 C {lab_pin.sym} 520 -1070 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {20 fF, 2f0 gain equal to the high-pass} 480 -1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 740 -1100 0 0 {name=Chigh model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 -1100 0 0 {name=Chigh model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -1130 0 0 {name=l11 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 740 -1070 0 0 {name=l12 sig_type=std_logic lab=gate_high}
-T {55 fF, passes f0 at half the low-pass gain} 700 -1050 0 0 0.15 0.15 {}
+T {36 fF, replica's 2f0 shift near the follower's on the drains' spectra} 700 -1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 960 -1100 0 0 {name=Rhigh w=0.5u l=0.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -1130 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 -1070 0 0 {name=l14 sig_type=std_logic lab=gate_high}
 T {0.55 k, corner near 2f0, gate at vdd} 920 -1050 0 0 0.15 0.15 {}
 T {Follower and replica} 300 -870 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -780 0 0 {name=Mfollower w=6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -780 0 0 {name=Mfollower w=24u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -810 0 0 {name=l15 sig_type=std_logic lab=vdrain}
 C {lab_pin.sym} 320 -750 0 0 {name=l16 sig_type=std_logic lab=follower}
 C {lab_pin.sym} 280 -780 0 0 {name=l17 sig_type=std_logic lab=gate_low}
 C {lab_pin.sym} 320 -780 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {hv for the normal-mode tap, strong inversion so it reads A^2} 260 -730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -780 0 0 {name=Mreplica w=6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+T {hv for the normal-mode tap; weak inversion for the largest A^2 shift; 24 um^2 for its offset} 260 -730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -780 0 0 {name=Mreplica w=24u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 -810 0 0 {name=l19 sig_type=std_logic lab=vdrain}
 C {lab_pin.sym} 540 -750 0 0 {name=l20 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 500 -780 0 0 {name=l21 sig_type=std_logic lab=gate_high}
 C {lab_pin.sym} 540 -780 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {matches Mfollower, high-pass side} 480 -730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 740 -780 0 0 {name=Chold_follower model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 -780 0 0 {name=Chold_follower model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -810 0 0 {name=l23 sig_type=std_logic lab=follower}
 C {lab_pin.sym} 740 -750 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {50 fF, RF ripple under 6 %, settles in 1 ns} 700 -730 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 -780 0 0 {name=Chold_replica model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+T {30 fF: 49 fF settled too slowly, 24 fF lost separation} 700 -730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 960 -780 0 0 {name=Chold_replica model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -810 0 0 {name=l25 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 960 -750 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {matches Chold_follower} 920 -730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -780 0 0 {name=Msink_follower w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -780 0 0 {name=Msink_follower w=2u l=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1200 -810 0 0 {name=l27 sig_type=std_logic lab=follower}
 C {lab_pin.sym} 1200 -750 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 -780 0 0 {name=l29 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1200 -780 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {10 uA, overdrive above the 2f0 peak} 1140 -730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -780 0 0 {name=Msink_replica w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {4.5 uA keeps the follower in weak inversion and settles it within 30 ns at every crossed corner} 1140 -730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -780 0 0 {name=Msink_replica w=2u l=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -810 0 0 {name=l31 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1420 -750 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 -780 0 0 {name=l33 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1420 -780 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {matches Msink_follower} 1360 -730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -780 0 0 {name=Mboost_follower w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1640 -810 0 0 {name=l249 sig_type=std_logic lab=follower}
+C {lab_pin.sym} 1640 -750 0 0 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 -780 0 0 {name=l251 sig_type=std_logic lab=startx}
+C {lab_pin.sym} 1640 -780 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {pulls the held node down while startx is high, off once the reference runs} 1580 -730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -780 0 0 {name=Mboost_replica w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1860 -810 0 0 {name=l253 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1860 -750 0 0 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 -780 0 0 {name=l255 sig_type=std_logic lab=startx}
+C {lab_pin.sym} 1860 -780 0 0 {name=l256 sig_type=std_logic lab=vss}
+T {matches Mboost_follower} 1800 -730 0 0 0.15 0.15 {}
 T {Bias references} 300 -550 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 300 -460 0 0 {name=Rref_n w=0.5u l=67.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -490 0 0 {name=l35 sig_type=std_logic lab=det_en}
@@ -124,7 +138,7 @@ C {lab_pin.sym} 540 -110 0 0 {name=l55 sig_type=std_logic lab=stage_a}
 C {lab_pin.sym} 540 -170 0 0 {name=l56 sig_type=std_logic lab=tail_1}
 C {lab_pin.sym} 500 -140 0 0 {name=l57 sig_type=std_logic lab=follower}
 C {lab_pin.sym} 540 -140 0 0 {name=l58 sig_type=std_logic lab=tail_1}
-T {pmos pair, inputs near 0.2 to 0.45 V, small gates} 480 -90 0 0 0.15 0.15 {}
+T {pmos pair, inputs near 0.29 to 0.55 V, small gates} 480 -90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -140 0 0 {name=Minput_b w=24u l=0.35u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 760 -110 0 0 {name=l59 sig_type=std_logic lab=stage_b}
@@ -162,11 +176,11 @@ C {lab_pin.sym} 760 150 0 0 {name=l76 sig_type=std_logic lab=tail_mid}
 C {lab_pin.sym} 720 180 0 0 {name=l77 sig_type=std_logic lab=stage_a}
 C {lab_pin.sym} 760 180 0 0 {name=l78 sig_type=std_logic lab=tail_mid}
 T {matches Mmid_a} 700 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 180 0 0 {name=Rmid_a w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 180 0 0 {name=Rmid_a w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 150 0 0 {name=l79 sig_type=std_logic lab=mid_a}
 C {lab_pin.sym} 960 210 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {29 k, gain about 5, output near 0.4 V} 920 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1180 180 0 0 {name=Rmid_b w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {22 k, gain about 4, chain gain near 70 at tt so offsets stay in range} 920 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1180 180 0 0 {name=Rmid_b w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 150 0 0 {name=l81 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 1180 210 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {matches Rmid_a} 1140 230 0 0 0.15 0.15 {}
@@ -201,9 +215,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 820 0 0 {name=Mshift_source w=6u l=0.5u ng=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 850 0 0 {name=l97 sig_type=std_logic lab=level}
 C {lab_pin.sym} 320 790 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 820 0 0 {name=l99 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 280 820 0 0 {name=l99 sig_type=std_logic lab=pbias_shift}
 C {lab_pin.sym} 320 820 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {reference current for the shifter} 260 870 0 0 0.15 0.15 {}
+T {reference current for the shifter, from its own copy} 260 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 820 0 0 {name=Mshift w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 850 0 0 {name=l101 sig_type=std_logic lab=vss}
@@ -229,9 +243,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1180 820 0 0 {name=Mpin_sink w=32u l=1u ng=8 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1200 790 0 0 {name=l113 sig_type=std_logic lab=test_pin}
 C {lab_pin.sym} 1200 850 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 820 0 0 {name=l115 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1160 820 0 0 {name=l115 sig_type=std_logic lab=nbias_pin}
 C {lab_pin.sym} 1200 820 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {8x reference, 160 uA, pin tau under 5 ns} 1140 870 0 0 0.15 0.15 {}
+T {8x its own reference, 160 uA, pin tau under 5 ns} 1140 870 0 0 0.15 0.15 {}
 T {Constant-gm reference} 300 1000 0 0 0.3 0.3 {}
 T {Mcore_p2 is four times Mcore_p1 at the same current, so I Rcore is near n U_T ln 4 and the pairs' gm tracks 1/Rcore.} 300 1045 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1150 0 0 {name=Mcore_p1 w=8u l=0.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -319,3 +333,29 @@ C {lab_pin.sym} 1640 1430 0 0 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 1400 0 0 {name=l247 sig_type=std_logic lab=startx}
 C {lab_pin.sym} 1640 1400 0 0 {name=l248 sig_type=std_logic lab=vss}
 T {pulls pcore down until the core runs} 1580 1450 0 0 0.15 0.15 {}
+T {Separate references for the pin sink and the level shifter} 300 1560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 1650 0 0 {name=Rref_pin w=0.5u l=67.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1620 0 0 {name=l257 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 300 1680 0 0 {name=l258 sig_type=std_logic lab=nbias_pin}
+T {matches Rref_n; the pin's slew couples into this node, not into nbias} 260 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1650 0 0 {name=Mref_pin w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1620 0 0 {name=l259 sig_type=std_logic lab=nbias_pin}
+C {lab_pin.sym} 540 1680 0 0 {name=l260 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1650 0 0 {name=l261 sig_type=std_logic lab=nbias_pin}
+C {lab_pin.sym} 540 1650 0 0 {name=l262 sig_type=std_logic lab=vss}
+T {20 uA diode for the pin sink, matches Mref_n} 480 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1650 0 0 {name=Mcopy_shift w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 760 1620 0 0 {name=l263 sig_type=std_logic lab=pbias_shift}
+C {lab_pin.sym} 760 1680 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1650 0 0 {name=l265 sig_type=std_logic lab=ncore}
+C {lab_pin.sym} 760 1650 0 0 {name=l266 sig_type=std_logic lab=vss}
+T {matches Mcopy, so the level's slew stays off pbias} 700 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1650 0 0 {name=Mref_pshift w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 1680 0 0 {name=l267 sig_type=std_logic lab=pbias_shift}
+C {lab_pin.sym} 980 1620 0 0 {name=l268 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1650 0 0 {name=l269 sig_type=std_logic lab=pbias_shift}
+C {lab_pin.sym} 980 1650 0 0 {name=l270 sig_type=std_logic lab=vdd}
+T {matches Mref_p} 920 1700 0 0 0.15 0.15 {}

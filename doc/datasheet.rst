@@ -61,9 +61,9 @@ comp_bank     5 binary-weighted MIM capacitors to ground, hv switches driven
 bias_replica  Forty-unit replica for the gate bias (vbias, 400 uA), a switch
               pair on each group's feed node, cascode bias on vdrain, swing
               regulator
-env_detector  Tap capacitors on both drains, hv follower behind an RC low-pass
-              against a replica behind a CR high-pass, three open-loop stages,
-              pin driver
+env_detector  Tap capacitors on both drains, weak-inversion hv follower behind
+              an RC low-pass against a replica behind a CR high-pass, three
+              open-loop stages, pin driver on references of its own
 decoder       Step, unit and common-mode tables and test modes into one rank
               of output registers (section 7)
 ============  ==================================================================
@@ -92,7 +92,7 @@ test[1:0]         in         Test word (section 4), registered on clk  0 to vdd
 clk               in         Code clock, rising edge                   0 to vdd, 100 MHz at most
 rst_n             in         Asynchronous reset, active low            0 to vdd
 iref              in         Bias reference                            10 uA into the pin
-test_pin          out        Detector output, read with RF on and off  DC, 0.22 to 0.36 V with RF off
+test_pin          out        Detector output, read with RF on and off  DC, 0.22 to 0.37 V with RF off
 vdd               supply     Core supply                               1.2 V
 vdrain            supply     Drain supply, also fed to the drains      1.5 V
                              through the chokes
@@ -225,7 +225,11 @@ is powered down.
 
 The table gives every row of the specification (the first nineteen) and of
 the project, as the CI run of commit 85a991c (``.ci/run`` on a fresh clone)
-measured them. Typical is the value
+measured them, except the detector's rows (test_pin_separation,
+detector_settling and test_pin_separation_mismatch), which come from
+``signoff sim`` runs of this landing's detector before it landed. For
+test_pin_separation_mismatch the typical value is the worst tt sample.
+Typical is the value
 at tt, worst is the value nearest its limit over the four corners, and
 margin is the worst value's distance to the limit in the row's unit,
 negative where the row is missed. For null_residual and evm both figures
@@ -248,7 +252,7 @@ peak_drain_efficiency         min 30 %          44.5     35.4     ss_hot        
 backoff_efficiency_ratio      min 50 %          58.6     57.3     ss_hot             7.35     extracted  met
 supply_power                  max 60 mW         38.9     38.9     tt                 21.1     extracted  met
 null_residual                 max -30 dBc       -34.5    -32.8    ss_hot, sample 2   2.76     extracted  met
-test_pin_separation           min 5 mV          26.4     9.09     ss_hot             4.09     extracted  met
+test_pin_separation           min 5 mV          18.8     8.54     ss_hot             3.54     extracted  met
 function_typical              max 1 dB          0.753    0.753    tt                 0.247    extracted  met
 function                      max 1 dB          0.753    0.819    ff_cold            0.181    extracted  met
 buffer_phase_margin           min 45 deg        60.4     60.4     tt                 15.4     schematic  met
@@ -269,7 +273,8 @@ swing_phase_margin            min 45 deg        77.1     69       ff_cold       
 swing_startup                 max 100 ns        0        7.75     ss_hot             92.2     schematic  met
 gate_settling_peak            -10 to 10 mV      -1.45    4.27     ss_hot             5.73     extracted  met
 gate_settling_function        -10 to 10 mV      -1.08    4.73     ss_hot             5.27     extracted  met
-detector_settling             max 30 ns         25.9     29.5     ss_cold            0.545    schematic  met
+detector_settling             max 30 ns         24.8     28.2     ss_hot             1.81     schematic  met
+test_pin_separation_mismatch  min 5 mV          12.6     2.09     ff_cold, sample 4  -2.91    schematic  **missed**
 cascode_stress_null           max 3 V           2.41     2.65     ff_cold            0.35     extracted  met
 cascode_gate_stress_null      max 3 V           1.87     2.01     ff_cold            0.987    extracted  met
 thin_stress_null              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
@@ -435,11 +440,25 @@ reading is taken as follows.
    less RF off.
 
 The reading falls as the residual grows, at every corner and for a skew of
-either sign, a gain error, or both (Figure 3, CI run of commit 85a991c,
-extracted pa_core). The reading itself depends on the corner. It lies
-between -151 and -111 mV at ff_cold and between 94 and 139 mV at
-ss_cold, so readings are compared on the same part rather than against a
-fixed threshold.
+either sign, a gain error, or both (Figure 3, extracted pa_core, from
+``signoff sim signoff/outphaser.toml testpin`` at the four corners on this
+landing's working tree). The reading itself depends on the corner. It lies
+between -102 and -69 mV at ff_cold and between 30 and 58 mV at ss_cold,
+so readings are compared on the same part rather than against a fixed
+threshold.
+
+On a part with mismatch the reading still falls as the residual grows,
+but the detector's offset moves the pin within its range and, near either
+end, the separation shrinks. In the detector's mismatch bench (the
+test_pin_separation_mismatch row: env_detector alone on the drains'
+spectra of the nominal whole IP, 16 fixed-seed samples at each of the four
+corners, schematic), every one of the 64 samples reads lower at -30 dBc
+than at -40 dBc, and 57 separate the two by 5 mV or more. Seven separate
+them by only 2.09 to 4.76 mV: two at ss_cold and three at ss_hot, where
+the pin with RF off sits at 0.26 to 0.55 V, and two at ff_cold, where it
+sits at 0.11 V. A reading taken with the pin near either end of
+that range is therefore less sensitive than the limit asks (design notes,
+section 9).
 
 Branch gain and phase mismatch come from null readings taken while the
 modulator skews drive B by +D and then by -D. For a gain error eps and a skew
@@ -563,8 +582,10 @@ transistors at nine other codes from 32 to 250.
 9. Figures
 ==========
 
-Figures 2 to 7 are drawn by ``make plots`` from the run folder of the CI
-run of commit 85a991c. Figure 1 is drawn by ``make layout-picture`` from
+Figures 2 and 4 to 7 are drawn by ``make plots`` from the run folder of
+the CI run of commit 85a991c, and Figure 3 from the folder of ``signoff
+sim signoff/outphaser.toml testpin`` at the four corners on this landing's
+working tree. Figure 1 is drawn by ``make layout-picture`` from
 the GDS of the drawn core as landed, which the same run passed through DRC
 and LVS (section 5). Every figure except Figure 1 is of the extracted
 pa_core with the other leaves as schematics, and Figures 6 and 7 add the

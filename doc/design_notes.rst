@@ -1930,3 +1930,168 @@ is 25 % smaller than group 4's (0.264 against 0.353 V) and 9.8 ps later,
 so a unit does not see the same edge in every group, which the inner ring
 (groups 0, 2 and 3) feels most. Off groups' gates carry 0.12 to 0.15 V of
 f0 at word 6, at 0 V bias, which keeps them off.
+
+9. Sixth cut: the test pin on mismatched parts
+==============================================
+
+9.1 Failure met
+---------------
+
+The test-pin bench ran only the nominal circuit, and the null bench's
+mismatch samples read the output residual, never the pin, so no bench read
+the pin of a mismatched part. It read nothing on many. The follower less
+replica difference carried an offset of -6.6 to +12.3 mV over 16 samples
+at tt (4.5 mV sigma), while the three open-loop stages after it pass only
+about +-2 mV (ff_cold) to +-3 mV (ss_hot) before the output stage steers
+fully: from -8 to +8 mV at its input the pin swept 82 to 641 mV at
+ff_cold, and 90 % of that within +-2.5 mV (DC sweep of the schematic). A
+sample whose offset put the chain at either end of that range could not
+move, because RF on less RF off removes an offset only while the chain
+stays linear. The separation itself is small at the difference: 0.28 mV
+at tt and 0.14 mV at ss_hot between -30 and -40 dBc on the drains' real
+spectra, times a chain gain of 62 to 121.
+
+Runs of the detector alone with each group of devices at 16 times its
+area put the offset's sources at about 3.9 mV sigma for the sinks (lv,
+2/1 um, 10 uA, whose current error moves each held node by its n U_T
+share), 2.9 mV for the follower pair (hv, 6/1 um) and about 1 mV for the
+chain's input pair and loads. The followers ran at gm/Id 9.9, in moderate
+inversion, where a follower's square-law shift is about a third of its
+weak-inversion value.
+
+The new bench, ``detector_mismatch``, drives env_detector alone, from its
+instance line in the top cell, with the DC and first five harmonics that
+the nominal whole IP puts on each drain (``benches/drain_spectra.json``,
+written by ``make drain-spectra`` from the test-pin bench's skew+ trials
+landed near -40 and -30 dBc, and from its RF-off run). Each of the three
+transients (RF off and the two residuals) runs 60 ns, det_en rising at
+1 ns, and the reading is the pin's mean over the last 2 ns, RF on less RF
+off, interpolated linearly in the squared residual to exactly -40 and
+-30 dBc. It prints the separation (the -40 dBc reading less the -30 dBc
+one, so a reading that rises with the residual reads negative), both
+readings, the RF-off pin, the difference's offset and its shift at each
+residual, and the gain from the difference to the pin over the two
+residuals, which falls toward zero where the chain sits at an end of its
+range. The row test_pin_separation_mismatch holds every one of 16
+fixed-seed samples to at least 5 mV at each of the four corners. Against
+a 5 ps step with gear and reltol 1e-4, the run's own trap and reltol 1e-3
+gave 25.97 mV at tt without mismatch with a 10 ps step and 25.37 mV with
+20 ps, at a third of the CPU time; 20 ps is kept (100 ps with RF off).
+
+On the design before this cut (``signoff sim signoff/outphaser.toml
+detector_mismatch --corner tt,ss_cold,ss_hot,ff_cold --samples 16`` on the
+working tree, schematic, drain spectra of that design), 27 of the 64
+samples separated by less than 5 mV: 4 at tt (worst 0.003 mV, sample 4),
+8 at ss_cold, 8 at ss_hot and 7 at ff_cold (worst -0.00003 mV, sample 4),
+with the RF-off pin at 46 to 125 mV or 422 to 654 mV in every one of them.
+
+``make testpin-mismatch`` on that design (the test-pin bench's skew+ case
+on the whole IP with mismatch in every device, 8 samples at ss_hot,
+extracted core) confirmed it: samples 1, 4, 5, 6, 7 and 8 separated by
+0.79, 0.47, 5.89, 1.84, 0.29 and 3.07 mV, with the RF-off pin at 0.39 to
+0.55 V. In samples 2 and 3 the trim search did not land on -30 dBc within
+its five tries (sample 2 read -55.0, -9.4, -38.4, -23.3 and -34.2 dBc),
+because the part's own residual adds to the skew's and the search's
+straight-line fit does not hold across the two; that search is the
+nominal bench's and was not changed. A whole-IP sample draws the
+detector's mismatch differently from a detector-alone sample of the same
+seed, so the two runs agree in their spread, not sample by sample.
+
+9.2 Missed limit and its attempts
+---------------------------------
+
+**test_pin_separation_mismatch.** Each attempt is a run of the detector
+alone on the 64 samples (16 a corner), with the count under 5 mV at tt,
+ss_cold, ss_hot and ff_cold. Attempts 1 and 2 and the variants after them
+ran the bench's script by hand on copies of the netlist, with headers
+built as the sign-off command builds them (the kit's mismatch sections,
+seeds 1 to 16), attempt 1 with a 10 ps step; attempt 3 ran through
+``signoff sim``.
+
+1. Sinks at 16 times their area (8/4 um, the same W/L): 5, 8, 12 and 5
+   under 5 mV. The offset fell only to -4.4 to +5.9 mV at tt, since the
+   follower pair and the chain remained, and the longer sinks lowered
+   ss_hot's separation.
+2. Followers in weak inversion, 24/1 um in four fingers at 1.7 uA (sinks
+   2/10 um), which raises the square-law shift and halves the pair's
+   offset; the replica's high-pass capacitor from 55 to 41 fF, because the
+   wider gates changed the two paths' 2f0 and the replica's larger 2f0
+   shift pushed the pin by -4.5 mV at the difference; middle loads from
+   29 to 22 kohm (chain gain 49 to 96): 0, 1, 1 and 4 under 5 mV (worst
+   0.90 mV at ff_cold), offsets -2.3 to +2.7 mV at tt. detector_settling
+   read 38 to 44 ns, because the held nodes start near 0.72 V with the
+   sinks off and fall at 1.7 uA.
+3. Kept (section 9.3): attempt 2 with a pulse on each held node while the
+   reference starts, sinks at 4.5 uA, smaller hold capacitors, the pin sink
+   and the level shifter on references of their own, and the replica's
+   capacitor at 36 fF: 0, 1, 3 and 2 samples under 5 mV (worst 2.57 mV
+   at ff_cold sample 4) with sinks of 2/3.5 um, whose detector bench read
+   29.1 ns at ss_hot but 30.1 ns at the crossed corner sf_hot_low; with
+   sinks of 2/3.2 um, 9 % more current, 28.2 and 29.2 ns there, and 0, 2,
+   3 and 2 samples under 5 mV (worst 2.09 mV at ff_cold sample 4, 3.39 mV
+   at ss_cold, 2.87 mV at ss_hot). The 3.2 um sinks are kept.
+
+``make testpin-mismatch`` on attempt 3 with the 3.5 um sinks (whole IP,
+extracted core) gave 7.54, 4.66, 5.65, 6.11, 4.50 and 6.49 mV for samples
+1 and 4 to 8, against 0.79, 0.47, 5.89, 1.84, 0.29 and 3.07 mV before,
+with the RF-off pin at 0.35 to 0.45 V against 0.39 to 0.55 V; samples 2
+and 3 again left the trim search short of -30 dBc. It was not run again
+with the 3.2 um sinks.
+
+Between attempts 2 and 3 further variants of the same detector were
+run on the 64 samples and on the detector bench (count under 5 mV,
+detector_settling's worst): sinks at 3 uA, 6 and 40.7 ns; hold
+capacitors of 24 fF as well, 7 and 38.9 ns; middle loads of 19 kohm with
+40 um^2 sinks and the pulse, 4 and 37.3 ns; with the separate references,
+36 fF and 3 uA sinks, 3 and 32.2 ns; with 4 uA sinks, replica
+capacitors of 41 and 38 fF, 7 and 27.8 ns and 8 and 28.6 ns; 28 um^2
+sinks, 7 and 28.2 ns, and with an input pair of 36/0.5 um as well, 6 and
+36.0 ns. The settling that attempt 2 lost came from two couplings: the
+pin's slew over its 10 pF reached nbias through the pin sink's drain, and
+the level's slew reached pbias through the level shifter's drain, and the
+weak-inversion followers turn a small common change of their sinks'
+current into a drift of their difference. With pbias held at its final value the slow case settled in
+27.0 ns against 33.0 ns.
+
+What is left is offset against a small signal at the slow corners. The
+seven samples that miss have an offset of the follower pair of -1.0 to
+-2.4 mV at ss_cold and ss_hot, to which the chain's input adds its own
+and the RF-on shift of -0.4 to -1.2 mV adds more, so the pin sits at
+0.26 to 0.55 V, up to the top that the level shift leaves at 1.08 V; at
+ff_cold the offset is +2.5 to +4.0 mV and the chain's gain is 96, so the
+pin sits at 0.11 V, near its floor. The separation between -30 and
+-40 dBc at the difference stays about 0.15 mV at ss_hot, the same as
+before, so the chain needs a gain near 50 there, and the cold fast part
+then has about 2 mV of range on each side. The two followers' 2f0 shifts
+also differ with the corner (the common RF-on shift runs from -0.9 mV at
+ss_cold to +0.9 mV at ff_cold) because the low-pass and the high-pass
+move apart as the resistors and capacitors move. An offset that the
+detector removes itself while RF is off, or a chain whose gain does not
+rise by a factor of two from ss_hot to ff_cold, would close the rest;
+neither is built.
+
+9.3 The detector as built
+-------------------------
+
+The followers are 24/1 um hv devices in four fingers, in weak inversion
+at about 4.5 uA (gm/Id near 20 at tt), behind the same 123 fF taps, 1.17 kohm
+low-pass and 0.55 kohm high-pass. Their 30 fF hold capacitors and the
+input pair's gates set the held nodes' time constant. While the
+constant-gm reference starts, startx, which lifts it on det_en's edge,
+also drives a 1/0.5 um NMOS on each held node, so the nodes come down
+from where they floated with det_en low (about 0.72 V at ss_hot) within
+the first few nanoseconds instead of at the sinks' 4.5 uA; power-up
+alone settled in 23 to 26 ns with the pulse against 28 to 41 ns without
+it (3 uA sinks and 49 fF hold capacitors, a power-up transient of the
+detector alone run by hand). The pin sink takes
+its bias from a resistor and diode of its own, the level shifter from its
+own copy of the reference, so the pin's and the level's slew no longer
+reach the followers' sinks and the chain's tails through those two
+devices. The middle loads are 22 kohm. The chain's gain from the
+difference to the pin is 69.1, 56.0, 49.3 and 96.4 at tt, ss_cold, ss_hot
+and ff_cold, and the detector draws 199 to 377 uA with det_en high
+(``signoff sim signoff/outphaser.toml detector --corner
+tt,ss_cold,ss_hot,ff_cold`` on the working tree, schematic). The detector
+bench at the eight crossed corners (``signoff sim runs/crossed.toml
+detector --samples 0 --corner`` with the eight, working tree) holds
+detector_settling at each, 29.2 ns at sf_hot_low the worst.

@@ -452,3 +452,10 @@ core, other leaves as schematics) unless they name another run.
        peak bench and saturates at d = 15; ``tests/test_encoding.py``
        checks that every word used lies within 0 to 31. The bank's step
        itself was not enlarged (design notes, section 6).
+   * - 37
+     - The pin of a mismatched part read no change: the detector's offset
+       clipped the open-loop chain.
+     - high
+     - Weak-inversion followers, separate output references.
+     - ``detector_mismatch``, 16 samples a corner; 7 of 64 still under
+       5 mV.

@@ -42,7 +42,7 @@ pa_core is also drawn.
 | pa_core | `cells/pa_core.sch`, `layout/pa_core.tcl` | 2 x 16 units in groups of 1, 1, 2, 4 and 8, sg13_lv_nmos 30/0.13 um under sg13_hv_nmos 64/0.45 um, drawn common-centroid by group with dummies |
 | comp_bank | `cells/comp_bank.sch` | 5 binary-weighted cap_cmim bits, hv switches gated from vdrain by an hv inverter fed straight from 1.2 V logic |
 | bias_replica | `cells/bias_replica.sch` | Unit replica for the gate bias (vbias, 400 uA), a switch pair for each group's feed node (vbias or vss), cascode bias on vdrain, swing regulator |
-| env_detector | `cells/env_detector.sch` | 123 fF taps, hv follower behind an RC low-pass against a replica behind a CR high-pass, three open-loop stages whose tails copy a constant-gm reference, pin driver |
+| env_detector | `cells/env_detector.sch` | 123 fF taps, weak-inversion hv follower behind an RC low-pass against a replica behind a CR high-pass, three open-loop stages whose tails copy a constant-gm reference, pin driver with references of its own |
 | outphaser | `cells/outphaser.spice` | Top cell, with estimated wire loads of the undrawn leaves from `cells/wire_loads.spice` |
 | decoder | `rtl/decoder.sv` | Step table, unit table and common-mode table into one rank of output registers, four test modes |
 
@@ -89,7 +89,10 @@ and at its worst corner over tt, ss_cold, ss_hot and ff_cold (the null
 residual and the EVM over 8 fixed-seed mismatch samples at each). Every
 figure is from the CI run of commit 85a991c (section 4), with pa_core
 simulated as its extracted netlist and the other leaves as schematics; the
-model's rows are the model fitted to those transistors. The schematic view
+model's rows are the model fitted to those transistors. The detector's
+rows (test_pin_separation, detector_settling and
+test_pin_separation_mismatch) come instead from `signoff sim` runs of this
+landing's detector before it landed (design notes, section 9). The schematic view
 was not run for this landing. The first nineteen rows are the
 specification's and the rest are the project's own. The decoder's rows come
 from Icarus and the stock OpenROAD flow. Rows not met stand in
@@ -102,7 +105,7 @@ from Icarus and the stock OpenROAD flow. Rows not met stand in
 | backoff_efficiency_ratio | at least 50 % | 58.6 | 57.3 (ss_hot) |
 | supply_power | at most 60 mW | 38.9 | 38.9 (tt) |
 | null_residual | at most -30 dBc | -34.5 (sample 2) | -32.8 (ss_hot sample 2) |
-| test_pin_separation | at least 5 mV | 26.4 | 9.09 (ss_hot) |
+| test_pin_separation | at least 5 mV | 18.8 | 8.54 (ss_hot) |
 | function_typical | at most 1 dB | 0.753 | 0.753 (tt) |
 | function | at most 1 dB | 0.753 | 0.819 (ff_cold) |
 | buffer_phase_margin | at least 45 deg | 60.4 | 60.4 (tt) |
@@ -123,7 +126,8 @@ from Icarus and the stock OpenROAD flow. Rows not met stand in
 | swing_startup | at most 100 ns | 0 | 7.75 (ss_hot) |
 | gate_settling_peak | -10 to 10 mV | -1.45 | 4.27 (ss_hot) |
 | gate_settling_function | -10 to 10 mV | -1.08 | 4.73 (ss_hot) |
-| detector_settling | at most 30 ns | 25.9 | 29.5 (ss_cold) |
+| detector_settling | at most 30 ns | 24.8 | 28.2 (ss_hot) |
+| test_pin_separation_mismatch | at least 5 mV | 12.6 (sample 14) | 2.09 (ff_cold sample 4), unmet |
 | cascode_stress_null | at most 3 V | 2.41 | 2.65 (ff_cold) |
 | cascode_gate_stress_null | at most 3 V | 1.87 | 2.01 (ff_cold) |
 | thin_stress_null | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
@@ -185,17 +189,21 @@ netlist of 748 devices is merged into 66.
 
 ### Runs outside CI
 
-Three make targets run what is too long or too wide for CI. Their figures
+Five make targets run what is too long or too wide for CI. Their figures
 are recorded in the design notes (`doc/design_notes.rst`, sections 3.5 to
-3.7 and 8), each with the command that made it, on the extracted core with
+3.7, 8 and 9), each with the command that made it, on the extracted core with
 the other leaves as schematics. The driver-mismatch and crossed runs below
-are of this landing's design; the review runs are the 16-unit stage's and
-were not run again.
+are of the design of commit 85a991c, whose detector this landing changed
+(only the detector bench was run again at the crossed corners); the
+test-pin mismatch runs are described in their row; the review runs are
+the 16-unit stage's and were not run again.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make crossed` | Every block bench, and the peak, null, function and core-alone benches, at eight corners that cross process, temperature, the two supplies and the passives inside the specified ranges | Blocks and both gate settling rows hold at every crossing. fs_cold_high misses peak power (5.30 dBm), peak efficiency (21.5 %) and function (1.69 dB), because the driver's last PMOS is too weak there; ff_hot_low misses function (1.11 dB); ss_cold_high puts 3.08 V on a cascode for about 30 ps as the mode steps into null |
+| `make crossed` | Every block bench, and the peak, null, function and core-alone benches, at eight corners that cross process, temperature, the two supplies and the passives inside the specified ranges | Blocks and both gate settling rows hold at every crossing. The detector bench run again with this landing's detector holds detector_settling at every crossing (29.2 ns at sf_hot_low). fs_cold_high misses peak power (5.30 dBm), peak efficiency (21.5 %) and function (1.69 dB), because the driver's last PMOS is too weak there; ff_hot_low misses function (1.11 dB); ss_cold_high puts 3.08 V on a cascode for about 30 ps as the mode steps into null |
 | `make review-runs` | A 150 ns peak run at ss_hot, branch-alone runs with one choke at Q 18, branch A alone at ff_cold, and a null pair on a sample of known mismatch | The gate mean settles from 14 mV at 30 ns to 0.08 mV at 150 ns; branch-alone readings follow the chokes and the pin sits at its floor; stress within the kit's limits; the pair gives the gain error, and the skew once a third reading fixes the scale |
+| `make testpin-mismatch` | The test-pin bench's skew+ case on the whole IP with mismatch in every device, 8 samples at ss_hot | Before this landing's detector: 0.29 to 5.89 mV over six samples, RF-off pin 0.39 to 0.55 V. With it (3.5 um sinks, one step before the landed 3.2 um): 4.50 to 7.54 mV, pin 0.35 to 0.45 V. In two samples the trim search did not land on -30 dBc |
+| `make drain-spectra` | The test-pin bench's skew+ case on the nominal whole IP at four corners, saving both drains | Writes `benches/drain_spectra.json`, the detector mismatch bench's drive |
 | `make driver-mismatch` | 30 mismatch samples of the two drivers at tt, ss_hot and ff_cold, with 16 units and with the inner ring's 7 | Delay sigma 1.35 to 1.99 ps and gain sigma 1.02 to 2.73 %, over the 1.0 ps budget at every corner and unit count, and over the 1.4 % budget at ff_cold and at tt with 7 units; the null residual row is still met |
 
 ## 3. Set-up
@@ -260,6 +268,12 @@ maximum step (checked against the tight settings, design notes, section
 | decoder_tb, decoder_reset | about 2 s each (Icarus) |
 | faults | 159 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm_typical, one model run) |
 
+This landing adds the `detector_mismatch` bench to the spec check: 64
+runs of env_detector alone (16 samples at each corner, three 60 ns
+transients a run), which took 4.0 to 7.8 s of CPU a run and 364 s in all
+in a `signoff sim` of the working tree with other simulations side by
+side; the CI run of this landing gives its wall time.
+
 The test-pin bench keeps the tight step settings, because the relaxed ones
 moved its pin shift by 11 mV, and its trim search takes about 17 transients
 of 40 ns a corner. From the CPU time of the run, a machine with two cores
@@ -285,6 +299,6 @@ The folders hold the following.
 | `model/` | Encoding of the code into phi, the bank step and the drives' AM-PM correction (generates the decoder table), and the behavioural model |
 | `benches/` | ngspice decks, the bench fixture, the drive generator, the figure scripts, the model's parameter bench and the decoder's testbenches |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
-| `runs/` | Configurations of the runs outside CI (crossed corners, design review runs, driver mismatch) |
+| `runs/` | Configurations of the runs outside CI (crossed corners, design review runs, driver mismatch, drain spectra, whole-IP test pin on mismatch samples) |
 | `tests/` | Tests of the measurement code, the model, the encoding, the finger merge, the flow's report readers and the plots, and the planted faults |
 | `doc/` | Datasheet and its figures with their script, design review, design notes and the layout picture |
