@@ -224,11 +224,12 @@ is powered down.
 =============================
 
 The table gives every row of the specification (the first nineteen) and of
-the project, as the CI run of commit 85a991c (``.ci/run`` on a fresh clone)
-measured them, except the detector's rows (test_pin_separation,
-detector_settling and test_pin_separation_mismatch), which come from
-``signoff sim`` runs of this landing's detector before it landed. For
-test_pin_separation_mismatch the typical value is the worst tt sample.
+the project, as the CI run of commit ce9677f (``.ci/run`` on a fresh clone)
+measured them. For test_pin_separation_mismatch the typical value is the
+worst tt sample. The other figures of this datasheet that name the CI run
+of commit 85a991c are of the same design with the detector before this
+one, which loads the drains a little differently (function 0.819 against
+0.825 dB at ff_cold, evm_typical 2.45 against 2.51 %).
 Typical is the value
 at tt, worst is the value nearest its limit over the four corners, and
 margin is the worst value's distance to the limit in the row's unit,
@@ -247,47 +248,47 @@ OpenROAD flow.
 ============================  ================  =======  =======  =================  =======  =========  ======================
 Row                           Limit             Typical  Worst    Worst corner       Margin   View       Result
 ============================  ================  =======  =======  =================  =======  =========  ======================
-peak_output_power             min 8 dBm         11.1     8.81     ss_hot             0.805    extracted  met
-peak_drain_efficiency         min 30 %          44.5     35.4     ss_hot             5.42     extracted  met
-backoff_efficiency_ratio      min 50 %          58.6     57.3     ss_hot             7.35     extracted  met
+peak_output_power             min 8 dBm         11.1     8.79     ss_hot             0.795    extracted  met
+peak_drain_efficiency         min 30 %          44.4     35.3     ss_hot             5.31     extracted  met
+backoff_efficiency_ratio      min 50 %          58.6     57.3     ss_hot             7.32     extracted  met
 supply_power                  max 60 mW         38.9     38.9     tt                 21.1     extracted  met
-null_residual                 max -30 dBc       -34.5    -32.8    ss_hot, sample 2   2.76     extracted  met
+null_residual                 max -30 dBc       -34.5    -32.7    ss_hot, sample 2   2.74     extracted  met
 test_pin_separation           min 5 mV          18.8     8.54     ss_hot             3.54     extracted  met
-function_typical              max 1 dB          0.753    0.753    tt                 0.247    extracted  met
-function                      max 1 dB          0.753    0.819    ff_cold            0.181    extracted  met
+function_typical              max 1 dB          0.757    0.757    tt                 0.243    extracted  met
+function                      max 1 dB          0.757    0.825    ff_cold            0.175    extracted  met
 buffer_phase_margin           min 45 deg        60.4     60.4     tt                 15.4     schematic  met
 buffer_startup                max 100 ns        0        0        tt                 100      schematic  met
-evm                           max 4 %           4.36     11.9     ff_cold, sample 7  -7.89    model      **missed**
-average_efficiency            min 25 %          31.6     25.5     ss_hot             0.488    model      met (stretch)
-model_agreement               max 0.5 dB        1.31     1.39     ff_cold            -0.889   model      **missed**
+evm                           max 4 %           4.38     11.9     ff_cold, sample 7  -7.85    model      **missed**
+average_efficiency            min 25 %          31.5     25.4     ss_hot             0.409    model      met (stretch)
+model_agreement               max 0.5 dB        1.29     1.38     ff_cold            -0.882   model      **missed**
 decoder_bench                 max 0 failures             0        none               0        logic      met
 decoder_reset                 max 0 unknown              0        none               0        logic      met
 decoder_route                 max 0 violations           0        none               0        flow       met
 decoder_setup_slack           min 0 ns                   5.23     slow               5.23     flow       met
 decoder_hold_slack            min 0 ns                   0.104    fast               0.104    flow       met
 decoder_clock_period          max 10 ns                  10       none               0        flow       met
-drain_tuning                  max 0.1           0.00438  0.0758   ss_hot             0.0242   extracted  met
-drain_minimum                 max 0.35 V        0.329    0.58     ff_cold            -0.23    extracted  **missed**
-null_nominal                  max -45 dBc       -58.9    -56.7    ss_cold            11.7     extracted  met
+drain_tuning                  max 0.1           0.00176  0.072    ss_hot             0.028    extracted  met
+drain_minimum                 max 0.35 V        0.331    0.582    ff_cold            -0.232   extracted  **missed**
+null_nominal                  max -45 dBc       -58.9    -57.6    ss_cold            12.6     extracted  met
 swing_phase_margin            min 45 deg        77.1     69       ff_cold            24       schematic  met
 swing_startup                 max 100 ns        0        7.75     ss_hot             92.2     schematic  met
 gate_settling_peak            -10 to 10 mV      -1.45    4.27     ss_hot             5.73     extracted  met
-gate_settling_function        -10 to 10 mV      -1.08    4.73     ss_hot             5.27     extracted  met
+gate_settling_function        -10 to 10 mV      -1.07    4.73     ss_hot             5.27     extracted  met
 detector_settling             max 30 ns         24.8     28.2     ss_hot             1.81     schematic  met
 test_pin_separation_mismatch  min 5 mV          12.6     2.09     ff_cold, sample 4  -2.91    schematic  **missed**
-cascode_stress_null           max 3 V           2.41     2.65     ff_cold            0.35     extracted  met
-cascode_gate_stress_null      max 3 V           1.87     2.01     ff_cold            0.987    extracted  met
+cascode_stress_null           max 3 V           2.4      2.65     ff_cold            0.349    extracted  met
+cascode_gate_stress_null      max 3 V           1.86     2.01     ff_cold            0.986    extracted  met
 thin_stress_null              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
-cascode_stress_peak           max 3 V           2.44     2.46     ff_cold            0.543    extracted  met
+cascode_stress_peak           max 3 V           2.44     2.46     ff_cold            0.542    extracted  met
 thin_stress_peak              max 1.6 V         1.07     1.2      ff_cold            0.397    extracted  met
-bank_stress_null              max 3 V           2.39     2.59     ff_cold            0.412    extracted  met
-bank_gate_stress_null         max 3 V           2.1      2.28     ff_cold            0.719    extracted  met
+bank_stress_null              max 3 V           2.38     2.59     ff_cold            0.412    extracted  met
+bank_gate_stress_null         max 3 V           2.09     2.28     ff_cold            0.719    extracted  met
 bank_switch_stress            max 3 V           2.73     2.84     ff_cold            0.158    schematic  met
 bank_switch_gate_stress       max 3 V           2.35     2.44     ff_cold            0.556    schematic  met
-evm_typical                   max 4 %           2.45     2.45     tt                 1.55     model      met
-drain_capacitance             max 1.5 pF        1.67     1.73     ss_hot             -0.231   extracted  **missed**
-drain_fundamental_tracking    max 10 %          26       30.6     ss_hot             -20.6    extracted  **missed**
-drain_phase_tracking          max 10 deg        57.9     57.9     tt                 -47.9    extracted  **missed**
+evm_typical                   max 4 %           2.51     2.51     tt                 1.49     model      met
+drain_capacitance             max 1.5 pF        1.67     1.73     ss_hot             -0.228   extracted  **missed**
+drain_fundamental_tracking    max 10 %          26       30.9     ss_hot             -20.9    extracted  **missed**
+drain_phase_tracking          max 10 deg        58       58       tt                 -48      extracted  **missed**
 thin_stress_function          max 1.6 V         1.15     1.3      ff_cold            0.302    extracted  met
 cascode_stress_function       max 3 V           2.3      2.3      tt                 0.701    extracted  met
 cascode_gate_stress_function  max 3 V           1.47     1.49     ss_cold            1.51     extracted  met

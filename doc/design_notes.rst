@@ -1944,15 +1944,16 @@ replica difference carried an offset of -6.6 to +12.3 mV over 16 samples
 at tt (4.5 mV sigma), while the three open-loop stages after it pass only
 about +-2 mV (ff_cold) to +-3 mV (ss_hot) before the output stage steers
 fully: from -8 to +8 mV at its input the pin swept 82 to 641 mV at
-ff_cold, and 90 % of that within +-2.5 mV (DC sweep of the schematic). A
+ff_cold, 84 % of that within +-2.5 mV (DC sweep of the schematic). A
 sample whose offset put the chain at either end of that range could not
 move, because RF on less RF off removes an offset only while the chain
 stays linear. The separation itself is small at the difference: 0.28 mV
 at tt and 0.14 mV at ss_hot between -30 and -40 dBc on the drains' real
 spectra, times a chain gain of 62 to 121.
 
-Runs of the detector alone with each group of devices at 16 times its
-area put the offset's sources at about 3.9 mV sigma for the sinks (lv,
+Operating points of the detector alone over the 16 samples at tt, with
+each group of devices in turn at 16 times its area, put the offset's
+sources at about 3.9 mV sigma for the sinks (lv,
 2/1 um, 10 uA, whose current error moves each held node by its n U_T
 share), 2.9 mV for the follower pair (hv, 6/1 um) and about 1 mV for the
 chain's input pair and loads. The followers ran at gm/Id 9.9, in moderate
@@ -1983,7 +1984,8 @@ detector_mismatch --corner tt,ss_cold,ss_hot,ff_cold --samples 16`` on the
 working tree, schematic, drain spectra of that design), 27 of the 64
 samples separated by less than 5 mV: 4 at tt (worst 0.003 mV, sample 4),
 8 at ss_cold, 8 at ss_hot and 7 at ff_cold (worst -0.00003 mV, sample 4),
-with the RF-off pin at 46 to 125 mV or 422 to 654 mV in every one of them.
+with the RF-off pin at 46 to 125 mV in 15 of them and at 315 to 654 mV
+in the other 12.
 
 ``make testpin-mismatch`` on that design (the test-pin bench's skew+ case
 on the whole IP with mismatch in every device, 8 samples at ss_hot,
@@ -2063,7 +2065,7 @@ pin sits at 0.11 V, near its floor. The separation between -30 and
 -40 dBc at the difference stays about 0.15 mV at ss_hot, the same as
 before, so the chain needs a gain near 50 there, and the cold fast part
 then has about 2 mV of range on each side. The two followers' 2f0 shifts
-also differ with the corner (the common RF-on shift runs from -0.9 mV at
+also differ with the corner (the common RF-on shift runs from -1.1 mV at
 ss_cold to +0.9 mV at ff_cold) because the low-pass and the high-pass
 move apart as the resistors and capacitors move. An offset that the
 detector removes itself while RF is off, or a chain whose gain does not

@@ -87,12 +87,9 @@ mismatch sample (design notes, section 7.1).
 The table gives each row of `signoff/outphaser.toml` at the typical corner
 and at its worst corner over tt, ss_cold, ss_hot and ff_cold (the null
 residual and the EVM over 8 fixed-seed mismatch samples at each). Every
-figure is from the CI run of commit 85a991c (section 4), with pa_core
+figure is from the CI run of commit ce9677f (section 4), with pa_core
 simulated as its extracted netlist and the other leaves as schematics; the
-model's rows are the model fitted to those transistors. The detector's
-rows (test_pin_separation, detector_settling and
-test_pin_separation_mismatch) come instead from `signoff sim` runs of this
-landing's detector before it landed (design notes, section 9). The schematic view
+model's rows are the model fitted to those transistors. The schematic view
 was not run for this landing. The first nineteen rows are the
 specification's and the rest are the project's own. The decoder's rows come
 from Icarus and the stock OpenROAD flow. Rows not met stand in
@@ -100,47 +97,47 @@ from Icarus and the stock OpenROAD flow. Rows not met stand in
 
 | Row | Limit | tt | Worst |
 |---|---|---|---|
-| peak_output_power | at least 8 dBm | 11.1 | 8.81 (ss_hot) |
-| peak_drain_efficiency | at least 30 % | 44.5 | 35.4 (ss_hot) |
+| peak_output_power | at least 8 dBm | 11.1 | 8.79 (ss_hot) |
+| peak_drain_efficiency | at least 30 % | 44.4 | 35.3 (ss_hot) |
 | backoff_efficiency_ratio | at least 50 % | 58.6 | 57.3 (ss_hot) |
 | supply_power | at most 60 mW | 38.9 | 38.9 (tt) |
-| null_residual | at most -30 dBc | -34.5 (sample 2) | -32.8 (ss_hot sample 2) |
+| null_residual | at most -30 dBc | -34.5 (sample 2) | -32.7 (ss_hot sample 2) |
 | test_pin_separation | at least 5 mV | 18.8 | 8.54 (ss_hot) |
-| function_typical | at most 1 dB | 0.753 | 0.753 (tt) |
-| function | at most 1 dB | 0.753 | 0.819 (ff_cold) |
+| function_typical | at most 1 dB | 0.757 | 0.757 (tt) |
+| function | at most 1 dB | 0.757 | 0.825 (ff_cold) |
 | buffer_phase_margin | at least 45 deg | 60.4 | 60.4 (tt) |
 | buffer_startup | at most 100 ns | 0 | 0 (tt) |
-| evm | at most 4 % | 4.36 (sample 7) | 11.9 (ff_cold sample 7), unmet |
-| average_efficiency | at least 25 % | 31.6 | 25.5 (ss_hot) |
-| model_agreement | at most 0.5 dB | 1.31 | 1.39 (ff_cold), unmet |
-| decoder_bench | at most 0  | 0 | 0 (tt) |
-| decoder_reset | at most 0  | 0 | 0 (tt) |
-| decoder_route | at most 0  | 0 | 0 (tt) |
+| evm | at most 4 % | 4.38 (sample 7) | 11.9 (ff_cold sample 7), unmet |
+| average_efficiency | at least 25 % | 31.5 | 25.4 (ss_hot) |
+| model_agreement | at most 0.5 dB | 1.29 | 1.38 (ff_cold), unmet |
+| decoder_bench | at most 0 | 0 | 0 (tt) |
+| decoder_reset | at most 0 | 0 | 0 (tt) |
+| decoder_route | at most 0 | 0 | 0 (tt) |
 | decoder_setup_slack | at least 0 ns | 5.23 | 5.23 (tt) |
 | decoder_hold_slack | at least 0 ns | 0.104 | 0.104 (tt) |
 | decoder_clock_period | at most 10 ns | 10 | 10 (tt) |
-| drain_tuning | at most 0.1  | 0.00438 | 0.0758 (ss_hot) |
-| drain_minimum | at most 0.35 V | 0.329 | 0.58 (ff_cold), unmet |
-| null_nominal | at most -45 dBc | -58.9 | -56.7 (ss_cold) |
+| drain_tuning | at most 0.1 | 0.00176 | 0.072 (ss_hot) |
+| drain_minimum | at most 0.35 V | 0.331 | 0.582 (ff_cold), unmet |
+| null_nominal | at most -45 dBc | -58.9 | -57.6 (ss_cold) |
 | swing_phase_margin | at least 45 deg | 77.1 | 69 (ff_cold) |
 | swing_startup | at most 100 ns | 0 | 7.75 (ss_hot) |
 | gate_settling_peak | -10 to 10 mV | -1.45 | 4.27 (ss_hot) |
-| gate_settling_function | -10 to 10 mV | -1.08 | 4.73 (ss_hot) |
+| gate_settling_function | -10 to 10 mV | -1.07 | 4.73 (ss_hot) |
 | detector_settling | at most 30 ns | 24.8 | 28.2 (ss_hot) |
 | test_pin_separation_mismatch | at least 5 mV | 12.6 (sample 14) | 2.09 (ff_cold sample 4), unmet |
-| cascode_stress_null | at most 3 V | 2.41 | 2.65 (ff_cold) |
-| cascode_gate_stress_null | at most 3 V | 1.87 | 2.01 (ff_cold) |
+| cascode_stress_null | at most 3 V | 2.4 | 2.65 (ff_cold) |
+| cascode_gate_stress_null | at most 3 V | 1.86 | 2.01 (ff_cold) |
 | thin_stress_null | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
 | cascode_stress_peak | at most 3 V | 2.44 | 2.46 (ff_cold) |
 | thin_stress_peak | at most 1.6 V | 1.07 | 1.2 (ff_cold) |
-| bank_stress_null | at most 3 V | 2.39 | 2.59 (ff_cold) |
-| bank_gate_stress_null | at most 3 V | 2.1 | 2.28 (ff_cold) |
+| bank_stress_null | at most 3 V | 2.38 | 2.59 (ff_cold) |
+| bank_gate_stress_null | at most 3 V | 2.09 | 2.28 (ff_cold) |
 | bank_switch_stress | at most 3 V | 2.73 | 2.84 (ff_cold) |
 | bank_switch_gate_stress | at most 3 V | 2.35 | 2.44 (ff_cold) |
-| evm_typical | at most 4 % | 2.45 | 2.45 (tt) |
+| evm_typical | at most 4 % | 2.51 | 2.51 (tt) |
 | drain_capacitance | at most 1.5 pF | 1.67 | 1.73 (ss_hot), unmet |
-| drain_fundamental_tracking | at most 10 % | 26 | 30.6 (ss_hot), unmet |
-| drain_phase_tracking | at most 10 deg | 57.9 | 57.9 (tt), unmet |
+| drain_fundamental_tracking | at most 10 % | 26 | 30.9 (ss_hot), unmet |
+| drain_phase_tracking | at most 10 deg | 58 | 58 (tt), unmet |
 | thin_stress_function | at most 1.6 V | 1.15 | 1.3 (ff_cold) |
 | cascode_stress_function | at most 3 V | 2.3 | 2.3 (tt) |
 | cascode_gate_stress_function | at most 3 V | 1.47 | 1.49 (ss_cold) |
@@ -233,29 +230,38 @@ test and flow on their own.
 
 ## 4. Simulation cost
 
-The CI run of `.ci/run` on a fresh clone of commit 6563858, with an empty
-HOME and nothing else on the machine, exited 0 in 1529 s (25.5 minutes) on
-eight cores, within the aim of 30 minutes: 1310 s for the spec check of
-`signoff/outphaser.toml`, 159 s for the planted faults and under a minute
-for the drawn core's configuration. Its figures are those of the CI run of
-commit 85a991c, which this landing's README and datasheet quote, to every
-printed digit. That earlier run took 2244 s because a driver-mismatch run
-of three more simulations shared the cores. The design adds 11 MOS devices
-to the whole IP (the detector's reference), against 225 before. The
-drivers drawn with one instance a finger would have added 56 and raised
-ngspice's CPU time over the spec check's whole-IP benches from 9598 s (CI
-run of commit adecde4) to 11401 s (a sign-off run of the working tree,
-also eight simulations side by side), about 31 minutes of CI, so they were
-not kept (design notes, section 8.5).
+The CI run of `.ci/run` on a fresh clone of commit ce9677f, with an empty
+HOME and nothing else on the machine, exited 0 in 1909 s (31.8 minutes)
+on eight cores, past the aim of 30 minutes: 1568 s for the spec check of
+`signoff/outphaser.toml`, 267 s for the planted faults and under a minute
+for the drawn core's configuration. The machine ran slower that day than
+in the run of commit 6563858 below, which took 1529 s: the peak bench at
+tt alone, with nothing else running, took 61.9 s of CPU (0.42 s an RF
+period) with this landing's detector and 69.6 s (0.48 s) with the one
+before it, against 0.20 to 0.26 s an RF period in that run. The
+detector's change adds 5 MOS devices and 1 resistor to the whole IP, and
+its new `detector_mismatch` bench (env_detector alone, three 60 ns
+transients for each of 16 samples at four corners) 323 s of CPU over its
+64 runs (4 to 8 s a run). In the run of commit ce9677f ngspice's CPU time was 3802 s in the
+test-pin bench (888 to 1023 s a corner, its long pole), 2711 s in the
+model bench (0.14 to 0.23 s an RF period), 1816 s in the null bench (0.26
+to 0.45 s), 1099 s in the agreement bench (0.29 to 0.32 s), 795 s in the
+function bench (0.33 to 0.45 s) and 198 s in the peak bench (0.30 to
+0.42 s), against a budget of 0.35 s and a ceiling of 0.5 s. The drivers
+drawn with one instance a finger would have added 56 MOS devices and
+raised ngspice's CPU time over the spec check's whole-IP benches from
+9598 s (CI run of commit adecde4) to 11401 s (a sign-off run of the
+working tree, eight simulations side by side), so they were not kept
+(design notes, section 8.5).
 
-In the run of commit 6563858, with eight simulations side by side,
-ngspice's CPU time over the spec check's benches was 9018 s. The model
-bench measured 0.13 to 0.25 s of CPU per RF period over its 36 runs, the
-peak bench 0.20 to 0.26 s, the function bench 0.25 to 0.34 s and the null
-bench 0.18 to 0.31 s, against a budget of 0.35 s and a ceiling of 0.5 s.
-The peak, function and null benches run with `set xtrtol=7` and a 20 ps
-maximum step (checked against the tight settings, design notes, section
-3.1).
+The run of commit 6563858 took 1529 s (1310 s for the spec check, 159 s
+for the faults). With eight simulations side by side, ngspice's CPU time
+over the spec check's benches was 9018 s. The model bench measured 0.13 to
+0.25 s of CPU per RF period over its 36 runs, the peak bench 0.20 to
+0.26 s, the function bench 0.25 to 0.34 s and the null bench 0.18 to
+0.31 s. The peak, function and null benches run with `set xtrtol=7` and a
+20 ps maximum step (checked against the tight settings, design notes,
+section 3.1).
 
 | Part | Cost in the CI run of commit 6563858 |
 |---|---|
@@ -268,18 +274,12 @@ maximum step (checked against the tight settings, design notes, section
 | decoder_tb, decoder_reset | about 2 s each (Icarus) |
 | faults | 159 s in all, run side by side: word_b_late, driver_b_half_width (peak at four corners), group_enables_swapped and bank_bus_reversed_function (function at tt), bank_bus_reversed (evm_typical, one model run) |
 
-This landing adds the `detector_mismatch` bench to the spec check: 64
-runs of env_detector alone (16 samples at each corner, three 60 ns
-transients a run), which took 4.0 to 7.8 s of CPU a run and 364 s in all
-in a `signoff sim` of the working tree with other simulations side by
-side; the CI run of this landing gives its wall time.
-
 The test-pin bench keeps the tight step settings, because the relaxed ones
 moved its pin shift by 11 mV, and its trim search takes about 17 transients
-of 40 ns a corner. From the CPU time of the run, a machine with two cores
-would need about 9000 s / 2 of ngspice alone plus the flow, extraction and
-tests, about 85 minutes, within CI's 120 minutes. That is an estimate and
-was not run.
+of 40 ns a corner. From the CPU time of the run of commit ce9677f (10744 s
+of ngspice in the benches named above), a machine with two cores would
+need about 90 minutes of ngspice plus the flow, extraction and tests,
+within CI's 120 minutes. That is an estimate and was not run.
 
 The decoder's own power, from the flow's final report at the fast corner
 (1.32 V, -40 C) with the flow's default switching activities, is 0.121 mW
