@@ -143,8 +143,13 @@ phases on that same edge. The external network is the one of section 6.2.
 
 The whole-IP benches (peak, function, null, tuning and testpin) simulate
 pa_core as its extracted netlist, with each unit's fingers merged, and the
-other leaves as schematics. The peak bench runs codes 255 and 128, the
-function bench codes 64 to 255 with their unit counts, and the null and
+other leaves as schematics. Each unit's fingers are merged into one device
+with ng equal to its finger count and their summed areas, as the schematic
+draws it. The kit's model gives that form less gate capacitance than the
+same fingers as separate devices, so Magic's netlist simulated unmerged
+gives lower output power, and it fails peak_output_power at ss_hot and
+function at ss_cold, ss_hot and ff_cold. The peak bench runs codes 255 and
+128, the function bench codes 64 to 255 with their unit counts, and the null and
 testpin benches hold code 255 in null test mode, so all 16 units of each
 branch are on. The block benches (stability, startup, swing_stability,
 swing_startup, bank and detector) hold one leaf each and no core, so they
