@@ -157,12 +157,14 @@ review-runs: netlists build/decoder.vvp layout
 # the drains' spectra that the detector's mismatch bench drives it with:
 # the test-pin bench's skew+ case on the nominal whole IP at four corners,
 # collected into benches/drain_spectra.json (commit it with the run's name)
+# at the corners of the test_pin_separation_mismatch row
 SPECTRA_RUN ?= sign-off run of the working tree
+SPECTRA_CORNERS = tt,ss_cold,ss_hot,ff_cold
 drain-spectra: netlists build/decoder.vvp $(DRIVES) layout
 	signoff sim runs/drain_spectra.toml testpin_spectra --samples 0 \
-	  --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) --out build/runs/drain_spectra
+	  --corner $(SPECTRA_CORNERS) -j $(JOBS) --out build/runs/drain_spectra
 	python3 benches/drain_spectra.py build/runs/drain_spectra/spec/testpin_spectra \
-	  benches/drain_spectra.json "$(SPECTRA_RUN)"
+	  benches/drain_spectra.json "$(SPECTRA_RUN)" $(SPECTRA_CORNERS)
 
 .PHONY: testpin-mismatch
 

@@ -37,9 +37,7 @@ cprobe_a probe_a 0 1f
 vdet_en det_en 0 pwl(0 {hold*vdd} 1n {hold*vdd} 1.05n {vdd})
 
 * test pin load and ac probe
-rpin      test_pin 0 1meg
-cpin      test_pin 0 10p
-cpin_pad  test_pin 0 100f
+.include $ROOT/benches/test_pin_load.sp
 ipin_ac   0 test_pin dc 0 ac 0
 
 * difference-stage probe

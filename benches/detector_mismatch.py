@@ -19,7 +19,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from measure import MeasureError, mean                          # noqa: E402
+from measure import F0, MeasureError, mean                      # noqa: E402
 from testpin import (TrialError, run_command, run_deck,         # noqa: E402
                      transient_control)
 
@@ -29,14 +29,14 @@ ROOT = HERE.parent
 # Settings
 # ----------------------------------------------------------------------------
 
-SPECTRA     = HERE / "drain_spectra.json"
-TOP         = ROOT / "cells" / "outphaser.spice"
-F0          = 2.44e9
-STOP        = 60e-9
-READ_TIME   = 2e-9
-TARGETS_DBC = (-40.0, -30.0)
-LEVELS      = ("off", "40", "30")
-DRAINS      = ("drain_a", "drain_b")
+SPECTRA       = HERE / "drain_spectra.json"
+TEST_PIN_LOAD = HERE / "test_pin_load.sp"
+TOP           = ROOT / "cells" / "outphaser.spice"
+STOP          = 60e-9
+READ_TIME     = 2e-9
+TARGETS_DBC   = (-40.0, -30.0)
+LEVELS        = ("off", "40", "30")
+DRAINS        = ("drain_a", "drain_b")
 
 # maximum transient step with RF on and with RF off. Against 5 ps with gear
 # and reltol 1e-4 (25.97 mV), the header's trap and reltol 1e-3 gave a
@@ -136,10 +136,7 @@ vvdrain vdrain 0 {{vdrain}}
 {sources}
 * det_en rises at 1 ns, as the decoder raises it in the whole IP
 vdet_en det_en 0 pwl(0 0 1n 0 1.05n {{vdd}})
-* test-pin load of the datasheet (1 Mohm parallel 10 pF) and its pad
-rpin     test_pin 0 1meg
-cpin     test_pin 0 10p
-cpin_pad test_pin 0 100f
+.include {TEST_PIN_LOAD}
 {transient_control(name, saved, f"tran 5p {STOP:.6e} 0 {step:.3e}")}"""
 
 

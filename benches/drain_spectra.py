@@ -5,19 +5,16 @@
 # Reads drain_spectra.json from the run folder of each corner of the
 # testpin_spectra bench (runs/drain_spectra.toml) and writes them into one
 # file, benches/drain_spectra.json, which detector_mismatch.py reads.
-# Usage: drain_spectra.py RUN_FOLDER OUTPUT "RUN NAME"
+# Usage: drain_spectra.py RUN_FOLDER OUTPUT "RUN NAME" CORNER,CORNER,...
 
 import json
 import pathlib
 import sys
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-
-
-def collect(folder, run_name):
+def collect(folder, run_name, corner_names):
     folder = pathlib.Path(folder)
     corners = {}
-    for corner in CORNERS:
+    for corner in corner_names:
         path = folder / corner / "drain_spectra.json"
         try:
             corners[corner] = json.loads(path.read_text())
@@ -37,10 +34,11 @@ def collect(folder, run_name):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: drain_spectra.py RUN_FOLDER OUTPUT 'RUN NAME'", file=sys.stderr)
+    if len(argv) != 5 or not all(argv[4].split(",")):
+        print("usage: drain_spectra.py RUN_FOLDER OUTPUT 'RUN NAME' CORNER,CORNER,...",
+              file=sys.stderr)
         return 2
-    data = collect(argv[1], argv[3])
+    data = collect(argv[1], argv[3], argv[4].split(","))
     pathlib.Path(argv[2]).write_text(json.dumps(data, indent=1) + "\n")
     return 0
 

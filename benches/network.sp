@@ -67,6 +67,4 @@ rload  out 0 50
 * Test pin load
 * ----------------------------------------------------------------------------
 
-cpad_test_pin test_pin 0 100f
-rpin_load     test_pin 0 1meg
-cpin_load     test_pin 0 10p
+.include $ROOT/benches/test_pin_load.sp

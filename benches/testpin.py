@@ -313,9 +313,15 @@ def label_of(kind):
     return kind.replace("+", "_plus").replace("-", "_minus")
 
 
+def saved_vectors(spectra):
+    """The vectors a trial saves: the drains too when their spectra are
+    written."""
+    return VECTORS + list(DRAINS.values()) if spectra else VECTORS
+
+
 def trim(folder, kind, target, full, calibration, scale, steps, points, spectra=False):
     tries = []
-    vectors = VECTORS + list(DRAINS.values()) if spectra else VECTORS
+    vectors = saved_vectors(spectra)
     for attempt in range(TRIES):
         skew, conductance = cause(kind, scale, calibration)
         name = f"{label_of(kind)}_{int(-target)}_{attempt}"
@@ -341,7 +347,7 @@ def measure_corner(folder, kinds=CASES, steps="tight", spectra=None):
     spectra of RF off and of the landed skew+ trials are written to that
     file in the run folder."""
     cpu_total = 0.0
-    vectors = VECTORS + list(DRAINS.values()) if spectra else VECTORS
+    vectors = saved_vectors(spectra)
     reference, cpu = simulate(folder, "reference", (255, 0, None, 0.0), REFERENCE, steps)
     cpu_total += cpu
     start, stop = window(reference["time"], REFERENCE, PERIODS)

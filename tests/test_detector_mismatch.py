@@ -7,11 +7,13 @@ import json
 import math
 import pathlib
 import sys
+import tomllib
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import detector_mismatch as dm                             # noqa: E402
 import drain_spectra                                       # noqa: E402
@@ -162,9 +164,17 @@ def test_missing_spectra_file_fails(tmp_path):
         dm.read_spectra(tmp_path / "bad.json")
 
 
+def row_corners():
+    """Corners of the row that the detector's mismatch bench feeds."""
+    rows = tomllib.loads((ROOT / "signoff" / "outphaser.toml").read_text())["spec"]
+    found = [row["corners"] for row in rows if row["name"] == "test_pin_separation_mismatch"]
+    assert len(found) == 1
+    return found[0]
+
+
 def test_committed_spectra_hold_every_corner():
     data = dm.read_spectra()
-    for corner in drain_spectra.CORNERS:
+    for corner in row_corners():
         found = dm.corner_spectra(data, corner)
         assert -41 < found["40"]["residual_dbc"] < -39
         assert -31 < found["30"]["residual_dbc"] < -29
@@ -202,8 +212,26 @@ def test_drain_spectrum_of_known_tones():
 
 
 def test_collect_fails_on_a_missing_corner(tmp_path):
-    for corner in drain_spectra.CORNERS[:-1]:
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+    for corner in corners[:-1]:
         (tmp_path / corner).mkdir()
         (tmp_path / corner / "drain_spectra.json").write_text(json.dumps(levels()))
     with pytest.raises(SystemExit):
-        drain_spectra.collect(tmp_path, "run")
+        drain_spectra.collect(tmp_path, "run", corners)
+    assert set(drain_spectra.collect(tmp_path, "run", corners[:-1])["corners"]) == \
+        set(corners[:-1])
+
+
+def test_collect_command_needs_its_corners(tmp_path):
+    assert drain_spectra.main(["drain_spectra.py", str(tmp_path), "out.json", "run"]) == 2
+    assert drain_spectra.main(["drain_spectra.py", str(tmp_path), "out.json", "run",
+                               "tt,"]) == 2
+
+
+def test_deck_loads_the_test_pin():
+    text = dm.deck_text("x", "xdetector a b c env_detector", {d: spectrum() for d in dm.DRAINS},
+                        "header.spice", "net.spice", 20e-12)
+    assert f".include {dm.TEST_PIN_LOAD}" in text
+    load = dm.TEST_PIN_LOAD.read_text()
+    for element in ("test_pin 0 100f", "test_pin 0 1meg", "test_pin 0 10p"):
+        assert element in load
